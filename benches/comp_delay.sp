@@ -1,0 +1,95 @@
+comp_delay: comparator delay through the X network at the ramp slope
+* ------------------------------------------------------------------------------
+* comp_delay.sp  comparator delay across the input range
+* ------------------------------------------------------------------------------
+.include cells/ref_divider.spice
+.include cells/sampler.spice
+.include cells/comparator.spice
+
+.param vin_level = 0.15
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vdda    vdda     0     {vdd}
+vref    vref_src 0     {vref}
+rref    vref_src vref  10
+vin     vin_src  0     {vin_level}
+rin     vin_src  vin   10k
+
+* Comparator bias, standing in for the IBCMP leg of the ramp source
+ibias   vdda     ib    5u
+rbias   vdda     ib    100meg
+
+* ------------------------------------------------------------------------------
+* Frame controls, 10 ns periods and 200 ps edges
+* ------------------------------------------------------------------------------
+vrst_x  rst_x    0  pwl(0 {vdd} 800n {vdd} 800.2n 0)
+vsel_in sel_in   0  pwl(0 {vdd} 810n {vdd} 810.2n 0)
+vsel_lo sel_lo   0  pwl(0 0     820n 0     820.2n {vdd})
+vped    ped      0  pwl(0 0     820n 0     820.2n {vdd})
+vsel_hi sel_hi   0  0
+vrst_rp rst_ramp 0  pwl(0 {vdd} 840n {vdd} 840.2n 0)
+
+* ------------------------------------------------------------------------------
+* Ramp
+* ------------------------------------------------------------------------------
+* 1.03 uA into 11.1 pF plus the 0.57 pF that C_c presents, about 88 mV/us.
+* The reset switch is the ramp source's own kind, an NMOS of a few kOhm.
+iramp   vdda     ramp  1.03u
+cramp   ramp     0     11.1p
+xreset  ramp     rst_ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+xdiv    vref 0 v015 vb ref_divider
+xs      vdda 0 vin v015 vref vb ramp x sel_in sel_lo sel_hi rst_x ped sampler
+xc      vdda 0 x vb ib out comparator
+cout    out  0 5f
+
+.option reltol=1e-4
+
+.control
+save v(x) v(vb) v(out) v(ramp) v(vdda)
+set failed = 0
+set delay_max = -1
+set delay_min = 1e9
+
+foreach level 0.15 0.30 0.60 0.90 1.05
+  alterparam vin_level = $level
+  reset
+  tran 1n 12.5u 0 2n
+
+  * X rising through VB after the ramp starts, then OUT through mid-supply
+  let half = v(vdda)[0]/2
+  let cross = -1
+  let trip = -1
+  meas tran cross when v(x)=v(vb) rise=1 td=835n
+  if cross > 0
+    meas tran trip when v(out)=$&half rise=1 td=$&cross
+  end
+
+  if trip > cross
+    let delay = (trip - cross)*1e9
+    let millivolts = $level*1000
+    echo "delay_ns_$&millivolts = $&delay"
+    if delay > $delay_max
+      set delay_max = "$&delay"
+    end
+    if delay < $delay_min
+      set delay_min = "$&delay"
+    end
+  else
+    echo "error: no comparator trip measured at vin = $level V"
+    set failed = 1
+  end
+end
+
+if $failed = 0
+  let spread = $delay_max - $delay_min
+  echo "spread_ns = $&spread"
+  echo "delay_max_ns = $delay_max"
+end
+.endc
+.end

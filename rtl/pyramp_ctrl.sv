@@ -1,0 +1,474 @@
+// -----------------------------------------------------------------------------
+// pyramp_ctrl.sv  frame sequencer, counter and trim calibration
+// -----------------------------------------------------------------------------
+module pyramp_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal,
+    input  logic       comp,
+    output logic       sel_in,
+    output logic       sel_lo,
+    output logic       sel_hi,
+    output logic       rst_x,
+    output logic       rst_ramp,
+    output logic       ped,
+    output logic [6:0] trim,
+    output logic [9:0] code,
+    output logic       valid,
+    output logic       cal_done,
+    output logic       cal_fail,
+    output logic       over,
+    output logic       under
+);
+
+    // -------------------------------------------------------------------------
+    // Constants
+    // -------------------------------------------------------------------------
+    // Frame periods
+    localparam logic [10:0] FRAME_LAST    = 11'd1199;
+    localparam logic [10:0] X_RELEASE     = 11'd80;
+    localparam logic [10:0] GATE_CLOSE    = 11'd81;
+    localparam logic [10:0] PEDESTAL      = 11'd82;
+    localparam logic [10:0] RAMP_START    = 11'd84;
+    localparam logic [10:0] ARM_COUNT     = 11'd8;
+
+    // Counts in half periods
+    localparam logic [11:0] NO_TRIP       = 12'd2232;
+    localparam logic [12:0] SPAN          = 13'd2046;
+    localparam logic [12:0] AGREE         = 13'd2;
+    localparam logic [12:0] TOLERANCE     = 13'd8;
+
+    // Calibration
+    localparam logic [11:0] HOLD_LAST     = 12'd4095;
+    localparam logic [6:0]  TRIM_START    = 7'd64;
+    localparam logic [1:0]  RESTART_LIMIT = 2'd3;
+    localparam logic [10:0] EMPTY_STORE   = 11'd1116;
+
+    typedef enum logic [2:0] {
+        HOLD,
+        SETTLE,
+        SEARCH,
+        BRACKET,
+        STORE,
+        CONVERT
+    } phase_t;
+
+    typedef enum logic [1:0] {
+        NO_FRAME,
+        LOW_FRAME,
+        HIGH_FRAME,
+        INPUT_FRAME
+    } kind_t;
+
+    // Figures of one frame's count, judged against the targets below
+    typedef struct packed {
+        logic        notrip;
+        logic [12:0] spanned;
+        logic [12:0] distance;
+        logic        above;
+        logic        agree;
+        logic        in_band;
+        logic        closer;
+        logic [10:0] periods;
+        logic [9:0]  code;
+        logic        over;
+        logic        under;
+    } result_t;
+
+    function automatic result_t judge(input logic [11:0] half, input logic zero,
+                                      input logic notrip, input logic [12:0] target,
+                                      input logic [12:0] best, input logic [10:0] stored);
+        result_t     result;
+        logic [13:0] offset;
+        logic [11:0] difference;
+
+        offset              = {2'b00, half} - {1'b0, target};
+        result.notrip       = notrip;
+        result.spanned      = {1'b0, half} + SPAN;
+        result.distance     = offset[13] ? 13'(-offset) : offset[12:0];
+        result.above        = !offset[13] && offset != 14'd0;
+        result.agree        = result.distance <= AGREE;
+        result.in_band         = result.distance <= TOLERANCE;
+        result.closer       = result.distance < best;
+        result.periods      = 11'((half + 12'd1) >> 1);
+        difference          = {1'b0, result.periods} - {1'b0, stored};
+        result.under        = difference[11] || zero;
+        result.over         = (!difference[11] && difference[10]) || notrip;
+        result.code         = result.over ? 10'd1023 : result.under ? 10'd0 : difference[9:0];
+        return result;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Input synchronisers
+    // -------------------------------------------------------------------------
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // The comparator is sampled on both edges so that a count resolves half a period.
+    logic [1:0] comp_rise_sync;
+    logic [1:0] comp_fall_sync;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) comp_rise_sync <= 2'b00;
+        else          comp_rise_sync <= {comp_rise_sync[0], comp};
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) comp_fall_sync <= 2'b00;
+        else          comp_fall_sync <= {comp_fall_sync[0], comp};
+
+    logic [1:0] cal_sync;
+    logic       cal_last;
+    logic       cal_start;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            cal_sync <= 2'b00;
+            cal_last <= 1'b0;
+        end else begin
+            cal_sync <= {cal_sync[0], cal};
+            cal_last <= cal_sync[1];
+        end
+
+    assign cal_start = cal_sync[1] && !cal_last;
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+    phase_t      phase,      phase_d;
+    logic [1:0]  step,       step_d;
+    logic [11:0] hold,       hold_d;
+    logic [10:0] period,     period_d;
+    logic [10:0] count,      count_d;
+    logic        tripped,    tripped_d;
+    logic [11:0] held_half,  held_half_d;
+    logic        held_zero,  held_zero_d;
+    logic [2:0]  bit_index,  bit_index_d;
+    logic [6:0]  base,       base_d;
+    logic [6:0]  trim_d;
+    logic [12:0] target,     target_d;
+    logic        have_prior, have_prior_d;
+    logic [12:0] best,       best_d;
+    logic        first_in_band, first_in_band_d;
+    logic        failing,    failing_d;
+    logic [1:0]  restarts,   restarts_d;
+    logic [10:0] stored,     stored_d;
+    logic [9:0]  code_d;
+    logic        over_d,     under_d,    valid_d;
+    logic        cal_done_d, cal_fail_d;
+    kind_t       kind,       kind_d;
+
+    // -------------------------------------------------------------------------
+    // Count
+    // -------------------------------------------------------------------------
+    // A pair of counts, 2*count and 2*count + 1, is judged at the end of each
+    // period. Only the falling-edge sample comes half a period late, and it
+    // selects nothing but the trip itself.
+    logic        in_frame;
+    logic        frame_end;
+    logic        armed;
+    logic        first_pair;
+    logic        trip;
+    logic        pair_zero;
+    logic [11:0] pair_half;
+    logic [11:0] judged_half;
+    result_t     judged;
+    result_t     open_frame;
+    result_t     result;
+
+    assign in_frame   = phase != HOLD;
+    assign frame_end  = in_frame && period == FRAME_LAST;
+    assign armed      = in_frame && !tripped && period >= RAMP_START + ARM_COUNT;
+    assign first_pair = count == ARM_COUNT;
+    assign trip       = armed && (comp_rise_sync[1] || comp_fall_sync[1]);
+
+    // A comparator already high when armed reads as count 0
+    assign pair_zero  = comp_rise_sync[1] && first_pair;
+    assign pair_half  = !comp_rise_sync[1] ? {count, 1'b1} :
+                        first_pair         ? 12'd0         : {count, 1'b0};
+
+    assign judged_half = tripped ? held_half : pair_half;
+    assign judged      = judge(judged_half, tripped ? held_zero : pair_zero, 1'b0,
+                               target, best, stored);
+    assign open_frame  = judge(NO_TRIP, 1'b0, 1'b1, target, best, stored);
+    assign result      = (tripped || trip) ? judged : open_frame;
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+    logic       abandon;
+    logic       bracketed;
+    logic [6:0] bracket_code;
+    logic       bracket_wide;
+    logic       restart;
+    logic [6:0] search_code;
+
+    assign search_code = (result.notrip || result.above) ? trim : base;
+
+    always_comb begin
+        phase_d      = phase;
+        step_d       = step;
+        hold_d       = hold;
+        period_d     = period;
+        count_d      = period == RAMP_START - 11'd1 ? 11'd0 : count + 11'd1;
+        tripped_d    = tripped;
+        held_half_d  = held_half;
+        held_zero_d  = held_zero;
+        bit_index_d  = bit_index;
+        base_d       = base;
+        trim_d       = trim;
+        target_d     = target;
+        have_prior_d = have_prior;
+        best_d       = best;
+        first_in_band_d = first_in_band;
+        failing_d    = failing;
+        restarts_d   = restarts;
+        stored_d     = stored;
+        code_d       = code;
+        over_d       = over;
+        under_d      = under;
+        valid_d      = 1'b0;
+        cal_done_d   = cal_done;
+        cal_fail_d   = cal_fail;
+        abandon      = 1'b0;
+        bracketed    = 1'b0;
+        bracket_code = trim;
+        bracket_wide = 1'b0;
+        restart      = 1'b0;
+
+        if (!in_frame) begin
+            hold_d = hold + 12'd1;
+            if (hold == HOLD_LAST) begin
+                phase_d      = SETTLE;
+                have_prior_d = 1'b0;
+            end
+        end else begin
+            period_d = frame_end ? 11'd0 : period + 11'd1;
+
+            if (trip) begin
+                tripped_d   = 1'b1;
+                held_half_d = pair_half;
+                held_zero_d = pair_zero;
+            end
+
+            if (frame_end) begin
+                tripped_d = 1'b0;
+                unique case (phase)
+                    // Repeat V015 frames until two counts agree
+                    SETTLE:
+                        if (result.notrip) begin
+                            abandon = 1'b1;
+                        end else if (have_prior && result.agree) begin
+                            phase_d     = SEARCH;
+                            step_d      = 2'd0;
+                            bit_index_d = 3'd6;
+                            base_d      = 7'd0;
+                        end else begin
+                            target_d     = {1'b0, judged_half};
+                            have_prior_d = 1'b1;
+                        end
+
+                    // One bit a V015 and VREF pair, from bit 6 down
+                    SEARCH:
+                        if (step == 2'd0) begin
+                            if (result.notrip) begin
+                                abandon = 1'b1;
+                            end else begin
+                                step_d   = 2'd1;
+                                target_d = result.spanned;
+                            end
+                        end else begin
+                            step_d = 2'd0;
+                            if (bit_index == 3'd0) begin
+                                phase_d = BRACKET;
+                                trim_d  = search_code;
+                            end else begin
+                                bit_index_d = bit_index - 3'd1;
+                                base_d      = search_code;
+                                trim_d      = search_code | (7'd1 << (bit_index - 3'd1));
+                            end
+                        end
+
+                    // V015 and VREF at the found code, then at the code above it
+                    BRACKET:
+                        unique case (step)
+                            2'd0, 2'd2:
+                                if (result.notrip) begin
+                                    abandon = 1'b1;
+                                end else begin
+                                    step_d   = step + 2'd1;
+                                    target_d = result.spanned;
+                                end
+                            2'd1: begin
+                                best_d       = result.distance;
+                                first_in_band_d = result.in_band;
+                                if (trim == 7'd127) begin
+                                    bracketed    = 1'b1;
+                                    bracket_wide = !result.in_band;
+                                end else begin
+                                    step_d = 2'd2;
+                                    trim_d = trim + 7'd1;
+                                end
+                            end
+                            default: begin
+                                bracketed    = 1'b1;
+                                bracket_code = result.closer ? trim : trim - 7'd1;
+                                bracket_wide = !(first_in_band || result.in_band);
+                            end
+                        endcase
+
+                    // V015 at the kept code gives the stored count
+                    STORE:
+                        if (result.notrip) begin
+                            abandon = 1'b1;
+                        end else begin
+                            stored_d   = result.periods;
+                            cal_done_d = 1'b1;
+                            cal_fail_d = failing;
+                            phase_d    = CONVERT;
+                        end
+
+                    default: begin
+                        code_d  = result.code;
+                        over_d  = result.over;
+                        under_d = result.under;
+                        valid_d = 1'b1;
+                    end
+                endcase
+            end
+        end
+
+        // The last attempt goes on to the stored count even with a wide bracket
+        if (bracketed) begin
+            if (bracket_wide && restarts != RESTART_LIMIT) begin
+                abandon = 1'b1;
+            end else begin
+                cal_fail_d = cal_fail || bracket_wide;
+                failing_d  = bracket_wide;
+                trim_d     = bracket_code;
+                phase_d    = STORE;
+            end
+        end
+
+        // A failed attempt restarts, or after the last restart converts anyway
+        if (abandon) begin
+            cal_fail_d = 1'b1;
+            if (restarts != RESTART_LIMIT) begin
+                restarts_d = restarts + 2'd1;
+                restart    = 1'b1;
+            end else begin
+                cal_done_d = 1'b1;
+                phase_d    = CONVERT;
+            end
+        end
+
+        if (cal_start) begin
+            restarts_d = 2'd0;
+            cal_done_d = 1'b0;
+            valid_d    = 1'b0;
+            restart    = 1'b1;
+        end
+
+        if (restart) begin
+            phase_d   = HOLD;
+            step_d    = 2'd0;
+            hold_d    = 12'd0;
+            period_d  = 11'd0;
+            tripped_d = 1'b0;
+            trim_d    = TRIM_START;
+            stored_d  = EMPTY_STORE;
+            failing_d = 1'b0;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Controls, decoded from the next state
+    // -------------------------------------------------------------------------
+    logic in_frame_d;
+    logic gate_d;
+
+    always_comb begin
+        unique case (phase_d)
+            HOLD:            kind_d = NO_FRAME;
+            SEARCH, BRACKET: kind_d = step_d[0] ? HIGH_FRAME : LOW_FRAME;
+            CONVERT:         kind_d = INPUT_FRAME;
+            default:         kind_d = LOW_FRAME;
+        endcase
+    end
+
+    assign in_frame_d = phase_d != HOLD;
+    assign gate_d     = in_frame_d && period_d < GATE_CLOSE;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            phase      <= HOLD;
+            step       <= 2'd0;
+            hold       <= 12'd0;
+            period     <= 11'd0;
+            count      <= 11'd0;
+            tripped    <= 1'b0;
+            held_half  <= 12'd0;
+            held_zero  <= 1'b0;
+            bit_index  <= 3'd0;
+            base       <= 7'd0;
+            trim       <= TRIM_START;
+            target     <= 13'd0;
+            have_prior <= 1'b0;
+            best       <= 13'd0;
+            first_in_band <= 1'b0;
+            failing    <= 1'b0;
+            restarts   <= 2'd0;
+            stored     <= EMPTY_STORE;
+            code       <= 10'd0;
+            over       <= 1'b0;
+            under      <= 1'b0;
+            valid      <= 1'b0;
+            cal_done   <= 1'b0;
+            cal_fail   <= 1'b0;
+            kind       <= NO_FRAME;
+            sel_in     <= 1'b0;
+            sel_lo     <= 1'b1;
+            sel_hi     <= 1'b0;
+            rst_x      <= 1'b1;
+            rst_ramp   <= 1'b1;
+            ped        <= 1'b0;
+        end else begin
+            phase      <= phase_d;
+            step       <= step_d;
+            hold       <= hold_d;
+            period     <= period_d;
+            count      <= count_d;
+            tripped    <= tripped_d;
+            held_half  <= held_half_d;
+            held_zero  <= held_zero_d;
+            bit_index  <= bit_index_d;
+            base       <= base_d;
+            trim       <= trim_d;
+            target     <= target_d;
+            have_prior <= have_prior_d;
+            best       <= best_d;
+            first_in_band <= first_in_band_d;
+            failing    <= failing_d;
+            restarts   <= restarts_d;
+            stored     <= stored_d;
+            code       <= code_d;
+            over       <= over_d;
+            under      <= under_d;
+            valid      <= valid_d;
+            cal_done   <= cal_done_d;
+            cal_fail   <= cal_fail_d;
+            kind       <= kind_d;
+            sel_in     <= gate_d && kind_d == INPUT_FRAME;
+            sel_hi     <= gate_d && kind_d == HIGH_FRAME;
+            sel_lo     <= !in_frame_d || (gate_d && kind_d == LOW_FRAME) || period_d >= PEDESTAL;
+            rst_x      <= !in_frame_d || period_d < X_RELEASE;
+            rst_ramp   <= !in_frame_d || period_d < RAMP_START || tripped_d;
+            ped        <= in_frame_d && period_d >= PEDESTAL;
+        end
+
+endmodule
