@@ -1,16 +1,21 @@
 # ------------------------------------------------------------------------------
-# Makefile  builds of the project
+# Makefile  builds, main run and tests of the converter
 # ------------------------------------------------------------------------------
 CTRL_RTL = rtl/pyramp_ctrl_cosim.sv rtl/pyramp_ctrl.sv
 CTRL_LIB = build/ctrl/pyramp_ctrl.so
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: ctrl clean
+.PHONY: all ctrl adc test pytest signoff clean
 
-ctrl: $(CTRL_LIB)
+all: ctrl
 
+# ------------------------------------------------------------------------------
 # Controller for d_cosim
+# ------------------------------------------------------------------------------
 # vlnggen names the library after an argument ending in .v. With .sv sources
 # alone it writes build/ctrl/.so, which is renamed.
+ctrl: $(CTRL_LIB)
+
 $(CTRL_LIB): $(CTRL_RTL)
 	rm -rf build/ctrl
 	mkdir -p build/ctrl
@@ -20,5 +25,30 @@ $(CTRL_LIB): $(CTRL_RTL)
 	test -f build/ctrl/.so || { cat build/ctrl/vlnggen.log; exit 1; }
 	mv build/ctrl/.so $@
 
+# ------------------------------------------------------------------------------
+# Main run: the whole converter at the typical corner
+# ------------------------------------------------------------------------------
+adc: $(CTRL_LIB)
+	signoff sim signoff/pyramp_adc.toml adc --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+# Every configuration is run whole. SIGNOFF OPEN passes with the pending list
+# printed, and SIGNOFF FAIL stops the build.
+signoff: $(CTRL_LIB)
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration" >&2; exit 1; }
+	@for config in $(CONFIGS); do \
+		echo "=== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "=== signoff/pending"
+	@cat signoff/pending
+
 clean:
-	rm -rf build/ctrl
+	rm -rf build

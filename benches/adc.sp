@@ -1,0 +1,257 @@
+adc: whole converter with its controller, calibration and six conversions
+* ------------------------------------------------------------------------------
+* adc.sp  whole converter through d_cosim, calibration and conversions
+* ------------------------------------------------------------------------------
+.include cells/pyramp_adc.spice
+.include cells/ramp_source.spice
+.include cells/boost_amp.spice
+.include cells/sampler.spice
+.include cells/ref_divider.spice
+.include cells/comparator.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and bias
+* ------------------------------------------------------------------------------
+vdda     vdda     0        {vdd}
+vref     vref_src 0        {vref}
+rvref    vref_src vref     10
+ibias    ibias    0        {ibias}
+rbias    ibias    0        100meg
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+* 0.15 V until calibration is done, then one level a frame, stepped by the
+* counter of valid pulses below: 0.30, 0.60, 0.90, 0.90, 0.60, 0.30 V, the
+* supply and ground.
+bvin     vin_src  0  v = v(done) < {vdd/2} ? 0.15 :
++                      v(step2) < {vdd/2} ? (v(step1) < {vdd/2} ? (v(step0) < {vdd/2} ? 0.30 : 0.60)
++                                                             : 0.90)
++                                         : (v(step1) < {vdd/2} ? (v(step0) < {vdd/2} ? 0.60 : 0.30)
++                                                             : (v(step0) < {vdd/2} ? {vdd} : 0))
+rvin     vin_src  vin      10k
+
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
++        trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp pyramp_adc
+
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
+.model ctrl d_cosim simulation="$ROOT/build/ctrl/pyramp_ctrl.so"
+
+actrl    [d_clk d_rst_n d_cal d_comp]
++        [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped
++         d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++         d_valid d_done d_fail d_over d_under d_kind1 d_kind0] ctrl
+
+* 100 MHz count clock, kept digital
+vzero    zero     0        0
+aclock   zero     d_clk    clock
+.model clock d_osc cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5
++        init_phase=180 rise_delay=10p fall_delay=10p
+
+vrst_n   rst_n    0        pwl(0 0 100n 0 100.2n {vdd})
+vcal     cal      0        0
+ain      [rst_n cal comp] [d_rst_n d_cal d_comp] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* Controls into the converter, 200 ps edges
+aout     [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped
++         d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_trim6]
++        [sel_in sel_lo sel_hi rst_x rst_ramp ped
++         trim0 trim1 trim2 trim3 trim4 trim5 trim6] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++        input_load=1e-15 t_rise=200p t_fall=200p
+
+* Results, read by the measurements below
+aresult  [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
++         d_valid d_done d_fail d_over d_under]
++        [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++         valid done fail over under] logic_out
+
+* ------------------------------------------------------------------------------
+* Input stepper
+* ------------------------------------------------------------------------------
+* A ripple counter of valid pulses, held clear until calibration is done
+.model step_flop d_tff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+.model step_inv d_inverter rise_delay=10p fall_delay=10p
+ahigh    [one]    [d_one]  logic_in
+vone     one      0        {vdd}
+aclear   d_done   d_clear  step_inv
+alow     [zero]   [d_low]  logic_in
+astep0   d_one d_valid   d_low d_clear d_step0 d_step0_n step_flop
+astep1   d_one d_step0_n d_low d_clear d_step1 d_step1_n step_flop
+astep2   d_one d_step1_n d_low d_clear d_step2 d_step2_n step_flop
+astep    [d_step0 d_step1 d_step2] [step0 step1 step2] logic_out
+
+.option reltol=1e-4
+
+.control
+save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x) v(rst_ramp)
++    v(valid) v(done) v(fail) v(over) v(under)
++    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++    v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+tran 10n 440u 0 20n
+
+let half = v(vdda)[0] / 2
+let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half) + 128 * (v(code7) gt half) + 256 * (v(code8) gt half) + 512 * (v(code9) gt half)
+let trim = (v(trim0) gt half) + 2 * (v(trim1) gt half) + 4 * (v(trim2) gt half) + 8 * (v(trim3) gt half) + 16 * (v(trim4) gt half) + 32 * (v(trim5) gt half) + 64 * (v(trim6) gt half)
+
+* ------------------------------------------------------------------------------
+* Calibration
+* ------------------------------------------------------------------------------
+set failed = 0
+let t_done = -1
+meas tran t_done when v(done) = $&half rise=1
+if t_done lt 0
+  echo "error: calibration did not finish"
+  set failed = 1
+end
+
+* ------------------------------------------------------------------------------
+* Conversions
+* ------------------------------------------------------------------------------
+* Inputs of the eight frames after calibration, and the ideal codes
+compose level values 0.30 0.60 0.90 0.90 0.60 0.30 0 0
+let level[6] = v(vdda)[0]
+let vref_volts = v(vref_src)[0]
+let ideal = 1023 * (level - vref_volts / 7) / (6 * vref_volts / 7)
+let codes = vector(8) * 0 - 1
+let ends = vector(8) * 0 - 1
+
+if $failed = 0
+  let k = 0
+  while k lt 8
+    let t_end = -1
+    let index = k + 1
+    meas tran t_end when v(valid) = $&half rise=$&index
+    if t_end gt 0
+      let ends[k] = t_end
+      let t_read = t_end + 100n
+      let value = -1
+      meas tran value find code at=$&t_read
+      let codes[k] = value
+    else
+      echo "error: no result for frame $&index"
+      set failed = 1
+    end
+    let k = k + 1
+  end
+end
+
+if $failed = 0
+  let worst = 0
+  let k = 0
+  while k lt 6
+    let error = abs(codes[k] - ideal[k])
+    if error gt worst
+      let worst = error
+    end
+    let k = k + 1
+  end
+  let code_030_up = codes[0]
+  let code_060_up = codes[1]
+  let code_090_up = codes[2]
+  let code_090_down = codes[3]
+  let code_060_down = codes[4]
+  let code_030_down = codes[5]
+  let code_vdda = codes[6]
+  let code_ground = codes[7]
+  echo "code_030_up = $&code_030_up"
+  echo "code_060_up = $&code_060_up"
+  echo "code_090_up = $&code_090_up"
+  echo "code_090_down = $&code_090_down"
+  echo "code_060_down = $&code_060_down"
+  echo "code_030_down = $&code_030_down"
+  echo "code_vdda = $&code_vdda"
+  echo "code_ground = $&code_ground"
+  echo "error_lsb = $&worst"
+
+  * Rails: full scale with over, then zero with under
+  let t_over = ends[6] + 100n
+  let t_under = ends[7] + 100n
+  let over_flag = -1
+  let under_flag = -1
+  meas tran over_flag find v(over) at=$&t_over
+  meas tran under_flag find v(under) at=$&t_under
+  let rail_errors = (code_vdda ne 1023) + (over_flag lt half) + (code_ground ne 0) + (under_flag lt half)
+  echo "rail_errors = $&rail_errors"
+
+  * Supply and reference over the first 0.60 V frame
+  let t_start = ends[1] - 12u
+  let t_stop = ends[1]
+  let idd = 0
+  let iref = 0
+  let vpin = 0
+  meas tran idd avg i(vdda) from=$&t_start to=$&t_stop
+  meas tran iref avg i(vref) from=$&t_start to=$&t_stop
+  meas tran vpin avg v(vref) from=$&t_start to=$&t_stop
+  let idd_ua = -1e6 * idd
+  let vref_ua = -1e6 * iref
+  echo "idd_ua = $&idd_ua"
+  echo "vref_ua = $&vref_ua"
+  echo "vref_pin_v = $&vpin"
+
+  * Ramp residue as the ramp is released after the frame with no trip, against
+  * the level after a frame that tripped
+  let t_free = ends[6] + 839n
+  let t_tripped = ends[1] + 839n
+  let ramp_free = 0
+  let ramp_tripped = 0
+  meas tran ramp_free find v(xadc.ramp) at=$&t_free
+  meas tran ramp_tripped find v(xadc.ramp) at=$&t_tripped
+  let ramp_residue_mv = 1000 * abs(ramp_free - ramp_tripped)
+  echo "ramp_residue_mv = $&ramp_residue_mv"
+
+  let t_last = ends[7] + 100n
+  let final_trim = 0
+  meas tran final_trim find trim at=$&t_last
+  echo "trim = $&final_trim"
+  let fail_flag = 0
+  meas tran fail_flag find v(fail) at=$&t_last
+  let cal_fail = fail_flag gt half
+  echo "cal_fail = $&cal_fail"
+end
+
+* ------------------------------------------------------------------------------
+* VB at X release
+* ------------------------------------------------------------------------------
+* Each frame's VB at period 80 against its own settled level at period 1195
+if $failed = 0
+  let residue = 0
+  let frame = 1
+  let t_release = 0
+  while frame lt 60
+    let t_release = -1
+    meas tran t_release when v(rst_x) = $&half fall=$&frame
+    if t_release lt 0
+      break
+    end
+    let t_settled = t_release + 11.15u
+    if t_settled gt ends[7]
+      break
+    end
+    let vb_release = 0
+    let vb_settled = 0
+    meas tran vb_release find v(xadc.vb) at=$&t_release
+    meas tran vb_settled find v(xadc.vb) at=$&t_settled
+    let deviation = abs(vb_release - vb_settled)
+    if deviation gt residue
+      let residue = deviation
+    end
+    let frame = frame + 1
+  end
+  if frame gt 20
+    let vb_residue_uv = 1e6 * residue
+    echo "vb_frames = $&frame"
+    echo "vb_residue_uv = $&vb_residue_uv"
+  else
+    echo "error: only $&frame frames found for the VB residue"
+  end
+end
+.endc
+.end
