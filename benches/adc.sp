@@ -134,7 +134,7 @@ if $failed = 0
       let t_read = t_end + 100n
       let value = -1
       meas tran value find code at=$&t_read
-      let codes[k] = value
+      let codes[k] = floor(value + 0.5)
     else
       echo "error: no result for frame $&index"
       set failed = 1
@@ -210,6 +210,7 @@ if $failed = 0
   let t_last = ends[7] + 100n
   let final_trim = 0
   meas tran final_trim find trim at=$&t_last
+  let final_trim = floor(final_trim + 0.5)
   echo "trim = $&final_trim"
   let fail_flag = 0
   meas tran fail_flag find v(fail) at=$&t_last

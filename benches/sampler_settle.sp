@@ -1,0 +1,213 @@
+sampler_settle: X reset and C_s sampling after a frame of another source
+* ------------------------------------------------------------------------------
+* sampler_settle.sp  X and C_s settling and VIN leg leakage
+* ------------------------------------------------------------------------------
+.include cells/ref_divider.spice
+.include cells/sampler.spice
+.include cells/comparator.spice
+
+* ------------------------------------------------------------------------------
+* Frame sequence
+* ------------------------------------------------------------------------------
+* Five 12 us frames. Pattern 0 is V015, VREF, VIN, V015, VIN and pattern 1 is
+* VREF, V015, VIN, VREF, VIN, so that every run has VIN after both references.
+.param vin_level = 0.15
+.param pattern   = 0
+.param frame     = 12u
+
+.param lo1 = {1 - pattern}   hi1 = {pattern}
+.param lo2 = {pattern}       hi2 = {1 - pattern}
+.param lo4 = {1 - pattern}   hi4 = {pattern}
+
+* Ramp reset 100 ns after the nominal trip, as the controller does on the
+* comparator. The ramp runs at 88 mV/us and trips at V_sel - 0.75 V015.
+.param slope = 88e3
+.param v015_nominal = {vref/7}
+.param ramp_on = 840n
+.param trip1 = {ramp_on + 100n + (lo1*v015_nominal + hi1*vref - 0.75*v015_nominal)/slope}
+.param trip2 = {ramp_on + 100n + (lo2*v015_nominal + hi2*vref - 0.75*v015_nominal)/slope}
+.param trip3 = {ramp_on + 100n + (vin_level - 0.75*v015_nominal)/slope}
+.param trip4 = {ramp_on + 100n + (lo4*v015_nominal + hi4*vref - 0.75*v015_nominal)/slope}
+
+.param t2 = {frame}   t3 = {2*frame}   t4 = {3*frame}   t5 = {4*frame}
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vdda    vdda     0     {vdd}
+vref    vref_src 0     {vref}
+rref    vref_src vref  10
+vin     vin_src  0     {vin_level}
+rin     vin_src  vin   10k
+
+* Comparator bias, standing in for the IBCMP leg of the ramp source
+ibias   vdda     ib    5u
+rbias   vdda     ib    100meg
+
+* ------------------------------------------------------------------------------
+* Frame controls, 10 ns periods and 200 ps edges
+* ------------------------------------------------------------------------------
+vrst_x  rst_x_drv   0  pulse({vdd} 0 800n 200p 200p {frame - 800.2n} {frame})
+vped    ped_drv     0  pulse(0 {vdd} 820n 200p 200p {frame - 820.2n} {frame})
+
+vsel_lo sel_lo_drv  0  pwl(0 {lo1*vdd}
++  810n {lo1*vdd}  810.2n 0  820n 0  820.2n {vdd}
++  {t2} {vdd}  {t2 + 0.2n} {lo2*vdd}  {t2 + 810n} {lo2*vdd}  {t2 + 810.2n} 0  {t2 + 820n} 0  {t2 + 820.2n} {vdd}
++  {t3} {vdd}  {t3 + 0.2n} 0          {t3 + 820n} 0                                     {t3 + 820.2n} {vdd}
++  {t4} {vdd}  {t4 + 0.2n} {lo4*vdd}  {t4 + 810n} {lo4*vdd}  {t4 + 810.2n} 0  {t4 + 820n} 0  {t4 + 820.2n} {vdd}
++  {t5} {vdd}  {t5 + 0.2n} 0          {t5 + 820n} 0                                     {t5 + 820.2n} {vdd})
+
+vsel_hi sel_hi_drv  0  pwl(0 {hi1*vdd}
++  810n {hi1*vdd}  810.2n 0
++  {t2} 0  {t2 + 0.2n} {hi2*vdd}  {t2 + 810n} {hi2*vdd}  {t2 + 810.2n} 0
++  {t4} 0  {t4 + 0.2n} {hi4*vdd}  {t4 + 810n} {hi4*vdd}  {t4 + 810.2n} 0)
+
+vsel_in sel_in_drv  0  pwl(0 0
++  {t3} 0  {t3 + 0.2n} {vdd}  {t3 + 810n} {vdd}  {t3 + 810.2n} 0
++  {t5} 0  {t5 + 0.2n} {vdd}  {t5 + 810n} {vdd}  {t5 + 810.2n} 0)
+
+vrst_rp rst_ramp_drv 0 pwl(0 {vdd}
++  {ramp_on} {vdd}       {ramp_on + 0.2n} 0       {trip1} 0       {trip1 + 0.2n} {vdd}
++  {t2 + ramp_on} {vdd}  {t2 + ramp_on + 0.2n} 0  {t2 + trip2} 0  {t2 + trip2 + 0.2n} {vdd}
++  {t3 + ramp_on} {vdd}  {t3 + ramp_on + 0.2n} 0  {t3 + trip3} 0  {t3 + trip3 + 0.2n} {vdd}
++  {t4 + ramp_on} {vdd}  {t4 + ramp_on + 0.2n} 0  {t4 + trip4} 0  {t4 + trip4 + 0.2n} {vdd})
+
+* Controller output resistance
+rrst_x  rst_x_drv    rst_x    1k
+rped    ped_drv      ped      1k
+rsel_lo sel_lo_drv   sel_lo   1k
+rsel_hi sel_hi_drv   sel_hi   1k
+rsel_in sel_in_drv   sel_in   1k
+rrst_rp rst_ramp_drv rst_ramp 1k
+
+* ------------------------------------------------------------------------------
+* Ramp
+* ------------------------------------------------------------------------------
+* 1.03 uA into 11.1 pF plus the 0.57 pF that C_c presents, about 88 mV/us
+iramp   vdda     ramp  1.03u
+cramp   ramp     0     11.1p
+xreset  ramp     rst_ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+xdiv    vref 0 v015 vb ref_divider
+xs      vdda 0 vin v015 vref vb ramp x sel_in sel_lo sel_hi rst_x ped sampler
+xc      vdda 0 x vb ib out comparator
+cout    out  0 5f
+
+* Tight tolerances, because X is read in microvolts and reltol=1e-5 leaves
+* about 3 uV of solver noise on it
+.option reltol=1e-6 vntol=1e-8 abstol=1e-15
+
+.control
+save v(x) v(vb) v(xs.bottom) v(v015) v(vref) v(vin_src) vin#branch
+
+set failed = 0
+let x_worst    = 0
+let cs_worst   = 0
+let leak_worst = 0
+let frame = 12e-6
+
+* Pattern 0 for the two low levels, pattern 1 for the two high ones
+foreach level 0.15 0.60 0.90 1.05
+  if $level < 0.7
+    set pattern = 0
+  else
+    set pattern = 1
+  end
+  alterparam vin_level = $level
+  alterparam pattern = $pattern
+  reset
+  tran 1n 48.83u 0 2n
+
+  let frame_index = 2
+  while frame_index <= 5
+    let start = (frame_index - 1)*frame
+
+    * X just before RST_X falls, C_s just before the selected gate opens, and
+    * the VIN current after the edge currents of the frame start have decayed
+    let x_time = start + 800n
+    let cs_time = start + 810n
+    let leak_from = start + 400n
+    let leak_to = start + 790n
+
+    * Selected source, 0 for V015, 1 for VREF, 2 for VIN
+    if frame_index = 3 or frame_index = 5
+      let kind = 2
+    else
+      if (frame_index = 2 and $pattern = 0) or (frame_index = 4 and $pattern = 1)
+        let kind = 1
+      else
+        let kind = 0
+      end
+    end
+
+    let x_error = -1
+    let cs_error = -1
+    let x_at = -1e3
+    let vb_at = -1e3
+    let bottom_at = -1e3
+    let source_at = -1e3
+    meas tran x_at find v(x) at=$&x_time
+    meas tran vb_at find v(vb) at=$&x_time
+    meas tran bottom_at find v(xs.bottom) at=$&cs_time
+    * VIN is taken ahead of its 10 kOhm. VREF is taken at the pin, because
+    * the divider's 10 uA drops 0.1 mV across its 10 Ohm for every tap alike.
+    if kind = 0
+      meas tran source_at find v(v015) at=$&cs_time
+    end
+    if kind = 1
+      meas tran source_at find v(vref) at=$&cs_time
+    end
+    if kind = 2
+      meas tran source_at find v(vin_src) at=$&cs_time
+    end
+
+    if x_at > -1e2 and vb_at > -1e2
+      let x_error = abs(x_at - vb_at)*1e6
+      if x_error > x_worst
+        let x_worst = x_error
+      end
+    else
+      echo "error: no X reading in frame $&frame_index of vin $level"
+      set failed = 1
+    end
+
+    if bottom_at > -1e2 and source_at > -1e2
+      let cs_error = abs(bottom_at - source_at)*1e3
+      if cs_error > cs_worst
+        let cs_worst = cs_error
+      end
+    else
+      echo "error: no C_s reading in frame $&frame_index of vin $level"
+      set failed = 1
+    end
+
+    * VIN leg off in the reference frames
+    if kind < 2
+      let leak = -1e3
+      meas tran leak avg i(vin) from=$&leak_from to=$&leak_to
+      if leak > -1e2
+        let leak_na = abs(leak)*1e9
+        if leak_na > leak_worst
+          let leak_worst = leak_na
+        end
+      else
+        echo "error: no VIN current reading in frame $&frame_index of vin $level"
+        set failed = 1
+      end
+    end
+
+    echo "vin $level frame $&frame_index source $&kind: X $&x_error uV, C_s $&cs_error mV"
+    let frame_index = frame_index + 1
+  end
+end
+
+if $failed = 0
+  echo "x_residue_uv = $&x_worst"
+  echo "cs_error_mv = $&cs_worst"
+  echo "vin_leak_na = $&leak_worst"
+end
+.endc
+.end

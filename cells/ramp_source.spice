@@ -1,0 +1,94 @@
+* ------------------------------------------------------------------------------
+* ramp_source.spice  trimmed ramp current with regulated cascode
+* ------------------------------------------------------------------------------
+.subckt ramp_source VDDA VSSA IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++ RST RAMP GB GC IBCMP
+
+* ------------------------------------------------------------------------------
+* Control buffers
+* ------------------------------------------------------------------------------
+* Minimum inverters. A high TRIMk pulls the gate of its PMOS switch low.
+xt0_p   trim_n0 TRIM0   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0_n   trim_n0 TRIM0   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xt1_p   trim_n1 TRIM1   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1_n   trim_n1 TRIM1   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xt2_p   trim_n2 TRIM2   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2_n   trim_n2 TRIM2   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xt3_p   trim_n3 TRIM3   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3_n   trim_n3 TRIM3   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xt4_p   trim_n4 TRIM4   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt4_n   trim_n4 TRIM4   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xt5_p   trim_n5 TRIM5   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt5_n   trim_n5 TRIM5   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xt6_p   trim_n6 TRIM6   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt6_n   trim_n6 TRIM6   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Two inverters, so that a high RST closes the reset switch
+xr1_p   rst_n   RST     VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1_n   rst_n   RST     VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr2_p   rst_g   rst_n   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2_n   rst_g   rst_n   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Current mirror
+* ------------------------------------------------------------------------------
+* Unit 2/16 um, 3.9 nA in weak inversion. Its 32 um2 holds the unit mismatch
+* near 1.8% at tt, and its saturation voltage stays under the 0.2 V across it.
+xdiode  IBIAS   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=254 mult=254 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbase   s       IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=190 mult=190 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Binary trim legs
+xleg0   leg0    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg1   leg1    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=2  mult=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg2   leg2    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=4  mult=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg3   leg3    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=8  mult=8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg4   leg4    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg5   leg5    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg6   leg6    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Long switches, so that an open one leaks little of its leg into S
+xsw0    s       trim_n0 leg0  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw1    s       trim_n1 leg1  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw2    s       trim_n2 leg2  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw3    s       trim_n3 leg3  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw4    s       trim_n4 leg4  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw5    s       trim_n5 leg5  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw6    s       trim_n6 leg6  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Regulated cascode
+* ------------------------------------------------------------------------------
+* Short and wide, because the long-channel threshold would put GC under
+* 0.4 V at ss_cold. The well on S removes the body effect.
+xcasc   RAMP    GC      s     s     sky130_fd_pr__pfet_01v8  w=40   l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+xboost  VDDA    VSSA    ref   s     GB    ibamp  boost_amp
+
+* ------------------------------------------------------------------------------
+* S reference and bias sinks
+* ------------------------------------------------------------------------------
+* 64 units (0.25 uA) into an NMOS diode, whose sinks set the reference drop
+* (0.75 uA), the amplifier bias (1 uA) and the IBCMP mirror (0.5 uA)
+xfeed   nbias   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndiode nbias   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnref   ref     nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    m=3  mult=3  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnamp   ibamp   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    m=4  mult=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncmp   cmp_d   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    m=2  mult=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 0.2 V at 0.75 uA
+xrref   VDDA    ref     VSSA  sky130_fd_pr__res_high_po_0p35 l=254
+
+* ------------------------------------------------------------------------------
+* Comparator bias
+* ------------------------------------------------------------------------------
+* Ten copies of a 0.5 uA diode give 5 uA
+xcmpd   cmp_d   cmp_d   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmp    IBCMP   cmp_d   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=2    m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Ramp reset
+* ------------------------------------------------------------------------------
+* About 2 kOhm at ss_cold, 0.04 nA off at 1 V and ff_hot
+xreset  RAMP    rst_g   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends ramp_source
