@@ -196,10 +196,11 @@ if $failed = 0
   echo "vref_ua = $&vref_ua"
   echo "vref_pin_v = $&vpin"
 
-  * Ramp residue as the ramp is released after the frame with no trip, against
-  * the level after a frame that tripped
-  let t_free = ends[6] + 839n
-  let t_tripped = ends[1] + 839n
+  * Ramp left by the reset after the frame with no trip, against the frame
+  * after a trip. It is read at period 81.5, before the pedestal step at
+  * period 82 kicks the ramp through C_c.
+  let t_free = ends[6] + 815n
+  let t_tripped = ends[1] + 815n
   let ramp_free = 0
   let ramp_tripped = 0
   meas tran ramp_free find v(xadc.ramp) at=$&t_free
@@ -221,34 +222,34 @@ end
 * ------------------------------------------------------------------------------
 * VB at X release
 * ------------------------------------------------------------------------------
-* Each frame's VB at period 80 against its own settled level at period 1195
+* VB just before X is released in every frame, against the first frame, whose
+* X reset has been closed since power-up
 if $failed = 0
   let residue = 0
+  let vb_first = 0
   let frame = 1
-  let t_release = 0
   while frame lt 60
     let t_release = -1
     meas tran t_release when v(rst_x) = $&half fall=$&frame
     if t_release lt 0
       break
     end
-    let t_settled = t_release + 11.15u
-    if t_settled gt ends[7]
-      break
-    end
+    let t_before = t_release - 2n
     let vb_release = 0
-    let vb_settled = 0
-    meas tran vb_release find v(xadc.vb) at=$&t_release
-    meas tran vb_settled find v(xadc.vb) at=$&t_settled
-    let deviation = abs(vb_release - vb_settled)
+    meas tran vb_release find v(xadc.vb) at=$&t_before
+    if frame eq 1
+      let vb_first = vb_release
+    end
+    let deviation = abs(vb_release - vb_first)
     if deviation gt residue
       let residue = deviation
     end
     let frame = frame + 1
   end
   if frame gt 20
+    let vb_frames = frame - 1
     let vb_residue_uv = 1e6 * residue
-    echo "vb_frames = $&frame"
+    echo "vb_frames = $&vb_frames"
     echo "vb_residue_uv = $&vb_residue_uv"
   else
     echo "error: only $&frame frames found for the VB residue"

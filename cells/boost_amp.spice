@@ -45,8 +45,9 @@ xsink_r sink_r  mirror  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=2   l=2   ad=0.58
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* Dominant pole of the loop. Tied to VDDA, because the cascode it drives has
-* its source near VDDA.
-xcomp   OUT     VDDA    sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Dominant pole of the loop, split between the rails so that OUT starts near
+* mid-supply at power-up and slews little to its working level
+xcomp_p OUT     VDDA    sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcomp_n OUT     VSSA    sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 .ends boost_amp

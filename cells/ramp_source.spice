@@ -34,17 +34,17 @@ xr2_n   rst_g   rst_n   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.
 * ------------------------------------------------------------------------------
 * Unit 2/16 um, 3.9 nA in weak inversion. Its 32 um2 holds the unit mismatch
 * near 1.8% at tt, and its saturation voltage stays under the 0.2 V across it.
-xdiode  IBIAS   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=254 mult=254 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbase   s       IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=190 mult=190 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode  IBIAS   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=254 mult=254 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbase   s       IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=190 mult=190 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Binary trim legs
-xleg0   leg0    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1   leg1    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=2  mult=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2   leg2    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=4  mult=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg3   leg3    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=8  mult=8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg4   leg4    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg5   leg5    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg6   leg6    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg0   leg0    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xleg1   leg1    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xleg2   leg2    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=4  mult=4  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xleg3   leg3    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=8  mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xleg4   leg4    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xleg5   leg5    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xleg6   leg6    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=64 mult=64 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Long switches, so that an open one leaks little of its leg into S
 xsw0    s       trim_n0 leg0  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -69,11 +69,11 @@ xboost  VDDA    VSSA    ref   s     GB    ibamp  boost_amp
 * ------------------------------------------------------------------------------
 * 64 units (0.25 uA) into an NMOS diode, whose sinks set the reference drop
 * (0.75 uA), the amplifier bias (1 uA) and the IBCMP mirror (0.5 uA)
-xfeed   nbias   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=16   m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndiode nbias   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnref   ref     nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    m=3  mult=3  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnamp   ibamp   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    m=4  mult=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncmp   cmp_d   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=8    m=2  mult=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed   nbias   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xndiode nbias   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnref   ref     nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnamp   ibamp   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncmp   cmp_d   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    m=8  mult=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 0.2 V at 0.75 uA
 xrref   VDDA    ref     VSSA  sky130_fd_pr__res_high_po_0p35 l=254

@@ -91,7 +91,7 @@ it. A row, test or run that is not built yet says so, and its part stands in
    * - R9
      - Narrow divider segments give 1.4 mV sigma on V015, 1.3 LSB at 0.30 V.
      - costs margin
-     - Segments 1.4 um wide or more.
+     - Segments 2.85 um wide (res_high_po_2p85), 0.15 LSB sigma at 0.30 V.
      - Row ``divider_match`` (ref_match bench, mismatch samples). Also
        ``code_error_mismatch``.
    * - R10
