@@ -196,17 +196,21 @@ if $failed = 0
   echo "vref_ua = $&vref_ua"
   echo "vref_pin_v = $&vpin"
 
-  * Ramp left by the reset after the frame with no trip, against the frame
-  * after a trip. It is read at period 81.5, before the pedestal step at
-  * period 82 kicks the ramp through C_c.
-  let t_free = ends[6] + 815n
-  let t_tripped = ends[1] + 815n
+  * Ramp left by the reset after the frame with no trip (VDDA), against the
+  * frame after a trip (0.60 V). Valid rises at period 0, and the ramp is read
+  * at period 79.5, half a period before X is released. Up to then only the
+  * reset acts on the ramp, so what is left of the last frame is largest there.
+  * From period 81 the input gate and the pedestal kick the ramp through C_c
+  * by amounts that follow the new input (0 V against 0.90 V here), not the
+  * last frame.
+  let t_free = ends[6] + 795n
+  let t_tripped = ends[1] + 795n
   let ramp_free = 0
   let ramp_tripped = 0
   meas tran ramp_free find v(xadc.ramp) at=$&t_free
   meas tran ramp_tripped find v(xadc.ramp) at=$&t_tripped
-  let ramp_residue_mv = 1000 * abs(ramp_free - ramp_tripped)
-  echo "ramp_residue_mv = $&ramp_residue_mv"
+  let ramp_residue_uv = 1e6 * abs(ramp_free - ramp_tripped)
+  echo "ramp_residue_uv = $&ramp_residue_uv"
 
   let t_last = ends[7] + 100n
   let final_trim = 0
@@ -227,11 +231,21 @@ end
 if $failed = 0
   let residue = 0
   let vb_first = 0
+  * Falls of RST_X in the run, counted on the vector so that no measure is
+  * asked for a fall that does not exist
+  let rst_high = v(rst_x) gt half
+  let points = length(rst_high)
+  let last_but_one = points - 2
+  let last = points - 1
+  let fall_points = rst_high[0,$&last_but_one] * (1 - rst_high[1,$&last])
+  let releases = floor(mean(fall_points) * (points - 1) + 0.5)
   let frame = 1
-  while frame lt 60
+  while frame le releases
     let t_release = -1
     meas tran t_release when v(rst_x) = $&half fall=$&frame
     if t_release lt 0
+      echo "error: release $&frame of $&releases not found"
+      set failed = 1
       break
     end
     let t_before = t_release - 2n
@@ -246,13 +260,14 @@ if $failed = 0
     end
     let frame = frame + 1
   end
-  if frame gt 20
-    let vb_frames = frame - 1
-    let vb_residue_uv = 1e6 * residue
-    echo "vb_frames = $&vb_frames"
-    echo "vb_residue_uv = $&vb_residue_uv"
+  if releases gt 20
+    if $failed = 0
+      let vb_residue_uv = 1e6 * residue
+      echo "vb_frames = $&releases"
+      echo "vb_residue_uv = $&vb_residue_uv"
+    end
   else
-    echo "error: only $&frame frames found for the VB residue"
+    echo "error: only $&releases frames found for the VB residue"
   end
 end
 .endc

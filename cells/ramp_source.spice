@@ -32,19 +32,21 @@ xr2_n   rst_g   rst_n   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.
 * ------------------------------------------------------------------------------
 * Current mirror
 * ------------------------------------------------------------------------------
-* Unit 2/16 um, 3.9 nA in weak inversion. Its 32 um2 holds the unit mismatch
-* near 1.8% at tt, and its saturation voltage stays under the 0.2 V across it.
-xdiode  IBIAS   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=254 mult=254 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbase   s       IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=190 mult=190 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Unit 6/6 um, 3.9 nA in weak inversion, so that it saturates well inside the
+* 0.2 V across it. Its 36 um2 holds the unit sigma near 1.9% at tt. A larger
+* unit would slow the bias node past the start-up limit, because its 603
+* units hang on the gate of a 1 uA diode.
+xdiode  IBIAS   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=254 mult=254 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbase   s       IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=190 mult=190 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Binary trim legs
-xleg0   leg0    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    ad=1.45 as=1.45 pd=10.58 ps=10.58
-xleg1   leg1    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xleg2   leg2    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=4  mult=4  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xleg3   leg3    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=8  mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xleg4   leg4    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xleg5   leg5    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xleg6   leg6    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=64 mult=64 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xleg0   leg0    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xleg1   leg1    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=2  mult=2  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xleg2   leg2    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=4  mult=4  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xleg3   leg3    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=8  mult=8  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xleg4   leg4    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=16 mult=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xleg5   leg5    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=32 mult=32 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xleg6   leg6    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=64 mult=64 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Long switches, so that an open one leaks little of its leg into S
 xsw0    s       trim_n0 leg0  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -67,13 +69,15 @@ xboost  VDDA    VSSA    ref   s     GB    ibamp  boost_amp
 * ------------------------------------------------------------------------------
 * S reference and bias sinks
 * ------------------------------------------------------------------------------
-* 64 units (0.25 uA) into an NMOS diode, whose sinks set the reference drop
-* (0.75 uA), the amplifier bias (1 uA) and the IBCMP mirror (0.5 uA)
-xfeed   nbias   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=5    l=6    m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xndiode nbias   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnref   ref     nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnamp   ibamp   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncmp   cmp_d   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=4    m=8  mult=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 32 units (0.125 uA) into an NMOS diode, whose sinks set the reference drop
+* (0.75 uA), the amplifier bias (1 uA) and the IBCMP mirror (0.5 uA). The
+* NMOS units are small, so that the feed charges their gates within 1 us at
+* power-up.
+xfeed   nbias   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=32 mult=32 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xndiode nbias   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=2    ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnref   ref     nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=2    m=6  mult=6  ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnamp   ibamp   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=2    m=8  mult=8  ad=0.15 as=0.15 pd=1.58 ps=1.58
+xncmp   cmp_d   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=2    m=4  mult=4  ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * 0.2 V at 0.75 uA
 xrref   VDDA    ref     VSSA  sky130_fd_pr__res_high_po_0p35 l=254
@@ -88,7 +92,8 @@ xcmp    IBCMP   cmp_d   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=2    m=10 
 * ------------------------------------------------------------------------------
 * Ramp reset
 * ------------------------------------------------------------------------------
-* About 2 kOhm at ss_cold, 0.04 nA off at 1 V and ff_hot
+* About 2 kOhm at ss_cold, and 0.04 nA off at 1 V and ff_hot, which adds
+* straight to the ramp flatness
 xreset  RAMP    rst_g   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ramp_source

@@ -54,3 +54,43 @@ at most 1.8 uV.
 against 1.0 LSB). Segments of res_high_po_2p85 of the same resistance halve
 it to 0.146 LSB sigma (3 sigma 0.42 LSB). The divider draws 9.99 uA at tt,
 9.07 uA at ss_cold and 11.0 uA at ff_hot.
+
+4 Ramp source
+=============
+
+**Start-up near the limit.** The bias node carries the gates of every mirror
+unit, and the NMOS sinks of the S reference, the amplifier and IBCMP hung on a
+feed of a quarter of the bias through long 1/4 um units. The feed now carries
+32 units (0.125 uA) into 0.5/2 um units, which charge within 1 us, and the
+mirror unit is 6/6 um, so that it saturates well inside the 0.2 V across it.
+ramp_startup then reads 15.8 us at tt, 15.4 us at ss_cold and 18.1 us at
+ff_hot against 20 us (``signoff sim ... ramp_startup``, each corner).
+
+**Ringing in the start-up testbench.** With the hold source straight on the
+cascode drain, the ramp current rang by 0.2% between time steps, which the
+0.1% settling test read as late settling. The testbench now holds RAMP at
+0.5 V through 1 kOhm against C_ramp (11.7 pF), as the reset switch and the
+capacitor load it in the converter.
+
+**Ramp residue read at the wrong time.** The adc testbench first read the
+ramp at period 81.5 of the frame after the VDDA frame and of the frame after a
+0.60 V frame, and found 0.26 mV at tt and 0.37 mV at ff_hot against 0.2 mV.
+The ramp itself had settled: written out at tt, it sat within 3.4 uV of the
+other frame at period 80 (its reset level, 2.28 mV, is the ramp current
+through the switch). The difference came from the input gate, which closes at
+period 81 and kicks X, and through C_c the ramp, by an amount that follows the
+new input (0 V after the VDDA frame, 0.90 V after the 0.60 V frame); the
+reset takes the kick out with a 23 ns time constant, so 5 ns later most of it
+was still there. The residue that the review names is what the last frame
+leaves, which is largest just before X is released, so the testbench reads it
+at period 79.5. It then reads 1.8 uV at tt, 0.73 uV at ss_cold and 2.3 uV at
+ff_hot (``signoff sim signoff/pyramp_adc.toml adc``, each corner).
+
+5 Whole-converter testbench (continued)
+=======================================
+
+**Counting frames by a measure that fails.** The VB residue loop asked for
+the next fall of RST_X until a measure found none. ``signoff`` takes a failed
+measure that other lines use as a run that cannot measure, and judged no row
+of the bench. The falls are now counted on the vector first, and a fall that
+is then not found is an error.

@@ -99,8 +99,12 @@ it. A row, test or run that is not built yet says so, and its part stands in
        no trip.
      - minor
      - Reset time constant under 85 ns at ss_cold.
-     - Row ``ramp_residue`` (adc bench, ``ramp_residue_mv`` at period 84 of
-       the frame after the VDDA frame, every corner).
+     - Row ``ramp_residue`` (adc bench, ``ramp_residue_uv``, every corner):
+       the ramp at period 79.5 of the frame after the VDDA frame against the
+       frame after a 0.60 V frame. Up to X release only the reset acts on
+       the ramp, so the residue is largest there; from period 81 the input
+       gate and the pedestal kick the ramp by amounts that follow the new
+       input.
    * - R11
      - The ramp current noise was under-counted.
      - minor
