@@ -94,3 +94,16 @@ the next fall of RST_X until a measure found none. ``signoff`` takes a failed
 measure that other lines use as a run that cannot measure, and judged no row
 of the bench. The falls are now counted on the vector first, and a fall that
 is then not found is an error.
+
+**d_cosim ahead of the analog time.** Each adc run prints "XSPICE time is
+behind vtime" 18 to 95 times (``signoff run signoff/pyramp_adc.toml``, the
+nominal runs and the ten mismatch samples): d_cosim cannot step the
+controller back, and after a rejected analog step the controller stands at a
+clock edge up to 16 ns past the accepted analog time. Every such time read
+from the logs is a whole clock period. An input edge that fell inside such a
+gap would be handed to the controller after the clock edge it missed, and
+d_cosim then prints "simulated event is in the past"; no run printed it, so
+no comparator or clock edge was taken out of order. Output delays are counted
+from the controller's own time, so the control edges fall where the
+controller put them. The message is left as it is; a run that prints the
+second one is to be read as suspect.

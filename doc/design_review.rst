@@ -109,7 +109,8 @@ it. A row, test or run that is not built yet says so, and its part stands in
      - The ramp current noise was under-counted.
      - minor
      - Noise budget restated, 0.28 LSB rms.
-     - ``transition_noise`` of the model, not built yet.
+     - Stretch row ``transition_noise`` of the model, not built yet (pending
+       as ``stretch_rows_model``).
 
 2 Second review
 ===============

@@ -31,13 +31,39 @@ The analog top `pyramp_adc` holds the four leaf blocks below and the ramp capaci
 
 ## 2 Results
 
-RESULTS_TABLE
+All figures below are from one run of `signoff run signoff/pyramp_adc.toml` on 2026-12-25, on the schematic netlists (no block is drawn or extracted yet, and the behavioural model is not written). The figures were typed from that run's build/signoff/pyramp_adc/spec/values.csv, and the codes, the trim and the supply current away from tt from the adc testbench's own logs of the same run (build/signoff/pyramp_adc/spec/adc/CORNER/run.log). The mismatch set is ten fixed-seed samples at tt (thirty for the divider).
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| Error of 0.30, 0.60, 0.90 V after calibration | at most 4 LSB | 0.5 | 0.5 | 0.5 | schematic |
+| Same, mismatch set at tt (10 samples) | at most 4 LSB | 0.5 to 1.5 | | | schematic |
+| Codes of 0.30, 0.60, 0.90 V | | 170, 511, 852 | 170, 511, 852 | 170, 511, 853 | schematic |
+| Analog supply current during conversion | at most 130 uA at tt | 35.8 | 31.8 | 41.7 | schematic |
+| Trim code after calibration | | 81 | 120 | 46 | schematic |
+| Wrong code or flag at ground and at VDDA | 0 | 0 | 0 | 0 | schematic |
+| cal_fail after start-up calibration | 0 | 0 | 0 | 0 | schematic |
+| Ramp current change from 0 to 1.0 V | at most 0.2 % | 0.00017 | 0.00017 | 0.00535 | schematic |
+| Boost-loop phase margin | at least 60 deg | 69.1 | 72.6 | 68.2 | schematic |
+| Ramp start-up to 0.1 % | at most 20 us | 15.8 | 15.4 | 18.1 | schematic |
+| Comparator delay variation over the input range | at most 3 ns | 0.008 | 0.041 | 0.006 | schematic |
+| VB residue when X is released | at most 25 uV | 2.0 | 1.8 | 9.0 | schematic |
+| Ramp residue before X is released | at most 200 uV | 1.8 | 0.73 | 2.3 | schematic |
+| X against VB when X is released | at most 40 uV | 0.7 | 1.6 | 0.8 | schematic |
+| C_s against the selected input when the gate opens | at most 0.1 mV | 0.013 | 0.015 | 0.037 | schematic |
+| VIN pin current with its leg off | at most 10 nA | 0.0015 | 0.0013 | 0.026 | schematic |
+| Cascode gate headroom at trim 127 | at least 0.4 V | 0.84 | 0.44 | 1.31 | schematic |
+| 0.30 V error from the V015 tap, 3 sigma (30 samples) | at most 1 LSB | 0.46 | | | schematic |
+| INL, DNL, model agreement, controller bench and flow rows | see the specification | not built | | | |
+
+The verdict of that run is SIGNOFF OPEN: every row not met or not built yet stands in signoff/pending with its reason.
 
 ## 3 Use
 
 The main job runs the whole converter at the typical corner: calibration, then 0.30, 0.60 and 0.90 V in both orders, the supply and ground, printing each code, the error in LSB, the trim and the supply current.
 
     make adc
+
+`make adc` runs the nominal converter at tt and its ten mismatch samples, side by side where cores are free. One run of the converter takes 27 s on one ngspice thread (`set num_threads=1`, the nominal tt deck of `signoff run signoff/pyramp_adc.toml`, timed on 2026-12-25 on this project's 8-core build machine); the whole `signoff run` took 1 min 41 s there.
 
 The tests run the measurement's unit tests and then `signoff run`, whole, on each configuration in signoff/.
 
