@@ -30,7 +30,8 @@ wrote ``.so``. The Makefile renames it to ``build/ctrl/pyramp_ctrl.so``.
 2 Sampler
 =========
 
-**C_s error at period 81.** The sampler settling testbench read 0.196 mV at
+**C_s error at period 81.** The sampler settling testbench (``signoff sim
+signoff/pyramp_adc.toml sampler_settle``, schematic) read 0.196 mV at
 ss_cold and 0.098 mV at tt against the 0.1 mV target, alike after a VREF and a
 V015 frame, although the bottom plate was within 40 uV at 799.9 ns. When the
 X reset gate opens at period 80 its channel charge kicks X by about -0.3 mV
@@ -39,21 +40,25 @@ kick decays in 6 to 10 ns, so it is still there at period 81. Half-size
 dummies on X, closed one and two inverter delays after the gate opens, took
 it to 0.06 mV at tt. The rest came from the kick on VB, which reaches X
 through the comparator's input pair, and the same dummies on VB leave 0.013
-to 0.037 mV over the three corners. The compensation depends on the corner
+to 0.037 mV over the three corners (``signoff run signoff/pyramp_adc.toml``,
+2026-12-25, schematic). The compensation depends on the corner
 (slightly short at ss_cold, slightly over at ff_hot).
 
 **Solver noise on X.** The X residue read 1 to 4 uV at reltol=1e-5 from
 solver noise alone. The sampler testbench runs at reltol=1e-6, where it reads
-at most 1.8 uV.
+at most 1.6 uV (ss_cold, ``signoff run signoff/pyramp_adc.toml``, 2026-12-25,
+schematic).
 
 3 Reference divider
 ===================
 
 **Divider mismatch.** A 30-sample mismatch run of ref_match at tt with
-1.41 um segments gave a sigma of 0.295 LSB at 0.30 V (3 sigma 0.85 LSB,
-against 1.0 LSB). Segments of res_high_po_2p85 of the same resistance halve
-it to 0.146 LSB sigma (3 sigma 0.42 LSB). The divider draws 9.99 uA at tt,
-9.07 uA at ss_cold and 11.0 uA at ff_hot.
+1.41 um segments (``signoff sim signoff/pyramp_adc.toml ref_match``,
+schematic) gave a sigma of 0.295 LSB at 0.30 V (3 sigma 0.85 LSB, against
+1.0 LSB). Segments of res_high_po_2p85 of the same resistance take it to
+3 sigma 0.42 LSB (``signoff run signoff/pyramp_adc.toml``, 2026-12-25,
+schematic). In that run the VREF pin carries 9.97 uA at tt, 9.04 uA at
+ss_cold and 10.99 uA at ff_hot (adc testbench, ``vref_ua``).
 
 4 Ramp source
 =============
@@ -64,7 +69,8 @@ feed of a quarter of the bias through long 1/4 um units. The feed now carries
 32 units (0.125 uA) into 0.5/2 um units, which charge within 1 us, and the
 mirror unit is 6/6 um, so that it saturates well inside the 0.2 V across it.
 ramp_startup then reads 15.8 us at tt, 15.4 us at ss_cold and 18.1 us at
-ff_hot against 20 us (``signoff sim ... ramp_startup``, each corner).
+ff_hot against 20 us (``signoff sim signoff/pyramp_adc.toml ramp_startup``,
+each corner, schematic).
 
 **Ringing in the start-up testbench.** With the hold source straight on the
 cascode drain, the ramp current rang by 0.2% between time steps, which the
@@ -74,8 +80,10 @@ capacitor load it in the converter.
 
 **Ramp residue read at the wrong time.** The adc testbench first read the
 ramp at period 81.5 of the frame after the VDDA frame and of the frame after a
-0.60 V frame, and found 0.26 mV at tt and 0.37 mV at ff_hot against 0.2 mV.
-The ramp itself had settled: written out at tt, it sat within 3.4 uV of the
+0.60 V frame, and found 0.26 mV at tt and 0.37 mV at ff_hot against 0.2 mV
+(``signoff sim signoff/pyramp_adc.toml adc`` with that reading, schematic).
+The ramp itself had settled: written out at tt by a copy of the adc
+testbench that saved the ramp (schematic, not committed), it sat within 3.4 uV of the
 other frame at period 80 (its reset level, 2.28 mV, is the ramp current
 through the switch). The difference came from the input gate, which closes at
 period 81 and kicks X, and through C_c the ramp, by an amount that follows the
@@ -84,7 +92,7 @@ reset takes the kick out with a 23 ns time constant, so 5 ns later most of it
 was still there. The residue that the review names is what the last frame
 leaves, which is largest just before X is released, so the testbench reads it
 at period 79.5. It then reads 1.8 uV at tt, 0.73 uV at ss_cold and 2.3 uV at
-ff_hot (``signoff sim signoff/pyramp_adc.toml adc``, each corner).
+ff_hot (``signoff run signoff/pyramp_adc.toml``, 2026-12-25, schematic).
 
 5 Whole-converter testbench (continued)
 =======================================

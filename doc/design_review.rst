@@ -91,7 +91,8 @@ it. A row, test or run that is not built yet says so, and its part stands in
    * - R9
      - Narrow divider segments give 1.4 mV sigma on V015, 1.3 LSB at 0.30 V.
      - costs margin
-     - Segments 2.85 um wide (res_high_po_2p85), 0.15 LSB sigma at 0.30 V.
+     - Segments 2.85 um wide (res_high_po_2p85): 3 sigma 0.42 LSB at 0.30 V
+       (``signoff run signoff/pyramp_adc.toml``, 2026-12-25, schematic).
      - Row ``divider_match`` (ref_match bench, mismatch samples). Also
        ``code_error_mismatch``.
    * - R10
