@@ -49,7 +49,7 @@ vinj    gc        gb  dc 0 ac 1
 * C_ramp, so that the unwrapped phase starts clean.
 vhold   hold      0  0.5
 lhold   hold      ramp 1g
-cramp   ramp      0  11.7p
+cramp   ramp      0  11.3p
 xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control

@@ -2,6 +2,8 @@ comp_delay: comparator delay through the X network at the ramp slope
 * ------------------------------------------------------------------------------
 * comp_delay.sp  comparator delay across the input range
 * ------------------------------------------------------------------------------
+.include cells/boost_amp.spice
+.include cells/ramp_source.spice
 .include cells/ref_divider.spice
 .include cells/sampler.spice
 .include cells/comparator.spice
@@ -16,10 +18,8 @@ vref    vref_src 0     {vref}
 rref    vref_src vref  10
 vin     vin_src  0     {vin_level}
 rin     vin_src  vin   10k
-
-* Comparator bias, standing in for the IBCMP leg of the ramp source
-ibias   vdda     ib    5u
-rbias   vdda     ib    100meg
+ibias   ibias    0     {ibias}
+rbias   ibias    0     100meg
 
 * ------------------------------------------------------------------------------
 * Frame controls, 10 ns periods and 200 ps edges
@@ -32,13 +32,23 @@ vsel_hi sel_hi   0  0
 vrst_rp rst_ramp 0  pwl(0 {vdd} 840n {vdd} 840.2n 0)
 
 * ------------------------------------------------------------------------------
-* Ramp
+* Ramp source and C_ramp as in the top
 * ------------------------------------------------------------------------------
-* 1.03 uA into 11.1 pF plus the 0.57 pF that C_c presents, about 88 mV/us.
-* The reset switch is the ramp source's own kind, an NMOS of a few kOhm.
-iramp   vdda     ramp  1.03u
-cramp   ramp     0     11.1p
-xreset  ramp     rst_ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Trim 127, the fastest ramp, so that 1.05 V trips inside the frame at every
+* corner. The ramp source also biases the comparator through IBCMP.
+rtrim0  vdda     trim0  1k
+rtrim1  vdda     trim1  1k
+rtrim2  vdda     trim2  1k
+rtrim3  vdda     trim3  1k
+rtrim4  vdda     trim4  1k
+rtrim5  vdda     trim5  1k
+rtrim6  vdda     trim6  1k
+xramp   vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 rst_ramp ramp
++       gate gate ib ramp_source
+xcramp1 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp2 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp3 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp4 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 
 * ------------------------------------------------------------------------------
 * Blocks

@@ -2,6 +2,8 @@ sampler_settle: X reset and C_s sampling after a frame of another source
 * ------------------------------------------------------------------------------
 * sampler_settle.sp  X and C_s settling and VIN leg leakage
 * ------------------------------------------------------------------------------
+.include cells/boost_amp.spice
+.include cells/ramp_source.spice
 .include cells/ref_divider.spice
 .include cells/sampler.spice
 .include cells/comparator.spice
@@ -19,8 +21,9 @@ sampler_settle: X reset and C_s sampling after a frame of another source
 .param lo2 = {pattern}       hi2 = {1 - pattern}
 .param lo4 = {1 - pattern}   hi4 = {pattern}
 
-* Ramp reset 100 ns after the nominal trip, as the controller does on the
-* comparator. The ramp runs at 88 mV/us and trips at V_sel - 0.75 V015.
+* Ramp reset 100 ns after the nominal trip at 88 mV/us, as the controller does
+* on the comparator. The ramp runs faster at trim 127, so it is reset a little
+* after its own trip, at the latest about 1.2 V.
 .param slope = 88e3
 .param v015_nominal = {vref/7}
 .param ramp_on = 840n
@@ -39,10 +42,8 @@ vref    vref_src 0     {vref}
 rref    vref_src vref  10
 vin     vin_src  0     {vin_level}
 rin     vin_src  vin   10k
-
-* Comparator bias, standing in for the IBCMP leg of the ramp source
-ibias   vdda     ib    5u
-rbias   vdda     ib    100meg
+ibias   ibias    0     {ibias}
+rbias   ibias    0     100meg
 
 * ------------------------------------------------------------------------------
 * Frame controls, 10 ns periods and 200 ps edges
@@ -81,12 +82,23 @@ rsel_in sel_in_drv   sel_in   1k
 rrst_rp rst_ramp_drv rst_ramp 1k
 
 * ------------------------------------------------------------------------------
-* Ramp
+* Ramp source and C_ramp as in the top
 * ------------------------------------------------------------------------------
-* 1.03 uA into 11.1 pF plus the 0.57 pF that C_c presents, about 88 mV/us
-iramp   vdda     ramp  1.03u
-cramp   ramp     0     11.1p
-xreset  ramp     rst_ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Trim 127, the fastest ramp, so that 1.05 V trips inside the frame at every
+* corner. The ramp source also biases the comparator through IBCMP.
+rtrim0  vdda     trim0  1k
+rtrim1  vdda     trim1  1k
+rtrim2  vdda     trim2  1k
+rtrim3  vdda     trim3  1k
+rtrim4  vdda     trim4  1k
+rtrim5  vdda     trim5  1k
+rtrim6  vdda     trim6  1k
+xramp   vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 rst_ramp ramp
++       gate gate ib ramp_source
+xcramp1 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp2 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp3 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp4 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 
 * ------------------------------------------------------------------------------
 * Blocks

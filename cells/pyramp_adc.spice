@@ -18,12 +18,13 @@ xcomp   VDDA VSSA X VB IBCMP COMP comparator
 * ------------------------------------------------------------------------------
 * Ramp capacitor
 * ------------------------------------------------------------------------------
-* Four 2.75 pF units. With C_c, the X network and the ramp source's drains the
-* ramp node carries about 11.7 pF, which puts the typical trim near code 72.
-xcramp1 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.9 l=36.9
-xcramp2 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.9 l=36.9
-xcramp3 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.9 l=36.9
-xcramp4 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.9 l=36.9
+* Four 2.65 pF units (C_ramp, 10.6 pF). With C_c, the X network and the ramp
+* source's drains the ramp node carries about 11.3 pF, which puts the typical
+* trim near code 72.
+xcramp1 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp2 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp3 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
+xcramp4 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
