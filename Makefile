@@ -4,10 +4,20 @@
 CTRL_RTL = rtl/pyramp_ctrl_cosim.sv rtl/pyramp_ctrl.sv
 CTRL_LIB = build/ctrl/pyramp_ctrl.so
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYDEPS   = build/pydeps.stamp
+ADC_LOG  = build/signoff/pyramp_adc.sim.adc/spec/adc/tt/run.log
 
-.PHONY: all ctrl adc test pytest signoff clean
+.PHONY: all ctrl adc crossings test pytest signoff clean
 
 all: ctrl
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+$(PYDEPS): requirements.txt
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Controller for d_cosim
@@ -28,15 +38,27 @@ $(CTRL_LIB): $(CTRL_RTL)
 # ------------------------------------------------------------------------------
 # Main run: the whole converter at the typical corner
 # ------------------------------------------------------------------------------
-adc: $(CTRL_LIB)
+adc: $(CTRL_LIB) $(PYDEPS)
 	signoff sim signoff/pyramp_adc.toml adc --corner tt
+	@python3 -m pyramp.adc_table $(ADC_LOG)
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# The block benches once at each crossing of the ranges, outside CI
+CROSSING_BENCHES = ramp_dc boost_loop ramp_startup comp_delay sampler_settle ref_match
+
+crossings: $(PYDEPS)
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
+pytest: $(PYDEPS)
 	python3 -m pytest -q tests
 
 # Every configuration is run whole. SIGNOFF OPEN passes with the pending list

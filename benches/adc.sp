@@ -10,9 +10,17 @@ adc: whole converter with its controller, calibration and six conversions
 .include cells/comparator.spice
 
 * ------------------------------------------------------------------------------
+* Cases
+* ------------------------------------------------------------------------------
+* power_up = 1 raises VDDA from zero in 1 us instead of starting from the
+* operating point. vin_cal is the input while calibration runs.
+.param power_up = 0
+.param vin_cal  = 0.15
+
+* ------------------------------------------------------------------------------
 * Supplies, reference and bias
 * ------------------------------------------------------------------------------
-vdda     vdda     0        {vdd}
+vdda     vdda     0        pwl(0 {vdd*(1 - power_up)} 1u {vdd})
 vref     vref_src 0        {vref}
 rvref    vref_src vref     10
 ibias    ibias    0        {ibias}
@@ -21,10 +29,10 @@ rbias    ibias    0        100meg
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* 0.15 V until calibration is done, then one level a frame, stepped by the
+* vin_cal until calibration is done, then one level a frame, stepped by the
 * counter of valid pulses below: 0.30, 0.60, 0.90, 0.90, 0.60, 0.30 V, the
 * supply and ground.
-bvin     vin_src  0  v = v(done) < {vdd/2} ? 0.15 :
+bvin     vin_src  0  v = v(done) < {vdd/2} ? {vin_cal} :
 +                      v(step2) < {vdd/2} ? (v(step1) < {vdd/2} ? (v(step0) < {vdd/2} ? 0.30 : 0.60)
 +                                                             : 0.90)
 +                                         : (v(step1) < {vdd/2} ? (v(step0) < {vdd/2} ? 0.60 : 0.30)
@@ -97,7 +105,8 @@ save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x
 +    v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 tran 10n 440u 0 20n
 
-let half = v(vdda)[0] / 2
+let supply = vecmax(v(vdda))
+let half = supply / 2
 let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half) + 128 * (v(code7) gt half) + 256 * (v(code8) gt half) + 512 * (v(code9) gt half)
 let trim = (v(trim0) gt half) + 2 * (v(trim1) gt half) + 4 * (v(trim2) gt half) + 8 * (v(trim3) gt half) + 16 * (v(trim4) gt half) + 32 * (v(trim5) gt half) + 64 * (v(trim6) gt half)
 
@@ -117,7 +126,7 @@ end
 * ------------------------------------------------------------------------------
 * Inputs of the eight frames after calibration, and the ideal codes
 compose level values 0.30 0.60 0.90 0.90 0.60 0.30 0 0
-let level[6] = v(vdda)[0]
+let level[6] = supply
 let vref_volts = v(vref_src)[0]
 let ideal = 1023 * (level - vref_volts / 7) / (6 * vref_volts / 7)
 let codes = vector(8) * 0 - 1
@@ -169,6 +178,12 @@ if $failed = 0
   echo "code_030_down = $&code_030_down"
   echo "code_vdda = $&code_vdda"
   echo "code_ground = $&code_ground"
+  let ideal_030 = ideal[0]
+  let ideal_060 = ideal[1]
+  let ideal_090 = ideal[2]
+  echo "ideal_030 = $&ideal_030"
+  echo "ideal_060 = $&ideal_060"
+  echo "ideal_090 = $&ideal_090"
   echo "error_lsb = $&worst"
 
   * Rails: full scale with over, then zero with under
