@@ -5,11 +5,14 @@ CTRL_RTL = rtl/pyramp_ctrl_cosim.sv rtl/pyramp_ctrl.sv
 CTRL_LIB = build/ctrl/pyramp_ctrl.so
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYDEPS   = build/pydeps.stamp
+GDS      = build/layout/ramp_source.gds
+MERGED   = build/extracted/ramp_source.merged.spice
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ADC_LOG  = build/signoff/pyramp_adc.sim.adc/spec/adc/tt/run.log
 
-.PHONY: all ctrl adc crossings test pytest signoff clean
+.PHONY: all ctrl layout extracted picture adc crossings test pytest signoff clean
 
-all: ctrl
+all: ctrl extracted
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -36,9 +39,34 @@ $(CTRL_LIB): $(CTRL_RTL)
 	mv build/ctrl/.so $@
 
 # ------------------------------------------------------------------------------
+# Ramp source layout
+# ------------------------------------------------------------------------------
+# Magic reports a Tcl error in its log and still exits 0, so the log is read.
+layout: $(GDS)
+
+$(GDS): layout/ramp_source.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/ramp_source.tcl > magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || ! test -f $@; then \
+		grep "^Error" build/layout/magic.log; rm -f $@; exit 1; fi
+
+# Magic's netlist (merged= takes the configuration's own netlist away), then
+# the same with its parallel units merged, which the benches simulate
+extracted: $(MERGED)
+
+$(MERGED): $(GDS) pyramp/merge_parallel.py
+	signoff extract -D merged= signoff/ramp_source.toml ramp_source
+	python3 -m pyramp.merge_parallel build/extracted/ramp_source.spice $@
+
+picture: $(GDS)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/ramp_source_layout.png
+
+# ------------------------------------------------------------------------------
 # Main run: the whole converter at the typical corner
 # ------------------------------------------------------------------------------
-adc: $(CTRL_LIB) $(PYDEPS)
+adc: $(CTRL_LIB) $(MERGED) $(PYDEPS)
 	signoff sim signoff/pyramp_adc.toml adc --corner tt
 	@python3 -m pyramp.adc_table $(ADC_LOG)
 
@@ -48,7 +76,7 @@ adc: $(CTRL_LIB) $(PYDEPS)
 # The block benches once at each crossing of the ranges, outside CI
 CROSSING_BENCHES = ramp_dc boost_loop ramp_startup comp_delay sampler_settle ref_match
 
-crossings: $(PYDEPS)
+crossings: $(MERGED) $(PYDEPS)
 	@for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/crossings.toml $$bench || exit 1; \
 	done
@@ -63,7 +91,7 @@ pytest: $(PYDEPS)
 
 # Every configuration is run whole. SIGNOFF OPEN passes with the pending list
 # printed, and SIGNOFF FAIL stops the build.
-signoff: $(CTRL_LIB)
+signoff: $(CTRL_LIB) $(MERGED)
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "=== signoff run $$config"; \

@@ -97,6 +97,10 @@ astep2   d_one d_step1_n d_low d_clear d_step2 d_step2_n step_flop
 astep    [d_step0 d_step1 d_step2] [step0 step1 step2] logic_out
 
 .option reltol=1e-4
+* KLU solves the extracted ramp source's matrix faster than Sparse (design
+* notes, section 6). The deck runs no .noise, for which the project keeps to
+* Sparse.
+.option klu
 
 .control
 save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x) v(rst_ramp)

@@ -5,8 +5,6 @@ ramp_dc: ramp current against the RAMP voltage at three trim codes
 .include cells/boost_amp.spice
 .include cells/ramp_source.spice
 
-.param code       = 0
-.param ramp_level = 0.5
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -18,13 +16,15 @@ rbias   ibias     0  100meg
 * ------------------------------------------------------------------------------
 * Trim code and reset, each through 1 kOhm
 * ------------------------------------------------------------------------------
-vtrim0  trim_src0 0  {vdd*(floor(code/1)  - 2*floor(code/2))}
-vtrim1  trim_src1 0  {vdd*(floor(code/2)  - 2*floor(code/4))}
-vtrim2  trim_src2 0  {vdd*(floor(code/4)  - 2*floor(code/8))}
-vtrim3  trim_src3 0  {vdd*(floor(code/8)  - 2*floor(code/16))}
-vtrim4  trim_src4 0  {vdd*(floor(code/16) - 2*floor(code/32))}
-vtrim5  trim_src5 0  {vdd*(floor(code/32) - 2*floor(code/64))}
-vtrim6  trim_src6 0  {vdd*(floor(code/64) - 2*floor(code/128))}
+* The trim bits are set by alter in the control section. A reset would parse
+* the extracted ramp source again, which takes longer than the sweeps.
+vtrim0  trim_src0 0  0
+vtrim1  trim_src1 0  0
+vtrim2  trim_src2 0  0
+vtrim3  trim_src3 0  0
+vtrim4  trim_src4 0  0
+vtrim5  trim_src5 0  0
+vtrim6  trim_src6 0  0
 rtrim0  trim_src0 trim0 1k
 rtrim1  trim_src1 trim1 1k
 rtrim2  trim_src2 trim2 1k
@@ -38,39 +38,56 @@ rrst    rst_src   rst 1k
 * ------------------------------------------------------------------------------
 * Ramp source and its loads
 * ------------------------------------------------------------------------------
-* GB and GC are joined as in the top cell. RAMP is forced, so C_ramp only
-* stands in for the load.
+* GB and GC are joined as in the top cell. RAMP is forced, so C_ramp, which
+* would only add its C dV/dt to the measured current, is left out.
 xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 rst ramp gb gb
 +       ibcmp ramp_source
-vramp   ramp      0  {ramp_level}
-cramp   ramp      0  11.3p
+vramp   ramp      0  pwl(0 0 1 1)
 xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-.control
-save i(vramp) v(gb) v(vdda)
-set wr_singlescale
-set wr_vecnames
 
 * ------------------------------------------------------------------------------
 * Sweeps
 * ------------------------------------------------------------------------------
-let found = 0
+* RAMP is swept by a transient at 1 V/s, not by a DC sweep. The sign-off runs
+* ngspice in HSPICE-compatible mode, where a DC sweep solves every point from
+* scratch, with gmin stepping in this loop: 0.9 s a point on the extracted
+* ramp source, against a few Newton steps a point here. At 1 V/s the current
+* into RAMP's own capacitance (under 1 pF of junctions and wiring) is below
+* 1 pA, 1e-6 of the ramp current.
+.control
+save i(vramp) v(ramp) v(gb) v(vdda)
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdda)
+set supply = "$&supply"
+
+set found = 0
 foreach trim 0 72 127
-  alterparam code = $trim
-  reset
-  dc vramp 0 1.0 0.01
+  set code = $trim
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6
+    let level = $supply * (floor($code / weight) - 2 * floor($code / (2 * weight)))
+    alter vtrim$bit dc = $&level
+    let weight = 2 * weight
+  end
+  * RAMP from 0 to 1.0 V, a point each 10 mV
+  tran 10m 1 0 10m
+  linearize
+  let ramp_volts = v(ramp)
   let ramp_current = i(vramp)
+  setscale ramp_volts
   wrdata ramp_dc_trim{$trim}.txt ramp_current
   if $trim = 72
     if length(ramp_current) = 101
       let microamps = ramp_current[50]*1e6
       set ramp_ua = "$&microamps"
-      let const.found = 1
+      set found = 1
     end
   end
 end
 
-if const.found > 0
+if $found = 1
   echo "ramp_ua = $ramp_ua"
 end
 
@@ -79,10 +96,10 @@ end
 * ------------------------------------------------------------------------------
 * The amplifier's lowest useful output is taken as GB where, with RAMP swept
 * on from 1.0 V to VDDA, the ramp current has fallen 0.1% below its 1.0 V value.
-let supply = vecmax(v(vdda))
-alterparam code = 127
-reset
-dc vramp 1.0 $&supply 0.005
+* The trim is still 127 from the last sweep.
+let span = $supply - 1.0
+alter @vramp[pwl] = [ 0 1.0 $&span $supply ]
+tran 5m $&span 0 5m
 let ramp_current = i(vramp)
 let gate = v(gb)
 let gc = gate[0]
@@ -92,10 +109,11 @@ if ramp_current[0] > 0.5e-6
   let loss_ramp_v = -1
   let gb_floor_v = -1
   if vecmin(ramp_current) < target
-    meas dc loss_ramp_v when ramp_current=target fall=1
+    meas tran loss_time when i(vramp)=target fall=1
+    meas tran loss_ramp_v find v(ramp) at=loss_time
   end
   if loss_ramp_v > 1.0
-    meas dc gb_floor_v find v(gb) at=loss_ramp_v
+    meas tran gb_floor_v find v(gb) at=loss_time
     if gb_floor_v > 0
       let margin = gc - gb_floor_v
       echo "gb_margin_v = $&margin"

@@ -46,8 +46,13 @@ xsink_r sink_r  mirror  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=2   l=2   ad=0.58
 * Compensation
 * ------------------------------------------------------------------------------
 * Dominant pole of the loop, split between the rails so that OUT starts near
-* mid-supply at power-up and slews little to its working level
-xcomp_p OUT     VDDA    sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcomp_n OUT     VSSA    sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* mid-supply at power-up and slews little to its working level. Each side is
+* two 28 x 18 um plates (about 1 pF each): against 28 x 28 um plates they take
+* the loop's unity gain low enough that the drawn S node, 0.5 pF of wiring
+* over the base block, still leaves 60 degrees at ff_hot.
+xcomp_p0 OUT    VDDA    sky130_fd_pr__cap_mim_m3_1 w=28 l=18
+xcomp_p1 OUT    VDDA    sky130_fd_pr__cap_mim_m3_1 w=28 l=18
+xcomp_n0 OUT    VSSA    sky130_fd_pr__cap_mim_m3_1 w=28 l=18
+xcomp_n1 OUT    VSSA    sky130_fd_pr__cap_mim_m3_1 w=28 l=18
 
 .ends boost_amp

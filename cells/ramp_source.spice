@@ -90,21 +90,6 @@ xcmpd   cmp_d   cmp_d   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=2    ad=0.
 xcmp    IBCMP   cmp_d   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=2    m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Metal 2 and 3 at about 0.08 fF/um. S runs through the base block and up the
-* spine to the cascode (about 1.8 mm); each leg collects its units around the
-* array centre and leaves at the east edge.
-cw_s    s       VSSA  150f
-cw_leg0 leg0    VSSA  10f
-cw_leg1 leg1    VSSA  15f
-cw_leg2 leg2    VSSA  20f
-cw_leg3 leg3    VSSA  30f
-cw_leg4 leg4    VSSA  45f
-cw_leg5 leg5    VSSA  65f
-cw_leg6 leg6    VSSA  100f
-
-* ------------------------------------------------------------------------------
 * Ramp reset
 * ------------------------------------------------------------------------------
 * About 2 kOhm at ss_cold, and 0.04 nA off at 1 V and ff_hot, which adds
