@@ -31,7 +31,10 @@ xcramp4 RAMP VSSA sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 * ------------------------------------------------------------------------------
 * Routing between the blocks at about 0.1 fF/um of metal 2 to 4, with the
 * lengths of a floorplan of the ramp array, the capacitor block and the
-* comparator side by side.
+* comparator side by side. Each stands for wiring of the top, outside every
+* block, which is not drawn yet: the wiring inside the ramp source comes with
+* its extracted netlist, and none of these stood for it, so all stay until
+* the top is drawn.
 cw_ramp RAMP   VSSA  40f
 cw_x    X      VSSA  15f
 cw_vb   VB     VSSA  30f

@@ -75,7 +75,7 @@ each corner, schematic).
 **Ringing in the start-up testbench.** With the hold source straight on the
 cascode drain, the ramp current rang by 0.2% between time steps, which the
 0.1% settling test read as late settling. The testbench now holds RAMP at
-0.5 V through 1 kOhm against C_ramp (11.7 pF), as the reset switch and the
+0.5 V through 1 kOhm against the ramp node's 11.3 pF, as the reset switch and the
 capacitor load it in the converter.
 
 **Ramp residue read at the wrong time.** The adc testbench first read the
@@ -115,3 +115,84 @@ no comparator or clock edge was taken out of order. Output delays are counted
 from the controller's own time, so the control edges fall where the
 controller put them. The message is left as it is; a run that prints the
 second one is to be read as suspect.
+
+6 Ramp source layout and extraction
+===================================
+
+The ramp source is drawn by ``layout/ramp_source.tcl`` (``make layout``) and
+extracted by ``signoff extract``; the notes below are the failures met on the
+way, each with its cause and fix.
+
+**Metal4 to metal5 cut missing.** The first extraction left S open between
+the metal5 spine and the metal4 under it. Magic's via4 type is the cut
+together with its metal4 enclosure, so a via4 box drawn at the 0.8 um cut
+size is too small to hold a cut, and none was written. Each via4 is now drawn
+1.2 um wide, with its metal4 and metal5 pads around it.
+
+**Metal5 notch.** Magic's DRC found a metal5 spacing error where the
+horizontal S strap met the pads of the two via4 at the top of the spine: the
+strap was narrower than the pads and left notches under the spacing rule. The
+strap now has the pads' height, 101.6 to 103.4 um, and the spine ends at the
+strap's top edge.
+
+**Ideal wire loads against LVS.** The estimated wire loads put on S and the
+seven leg nets before drawing (finding T1) are ideal capacitors, and LVS
+refuses a schematic that holds ideal elements. They came out of
+cells/ramp_source.spice once the layout was drawn; the extracted netlist
+carries the drawn wiring in their place.
+
+**S wiring three times the estimate.** The schematic estimate put 150 fF on
+S (metal2 and metal3 at 0.08 fF/um). The extraction finds 510 fF: the base
+block's S tracks run in metal2 over the units' poly gates (IBIAS, 211 fF) and
+their metal1 source straps (VDDA, 260 fF), where a lone wire's figure does
+not hold. With the first compensation, two 28 x 28 um MIM capacitors, boost_pm
+on the extracted ramp source read 60.7, 65.7 and 58.6 degrees at tt, ss_cold
+and ff_hot (``signoff run signoff/ramp_source.toml``, 2026-12-25), under 60 at
+ff_hot. On a copy of that run's ff_hot netlist, capacitors of 32 x 32 um gave
+64.3 degrees and 34 x 34 um 66.7, and halving S's wiring gave only 61.7. Each
+side is now two 28 x 18 um plates, 29% more capacitance, and boost_pm reads
+66.0, 70.5 and 64.2 degrees (``signoff run signoff/ramp_source.toml``,
+2026-12-25, extracted), with ramp_startup at 15.8 to 18.4 us against 20 us
+(``signoff run signoff/pyramp_adc.toml``, 2026-12-25, extracted ramp source).
+
+**MIM plate longer than the generator draws.** A single 28 x 36 um plate was
+drawn 28 x 30 um without a message, because the kit's MIM generator holds
+each side to 30 um; the metal4 that was placed for a 36 um plate then missed
+the top plates, and LVS found two unconnected top-plate nets. Each capacitor
+is now a pair of plates (``ny = 2``), which the schematic writes as two
+devices. C_ramp's four 36.25 um units in cells/pyramp_adc.spice are over the
+same limit and must be drawn as smaller plates when the top is drawn.
+
+**DC sweeps solved from scratch.** On the extracted ramp source the ramp_dc
+bench ran for over 2 minutes a sweep. The sign-off runs ngspice with
+``ngbehavior=hsa``, in which a DC sweep solves every point as a new operating
+point; in this loop each needs gmin stepping, about 900 Newton iterations a
+point on the schematic alone, against about 45 when a point starts from the
+last. The ramp_dc bench now sweeps RAMP with a transient at 1 V/s and
+resamples it every 10 mV. A copy of the tt deck with trim 72 took 150 s for
+21 DC points and 4.5 s for the 101-point transient, with the same current at
+0.5 V to five digits (1.00913 uA, 2026-12-25, extracted ramp source). At
+1 V/s the current into RAMP's own capacitance is under 1 pA, 1e-6 of the ramp
+current, and C_ramp is left out of that bench because RAMP is forced.
+
+**Extracted units and run time.** Magic writes each unit of the mirror array
+as its own device, 869 MOSFETs in all. The whole-converter run at tt took
+658 s on one thread with KLU (a copy of the nominal tt deck of ``signoff run
+signoff/pyramp_adc.toml``, 2026-12-25, run alone), and the run's fifteen
+converter decks would take about 165 CPU minutes. ``pyramp/merge_parallel.py``
+writes the netlist that the benches simulate (``make extracted``): the
+MOSFETs that share their four nets, model and size become one device with
+m = mult = N, as the schematic writes each leg, with the mean junction area
+and perimeter, so that the totals are kept, and every capacitor and resistor
+line copied. That leaves 66 MOSFETs. The same deck then took 71 s with Sparse
+and 62 s with KLU, and gave the same codes (170, 511, 852), trim 72 and error
+0.5 LSB as on Magic's own netlist; supply current 35.836 against 35.834 uA,
+VB residue 4.3 against 5.0 uV. The benches' figures on the two netlists are
+the same to the printed digits for ramp_dc and boost_loop at the corners run
+(``signoff sim signoff/ramp_source.toml``, tt for ramp_dc and ff_hot for
+boost_loop, 2026-12-25). With mult = N the kit draws one mismatch for the
+merged device, scaled by 1/sqrt(N): the spread of the sum of N independent
+unit draws, which is how the schematic's legs are drawn too. The draws are
+not the unit-by-unit ones of Magic's netlist, and the mismatch set on both
+netlists is compared below. ``-D merged=`` runs any configuration on Magic's
+own netlist.

@@ -63,8 +63,9 @@ it. A row, test or run that is not built yet says so, and its part stands in
      - blocks
      - The controller waits 4096 periods and repeats V015 until two counts
        agree. Row ramp_startup at 20 us.
-     - ``ramp_startup`` (every corner). The adc run from zero supplies at
-       ss_cold is not built yet (it comes with the corner work).
+     - ``ramp_startup`` (every corner), and row ``adc_power_up_ss_cold``:
+       the whole converter from zero supplies at ss_cold, calibrating after
+       the 4096-period wait.
    * - R6
      - A VREF frame with no trip was read as a short span, every bit was
        cleared and calibration ended at trim 1.
@@ -150,10 +151,88 @@ A second reading of the plan gave four more cases.
      - blocks
      - ``boost_pm`` on the extracted netlist, loop broken between GB and GC,
        in the drawn block's own configuration.
-     - Not built yet: the ramp source layout and its configuration are open.
+     - Row ``boost_pm`` on the extracted ramp source, every corner, in
+       ``signoff/ramp_source.toml`` and ``signoff/pyramp_adc.toml``.
    * - S4
      - A comparator still high from reset at count 0 gives a false trip.
      - blocks
      - The comparator is ignored until count 8 (100 ns after PED), and a
        comparator high then gives count 0.
      - Controller bench case, not built yet (logic bench).
+
+3 Review of the layout, model and verification plan
+====================================================
+
+A third reading covered the layout, the behavioural model and the
+verification plan. Each case below was shown by a worked case or a
+measurement; the last column names what covers it here. T2, T3 and T5 are
+not built yet: each stands in ``signoff/pending`` under ``review_t2``,
+``review_t3`` and ``review_t5``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - S carries about 0.7 pF of junctions and, in the schematic, no wiring.
+       The S pole sits a few times above the loop's unity gain, and each
+       0.1 pF more on S costs about 2 degrees of phase margin, so a long S
+       route through a common-centroid array takes boost_pm under 60
+       degrees.
+     - blocks
+     - Estimated wire loads on S and the seven leg nets in the schematic
+       first; the base as one compact block beside the cascode, the trim
+       legs alone in common centroid with the diode, S as one spine on
+       metal5.
+     - ``boost_pm`` on the schematic with the estimates: 64.5, 69.5 and
+       63.4 degrees at tt, ss_cold and ff_hot (``signoff sim
+       signoff/pyramp_adc.toml boost_loop``, each corner, 2026-12-25, the
+       estimates since removed). Then row ``boost_pm`` on the extracted
+       ramp source in ``signoff/ramp_source.toml`` and
+       ``signoff/pyramp_adc.toml``, every corner; the drawn S carries
+       0.5 pF of wiring, and the compensation was enlarged to hold it
+       (design notes, section 6).
+   * - T2
+     - One trim code moves the 0.90 V code by about 3 LSB, so a model that
+       calibrates on its own may pick the next trim from a 0.05% error and
+       differ from the transistors by 3 LSB while being right.
+     - blocks
+     - The agree bench converts in the model at the transistors' own final
+       trim, and a project row holds the model's own calibrated trim within
+       one code of the transistors'.
+     - Not built yet (pending ``review_t2``): it waits for the model and the
+       agree bench.
+   * - T3
+     - With noise in the sweep, DNL taken at the first reach of each code
+       reads about 0.95 LSB on a straight ramp, and a refused record for a
+       missing code turns a fault into a crash.
+     - blocks
+     - INL and DNL from a noiseless model sweep, a missing code read as DNL
+       of -1, only a truncated or garbled record refused.
+     - Not built yet (pending ``review_t3``): it waits for the model and the
+       linearity measurement with its tests.
+   * - T4
+     - The extracted ramp source is written unit by unit, so the
+       whole-converter run grows from seconds to minutes and CI nears its
+       30 minutes.
+     - blocks CI
+     - The run time on the extracted netlist in the README; KLU in the adc
+       deck; no row eased.
+     - The adc deck runs with ``.option klu``. The extracted netlist that
+       the benches simulate has the parallel units merged as the schematic
+       writes them (m = mult = N, junctions kept); its figures against
+       Magic's own netlist and the run times are in the design notes,
+       section 6, and the README. The CI run's own time is in the README.
+   * - T5
+     - The falling-edge comparator sample reaches most state registers in
+       half a period, and misses setup at the slow corner.
+     - blocks
+     - The falling-edge sample is retimed into a rising-edge register before
+       any logic.
+     - Not built yet (pending ``review_t5``): ``flow_setup_slack`` at the
+       slow corner comes with the controller's run through the flow.

@@ -1,6 +1,24 @@
 # ------------------------------------------------------------------------------
 # ramp_source.tcl  layout of the ramp source from the kit's generators
 # ------------------------------------------------------------------------------
+# Run by make layout, in build/layout:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#         ../../layout/ramp_source.tcl
+# It draws three cells and the top that joins them, and writes
+# ramp_source.gds:
+#   ramp_source_array  the diode, the seven trim legs and the bias feed,
+#                      17 x 25 units of 6/6 um in common centroid inside a
+#                      ring of dummies, and the trim switches with their
+#                      inverters
+#   ramp_source_base   the 190 base units as one compact block
+#   ramp_source_core   the cascode in its own well tied to S, the boost
+#                      amplifier with its input quad and compensation, the
+#                      bias sinks, the comparator bias mirror and the reset
+#                      switch with its drivers
+#   ramp_source        the three placed, the channel of metal4 tracks
+#                      between them, the S spine on metal5 and the ports
+# Every device comes from the kit's generators; this script only places and
+# wires them.
 
 # ==============================================================================
 # Mirror array and base block

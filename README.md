@@ -15,7 +15,7 @@ The analog top `pyramp_adc` holds the four leaf blocks below and the ramp capaci
         | ramp_source (bias, trim array, |<------------+
         | regulated cascode, reset)      |--boost_amp--+
         +---------------+----------------+
-                        | RAMP (C_ramp 11 pF)
+                        | RAMP (C_ramp 10.6 pF)
   VIN ---+        +-----v---------------------+
          |        | sampler                   |  X   +------------+
   VREF --+--------> mux -> C_s   C_c   C_ped  |------> comparator |--> COMP
@@ -28,6 +28,8 @@ The analog top `pyramp_adc` holds the four leaf blocks below and the ramp capaci
   COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6
                        --> code[9:0] valid cal_done cal_fail over under
 ```
+
+C_ramp is the capacitor on RAMP: four 2.65 pF MIM units, 10.6 pF. With C_c, the X network and the ramp source's drains and wiring, the ramp node carries about 11.3 pF in all, and the benches that load RAMP with one capacitor (boost_loop, ramp_startup) use that total.
 
 ## 2 Results
 
@@ -59,17 +61,23 @@ The verdict of that run is SIGNOFF OPEN: every row not met or not built yet stan
 
 ## 3 Use
 
-The main job runs the whole converter at the typical corner: calibration, then 0.30, 0.60 and 0.90 V in both orders, the supply and ground, printing each code, the error in LSB, the trim and the supply current.
+The main job runs the whole converter at the typical corner: calibration, then 0.30, 0.60 and 0.90 V in both orders, the supply and ground, printing each code, the error in LSB, the trim and the supply current, and ending with a table of each input, its code, the ideal code and the error.
 
     make adc
 
-`make adc` runs the nominal converter at tt and its ten mismatch samples, side by side where cores are free. One run of the converter takes 27 s on one ngspice thread (`set num_threads=1`, the nominal tt deck of `signoff run signoff/pyramp_adc.toml`, timed on 2026-12-25 on this project's 8-core build machine); the whole `signoff run` took 1 min 41 s there.
+`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt and its ten mismatch samples, side by side where cores are free. On the extracted ramp source one run of the converter takes 62 s on one ngspice thread with KLU, against 27 s on the schematic before the layout; on Magic's netlist, unit by unit, it takes 658 s (design notes, section 6; copies of the nominal tt deck of `signoff run signoff/pyramp_adc.toml`, 2026-12-25, run alone on this project's 8-core build machine).
 
-The tests run the measurement's unit tests and then `signoff run`, whole, on each configuration in signoff/.
+The tests run the measurements' unit tests and then `signoff run`, whole, on each configuration in signoff/: the drawn ramp source (signoff/ramp_source.toml) and the converter (signoff/pyramp_adc.toml).
 
     make test
 
-Both need ngspice 45 with XSPICE, Verilator (the controller is built from source with `ngspice vlnggen`), Python 3 with pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners and on a fixed-seed mismatch set. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, which lists each unmet figure and each part not built yet with its reason. `.ci/run` installs what the tests use and runs `make test`.
+Other targets: `make layout` draws the ramp source into build/layout/ with Magic, `make extracted` extracts it and merges its parallel units, `make picture` plots the layout into doc/ramp_source_layout.png, and `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst), outside CI.
+
+Both main commands need ngspice 45 with XSPICE, Verilator (the controller is built from source with `ngspice vlnggen`), Magic, Netgen and KLayout with the SKY130 kit under $PDK_ROOT, Python 3, and `signoff`, the project's sign-off command; they install the Python packages in requirements.txt themselves. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners and on a fixed-seed mismatch set, with DRC and LVS of the drawn block. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, which lists each unmet figure and each part not built yet with its reason. `.ci/run` installs what the tests use and runs `make test`.
+
+![Ramp source layout](doc/ramp_source_layout.png)
+
+The ramp source as drawn (made by layout/plot_layout.py from the GDS that layout/ramp_source.tcl writes): the diode and the seven trim legs in common centroid inside a ring of dummies (left), the base block (top right), and the core with the cascode in its own well, the boost amplifier with its compensation capacitors, the bias sinks and the reset switch at the RAMP pin (bottom right). S runs on metal5 over the channel between them.
 
 ## 4 Pins
 
@@ -97,7 +105,9 @@ The analog top and the controller have the pins below.
 | cells/ | one SPICE subcircuit a block, and the analog top |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a bench of the sign-off configuration |
-| pyramp/ | flatness measurement used by the ramp_dc testbench |
+| layout/ | Magic script that draws the ramp source, and the script that plots it |
+| pyramp/ | measurements used by the testbenches, the adc summary table and the merge of parallel units in the extracted ramp source |
+| crossings/ | configuration of the block benches at the crossings of the ranges, outside CI |
 | signoff/ | sign-off configuration, its locked limits and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | unit tests of the measurement and their cases |
+| doc/ | design review table, design notes, crossings and the ramp source layout plot |
+| tests/ | unit tests of the measurements and their cases; planted faults under tests/faults/ |
