@@ -45,6 +45,16 @@ rvin     vin_src  vin      10k
 xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
 +        trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp pyramp_adc
 
+* At the operating point the controller's outputs are all low: its reset
+* acts at the first clock edge. RAMP, X and the C_s bottom plate then have no
+* DC path, and the ramp source saturates against a floating RAMP, an
+* operating point that KLU missed in one mismatch sample. The operating point
+* starts them where the reset puts them 5 ns later: the ramp discharged, X at
+* VB (6/7 of VREF) and C_s at V015 (1/7 of VREF), or at zero from zero
+* supplies.
+.ic v(xadc.ramp)=0 v(xadc.x)={(1 - power_up)*6*vref/7}
++   v(xadc.xsamp.bottom)={(1 - power_up)*vref/7}
+
 * ------------------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------------------

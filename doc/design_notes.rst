@@ -187,10 +187,11 @@ and perimeter, so that the totals are kept, and every capacitor and resistor
 line copied. That leaves 66 MOSFETs. The same deck then took 71 s with Sparse
 and 62 s with KLU, and gave the same codes (170, 511, 852), trim 72 and error
 0.5 LSB as on Magic's own netlist; supply current 35.836 against 35.834 uA,
-VB residue 4.3 against 5.0 uV. The benches' figures on the two netlists are
-the same to the printed digits for ramp_dc and boost_loop at the corners run
-(``signoff sim signoff/ramp_source.toml``, tt for ramp_dc and ff_hot for
-boost_loop, 2026-12-25). With mult = N the kit draws one mismatch for the
+VB residue 4.3 against 5.0 uV. The row figures of ramp_dc (flatness at the
+three trims, gc_v, the ramp current) and of boost_loop (pm_deg) are the same
+to the printed digits on the two netlists (``signoff sim
+signoff/ramp_source.toml``, tt for ramp_dc and ff_hot for boost_loop,
+2026-12-25); the headroom sweep's loss point moved by 0.02 mV. With mult = N the kit draws one mismatch for the
 merged device, scaled by 1/sqrt(N): the spread of the sum of N independent
 unit draws, which is how the schematic's legs are drawn too. The draws are
 not the unit-by-unit ones of Magic's netlist, and the mismatch set on both
