@@ -178,8 +178,9 @@ current, and C_ramp is left out of that bench because RAMP is forced.
 **Extracted units and run time.** Magic writes each unit of the mirror array
 as its own device, 869 MOSFETs in all. The whole-converter run at tt took
 658 s on one thread with KLU (a copy of the nominal tt deck of ``signoff run
-signoff/pyramp_adc.toml``, 2026-12-25, run alone), and the run's fifteen
-converter decks would take about 165 CPU minutes. ``pyramp/merge_parallel.py``
+signoff/pyramp_adc.toml``, 2026-12-25, run alone), and the run's 35
+converter decks (three corners, ten mismatch samples at each, two cases)
+would take about 380 CPU minutes. ``pyramp/merge_parallel.py``
 writes the netlist that the benches simulate (``make extracted``): the
 MOSFETs that share their four nets, model and size become one device with
 m = mult = N, as the schematic writes each leg, with the mean junction area
@@ -194,6 +195,29 @@ signoff/ramp_source.toml``, tt for ramp_dc and ff_hot for boost_loop,
 2026-12-25); the headroom sweep's loss point moved by 0.02 mV. With mult = N the kit draws one mismatch for the
 merged device, scaled by 1/sqrt(N): the spread of the sum of N independent
 unit draws, which is how the schematic's legs are drawn too. The draws are
-not the unit-by-unit ones of Magic's netlist, and the mismatch set on both
-netlists is compared below. ``-D merged=`` runs any configuration on Magic's
-own netlist.
+not the unit-by-unit ones of Magic's netlist. The ten-sample mismatch set at
+tt on Magic's own netlist (``signoff sim -D merged= signoff/pyramp_adc.toml
+adc --corner tt``, 2026-12-25, six runs at a time) gave trims of 71 to 73 and
+errors of 0.5 to 1.5 LSB in the nine samples that finished; sample 8 passed
+the bench's 20-minute limit and gave nothing. The same set on the merged
+netlist (``signoff sim signoff/pyramp_adc.toml adc --corner tt``,
+2026-12-25) gave trims of 70 to 73 and errors of 0.5 to 1.5 LSB. The draws
+differ sample by sample, as they must; the spreads agree within what ten
+samples can show. ``-D merged=`` runs any configuration on Magic's own
+netlist.
+
+**Operating point of the converter.** With KLU, tt sample 3 of the adc bench
+found no operating point: dynamic and true gmin stepping and source stepping
+failed, and the transient operating point stopped with a time step too small
+(``signoff run signoff/pyramp_adc.toml`` through ``make test``, 2026-12-25).
+At the operating point the controller's outputs are all low, because its
+reset acts at the first clock edge: the ramp reset is off, so RAMP has no DC
+path and the ramp source saturates against it (RAMP at 1.78 V, GB at
+0.02 V), and X and the C_s bottom plate float. Every run found that point only
+through gmin stepping, and with Sparse sample 3 needed true gmin stepping.
+The adc bench now starts those three nodes with ``.ic`` where the reset puts
+them five nanoseconds later: RAMP at 0, X at VB and C_s at V015 (all at zero
+when the supplies rise from zero). Every tt run then converges by dynamic
+gmin stepping, sample 3 included, and the nominal tt run keeps its codes,
+trim and error (``signoff sim signoff/pyramp_adc.toml adc --corner tt``,
+2026-12-25).

@@ -33,31 +33,36 @@ C_ramp is the capacitor on RAMP: four 2.65 pF MIM units, 10.6 pF. With C_c, the 
 
 ## 2 Results
 
-All figures below are from one run of `signoff run signoff/pyramp_adc.toml` on 2026-12-25, on the schematic netlists (no block is drawn or extracted yet, and the behavioural model is not written). The figures were typed from that run's build/signoff/pyramp_adc/spec/values.csv, and the codes, the trim and the supply current away from tt from the adc testbench's own logs of the same run (build/signoff/pyramp_adc/spec/adc/CORNER/run.log). The mismatch set is ten fixed-seed samples at tt (thirty for the divider).
+All figures below are from one run of `make test` on 2026-12-25 (`signoff run signoff/ramp_source.toml` and `signoff run signoff/pyramp_adc.toml`), typed from that run's build/signoff/pyramp_adc/spec/values.csv, and the codes, the trim and the supply current away from tt from the adc testbench's own logs of the same run (build/signoff/pyramp_adc/spec/adc/CORNER/run.log). The mismatch set is ten fixed-seed samples at each corner (thirty at tt for the divider). The behavioural model, the controller bench and the flow are not built yet.
+
+The ramp source is drawn: every bench that uses it simulates its extracted netlist (Magic's extraction with wiring capacitance, the parallel units merged, design notes section 6), as the run's notes say ("ref_divider, sampler, comparator: simulated from the SPICE netlist, with no layout extracted"). The sampler, the divider and the comparator are not drawn yet and are simulated from their schematics. In the last column, *extracted* is a bench of the ramp source alone, *extracted ramp source* a bench that holds the extracted ramp source with the schematics of the other blocks (signoff marks these rows "met on the schematic", as any row whose deck holds a schematic), and *schematic* a bench with no drawn block.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Error of 0.30, 0.60, 0.90 V after calibration | at most 4 LSB | 0.5 | 0.5 | 0.5 | schematic |
-| Same, mismatch set at tt (10 samples) | at most 4 LSB | 0.5 to 1.5 | | | schematic |
-| Codes of 0.30, 0.60, 0.90 V | | 170, 511, 852 | 170, 511, 852 | 170, 511, 853 | schematic |
-| Analog supply current during conversion | at most 130 uA at tt | 35.8 | 31.8 | 41.7 | schematic |
-| Trim code after calibration | | 81 | 120 | 46 | schematic |
-| Wrong code or flag at ground and at VDDA | 0 | 0 | 0 | 0 | schematic |
-| cal_fail after start-up calibration | 0 | 0 | 0 | 0 | schematic |
-| Ramp current change from 0 to 1.0 V | at most 0.2 % | 0.00017 | 0.00017 | 0.00535 | schematic |
-| Boost-loop phase margin | at least 60 deg | 69.1 | 72.6 | 68.2 | schematic |
-| Ramp start-up to 0.1 % | at most 20 us | 15.8 | 15.4 | 18.1 | schematic |
-| Comparator delay variation over the input range | at most 3 ns | 0.008 | 0.041 | 0.006 | schematic |
-| VB residue when X is released | at most 25 uV | 2.0 | 1.8 | 9.0 | schematic |
-| Ramp residue before X is released | at most 200 uV | 1.8 | 0.73 | 2.3 | schematic |
-| X against VB when X is released | at most 40 uV | 0.7 | 1.6 | 0.8 | schematic |
-| C_s against the selected input when the gate opens | at most 0.1 mV | 0.013 | 0.015 | 0.037 | schematic |
-| VIN pin current with its leg off | at most 10 nA | 0.0015 | 0.0013 | 0.026 | schematic |
-| Cascode gate headroom at trim 127 | at least 0.4 V | 0.84 | 0.44 | 1.31 | schematic |
+| Error of 0.30, 0.60, 0.90 V after calibration | at most 4 LSB | 0.5 | 1.5 | 0.5 | extracted ramp source |
+| Same, mismatch set at tt (10 samples) | at most 4 LSB | 0.5 to 1.5 | | | extracted ramp source |
+| Same, calibrated from zero supplies | at most 4 LSB | | 1.5 | | extracted ramp source |
+| Same, calibrated with VIN at 1.05 V | at most 4 LSB | | | 0.5 | extracted ramp source |
+| Codes of 0.30, 0.60, 0.90 V | | 170, 511, 852 | 171, 512, 854 | 171, 512, 853 | extracted ramp source |
+| Analog supply current during conversion | at most 130 uA at tt | 35.8 | 31.8 | 41.5 | extracted ramp source |
+| Trim code after calibration | 8 to 119 | 72 | 109 | 38 | extracted ramp source |
+| Same, mismatch set at each corner (10 samples) | 8 to 119 | 70 to 73 | 107 to 111 | 37 to 39 | extracted ramp source |
+| Wrong code or flag at ground and at VDDA | 0 | 0 | 0 | 0 | extracted ramp source |
+| cal_fail after start-up calibration | 0 | 0 | 0 | 0 | extracted ramp source |
+| VB residue when X is released | at most 25 uV | 4.3 | 3.0 | 8.9 | extracted ramp source |
+| Ramp residue before X is released | at most 200 uV | 2.2 | 15.0 | 3.6 | extracted ramp source |
+| Ramp current change from 0 to 1.0 V | at most 0.2 % | 0.00017 | 0.00017 | 0.00535 | extracted |
+| Boost-loop phase margin | at least 60 deg | 66.0 | 70.5 | 64.2 | extracted |
+| Ramp start-up to 0.1 % | at most 20 us | 16.4 | 15.8 | 18.4 | extracted |
+| Cascode gate headroom at trim 127 | at least 0.4 V | 0.84 | 0.44 | 1.31 | extracted |
+| Comparator delay variation over the input range | at most 3 ns | 0.036 | 0.036 | 0.079 | extracted ramp source |
+| X against VB when X is released | at most 40 uV | 0.6 | 1.5 | 1.0 | extracted ramp source |
+| C_s against the selected input when the gate opens | at most 0.1 mV | 0.013 | 0.015 | 0.037 | extracted ramp source |
+| VIN pin current with its leg off | at most 10 nA | 0.0015 | 0.0013 | 0.026 | extracted ramp source |
 | 0.30 V error from the V015 tap, 3 sigma (30 samples) | at most 1 LSB | 0.46 | | | schematic |
 | INL, DNL, model agreement, controller bench and flow rows | see the specification | not built | | | |
 
-The verdict of that run is SIGNOFF OPEN: every row not met or not built yet stands in signoff/pending with its reason.
+The drawn ramp source itself passes Magic's and KLayout's DRC with no error and matches its schematic in LVS (`signoff run signoff/ramp_source.toml`, SIGNOFF PASS in the same run). The converter's verdict is SIGNOFF OPEN: every row not built yet stands in signoff/pending with its reason. The two planted faults, a sampler dummy on the wrong phase and a via left out of the S spine, are caught (sampler_cs_error and LVS). That `make test` took 13 min on this project's 8-core build machine; `make crossings` (doc/crossings.rst) records the blocks at the crossings of the ranges.
 
 ## 3 Use
 
@@ -65,7 +70,7 @@ The main job runs the whole converter at the typical corner: calibration, then 0
 
     make adc
 
-`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt and its ten mismatch samples, side by side where cores are free. On the extracted ramp source one run of the converter takes 62 s on one ngspice thread with KLU, against 27 s on the schematic before the layout; on Magic's netlist, unit by unit, it takes 658 s (design notes, section 6; copies of the nominal tt deck of `signoff run signoff/pyramp_adc.toml`, 2026-12-25, run alone on this project's 8-core build machine).
+`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt, its ten mismatch samples and the two calibration cases (from zero supplies, and with VIN at 1.05 V) at tt too, side by side where cores are free; the table comes from the nominal run. On the extracted ramp source one run of the converter takes 62 s on one ngspice thread with KLU, against 27 s on the schematic before the layout; on Magic's netlist, unit by unit, it takes 658 s (design notes, section 6; copies of the nominal tt deck of `signoff run signoff/pyramp_adc.toml`, 2026-12-25, run alone on this project's 8-core build machine).
 
 The tests run the measurements' unit tests and then `signoff run`, whole, on each configuration in signoff/: the drawn ramp source (signoff/ramp_source.toml) and the converter (signoff/pyramp_adc.toml).
 
