@@ -62,7 +62,7 @@ The ramp source is drawn: every bench that uses it simulates its extracted netli
 | 0.30 V error from the V015 tap, 3 sigma (30 samples) | at most 1 LSB | 0.46 | | | schematic |
 | INL, DNL, model agreement, controller bench and flow rows | see the specification | not built | | | |
 
-The drawn ramp source itself passes Magic's and KLayout's DRC with no error and matches its schematic in LVS (`signoff run signoff/ramp_source.toml`, SIGNOFF PASS in the same run). The converter's verdict is SIGNOFF OPEN: every row not built yet stands in signoff/pending with its reason. The two planted faults, a sampler dummy on the wrong phase and a via left out of the S spine, are caught (sampler_cs_error and LVS). That `make test` took 13 min on this project's 8-core build machine; `make crossings` (doc/crossings.rst) records the blocks at the crossings of the ranges.
+The drawn ramp source itself passes Magic's and KLayout's DRC with no error and matches its schematic in LVS (`signoff run signoff/ramp_source.toml`, SIGNOFF PASS in the same run). The converter's verdict is SIGNOFF OPEN: every row not built yet stands in signoff/pending with its reason. The two planted faults, a sampler dummy on the wrong phase and a via left out of the S spine, are caught (sampler_cs_error and LVS). That `make test` took 13 min on this project's 8-core build machine, and `.ci/run` on a clean clone with an empty HOME took 11 min 36 s there (2026-12-25); `make crossings` (doc/crossings.rst) records the blocks at the crossings of the ranges.
 
 ## 3 Use
 
