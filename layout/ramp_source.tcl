@@ -269,13 +269,30 @@ proc ramp_array::track {row_y index x1 x2} {
     }
 }
 
-proc ramp_array::tap_rows {rows x0 y0 x_west x_east} {
+# An n-tap strip under each row, strapped in metal1 to two VDDA via stacks
+# east of the units
+proc ramp_array::tap_rows {rows x0 y0 x_west x_vdda1 x_vdda2} {
     variable pitch_y
     variable tap_y
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$y0 + $r * $pitch_y + $tap_y}]
         tap_strip n [expr {$x0 - 3.3}] $x_west $y
-        rect metal1 [expr {$x_west - 0.2}] [expr {$y - 0.13}] $x_east [expr {$y + 0.13}]
+        rect metal1 [expr {$x_west - 0.2}] [expr {$y - 0.13}] [expr {$x_vdda2 + 0.4}] [expr {$y + 0.13}]
+        stack $x_vdda1 $y
+        stack $x_vdda2 $y
+    }
+}
+
+# The IBIAS gate track of every inner row, from the west edge to a via on
+# the IBIAS bus at x_ibias
+proc ramp_array::gate_tracks {hits rows y0 x_ibias} {
+    variable pitch_y
+    variable gate_y
+    for {set r 1} {$r < $rows - 1} {incr r} {
+        set y [expr {$y0 + $r * $pitch_y}]
+        set xs_row [dict get $hits "$r IBIAS"]
+        track $y 0 [expr {[tcl::mathfunc::min {*}$xs_row] - 0.3}] [expr {$x_ibias + 0.3}]
+        via2 $x_ibias [expr {$y + $gate_y}]
     }
 }
 
@@ -488,21 +505,11 @@ proc draw_ramp_array {} {
     set hits [ramp_array::draw_units $unit $cols $rows $x0 $y0 net track]
 
     # Taps and well
-    ramp_array::tap_rows $rows $x0 $y0 [expr {$x_array - 0.11}] [expr {$x_vdda2 + 0.4}]
+    ramp_array::tap_rows $rows $x0 $y0 [expr {$x_array - 0.11}] $x_vdda1 $x_vdda2
     ramp_array::rect nwell 0 [expr {$y0 - 4.3}] [expr {$xs + 2.8}] [expr {$y0 + ($rows - 1) * $py + 3.5}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$y0 + $r * $py + $ramp_array::tap_y}]
-        ramp_array::stack $x_vdda1 $y
-        ramp_array::stack $x_vdda2 $y
-    }
 
     # Gate tracks to the IBIAS bus
-    for {set r 1} {$r < $rows - 1} {incr r} {
-        set y [expr {$y0 + $r * $py}]
-        set xs_row [dict get $hits "$r IBIAS"]
-        ramp_array::track $y 0 [expr {[tcl::mathfunc::min {*}$xs_row] - 0.3}] [expr {$x_ibias + 0.3}]
-        ramp_array::via2 $x_ibias [expr {$y + $ramp_array::gate_y}]
-    }
+    ramp_array::gate_tracks $hits $rows $y0 $x_ibias
 
     # Trim legs and feed. One metal4 line per net joins the roots of its
     # tree, spaced well apart from the others to keep the coupling between
@@ -637,19 +644,13 @@ proc draw_ramp_base {} {
 
     set hits [ramp_array::draw_units $unit $cols $rows $x0 $y0 net track]
 
-    ramp_array::tap_rows $rows $x0 $y0 [expr {$x_array - 0.11}] [expr {$x_vdda2 + 0.4}]
+    ramp_array::tap_rows $rows $x0 $y0 [expr {$x_array - 0.11}] $x_vdda1 $x_vdda2
     ramp_array::rect nwell 0 [expr {$y0 - 4.3}] [expr {$x_array + 0.2}] [expr {$y0 + ($rows - 1) * $py + 3.5}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$y0 + $r * $py + $ramp_array::tap_y}]
-        ramp_array::stack $x_vdda1 $y
-        ramp_array::stack $x_vdda2 $y
-    }
 
+    # Gate tracks to the IBIAS bus, drain tracks to the S bus
+    ramp_array::gate_tracks $hits $rows $y0 $x_ibias
     for {set r 1} {$r < $rows - 1} {incr r} {
         set y [expr {$y0 + $r * $py}]
-        set xs_row [dict get $hits "$r IBIAS"]
-        ramp_array::track $y 0 [expr {[tcl::mathfunc::min {*}$xs_row] - 0.3}] [expr {$x_ibias + 0.3}]
-        ramp_array::via2 $x_ibias [expr {$y + $ramp_array::gate_y}]
         set xs_row [dict get $hits "$r S"]
         ramp_array::track $y $track(S) [expr {[tcl::mathfunc::min {*}$xs_row] - 0.3}] [expr {$x_s + 0.3}]
         ramp_array::via2 $x_s [expr {$y + [ramp_array::track_y $track(S)]}]
