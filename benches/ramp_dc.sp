@@ -5,7 +5,6 @@ ramp_dc: ramp current against the RAMP voltage at three trim codes
 .include cells/boost_amp.spice
 .include cells/ramp_source.spice
 
-
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -16,8 +15,8 @@ rbias   ibias     0  100meg
 * ------------------------------------------------------------------------------
 * Trim code and reset, each through 1 kOhm
 * ------------------------------------------------------------------------------
-* The trim bits are set by alter in the control section. A reset would parse
-* the extracted ramp source again, which takes longer than the sweeps.
+* The trim bits are set by alter in the control section, so that the netlist
+* and the kit's models are read once, not again for each code.
 vtrim0  trim_src0 0  0
 vtrim1  trim_src1 0  0
 vtrim2  trim_src2 0  0
@@ -50,8 +49,8 @@ xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * ------------------------------------------------------------------------------
 * RAMP is swept by a transient at 1 V/s, not by a DC sweep. The sign-off runs
 * ngspice in HSPICE-compatible mode, where a DC sweep solves every point from
-* scratch, with gmin stepping in this loop: 0.9 s a point on the extracted
-* ramp source, against a few Newton steps a point here. At 1 V/s the current
+* scratch, with gmin stepping in this loop: about 7 s a point on Magic's
+* extraction of the ramp source, against a few Newton steps a point here. At 1 V/s the current
 * into RAMP's own capacitance (under 1 pF of junctions and wiring) is below
 * 1 pA, 1e-6 of the ramp current.
 .control
