@@ -88,7 +88,7 @@ module pyramp_ctrl (
         result.distance     = offset[13] ? 13'(-offset) : offset[12:0];
         result.above        = !offset[13] && offset != 14'd0;
         result.agree        = result.distance <= AGREE;
-        result.in_band         = result.distance <= TOLERANCE;
+        result.in_band      = result.distance <= TOLERANCE;
         result.closer       = result.distance < best;
         result.periods      = 11'((half + 12'd1) >> 1);
         difference          = {1'b0, result.periods} - {1'b0, stored};
@@ -121,6 +121,22 @@ module pyramp_ctrl (
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) comp_fall_sync <= 2'b00;
         else          comp_fall_sync <= {comp_fall_sync[0], comp};
+
+    // Both samples pass one more rising-edge register before any logic. The
+    // falling-edge sample would otherwise reach the state in half a period,
+    // which misses setup at the slow corner. The count gains one period of
+    // constant latency, which the stored count takes out.
+    logic comp_rise;
+    logic comp_fall;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            comp_rise <= 1'b0;
+            comp_fall <= 1'b0;
+        end else begin
+            comp_rise <= comp_rise_sync[1];
+            comp_fall <= comp_fall_sync[1];
+        end
 
     logic [1:0] cal_sync;
     logic       cal_last;
@@ -167,8 +183,8 @@ module pyramp_ctrl (
     // Count
     // -------------------------------------------------------------------------
     // A pair of counts, 2*count and 2*count + 1, is judged at the end of each
-    // period. Only the falling-edge sample comes half a period late, and it
-    // selects nothing but the trip itself.
+    // period from the rising-edge sample and the falling-edge sample half a
+    // period after it.
     logic        in_frame;
     logic        frame_end;
     logic        armed;
@@ -185,11 +201,11 @@ module pyramp_ctrl (
     assign frame_end  = in_frame && period == FRAME_LAST;
     assign armed      = in_frame && !tripped && period >= RAMP_START + ARM_COUNT;
     assign first_pair = count == ARM_COUNT;
-    assign trip       = armed && (comp_rise_sync[1] || comp_fall_sync[1]);
+    assign trip       = armed && (comp_rise || comp_fall);
 
     // A comparator already high when armed reads as count 0
-    assign pair_zero  = comp_rise_sync[1] && first_pair;
-    assign pair_half  = !comp_rise_sync[1] ? {count, 1'b1} :
+    assign pair_zero  = comp_rise && first_pair;
+    assign pair_half  = !comp_rise         ? {count, 1'b1} :
                         first_pair         ? 12'd0         : {count, 1'b0};
 
     assign judged_half = tripped ? held_half : pair_half;
@@ -395,7 +411,7 @@ module pyramp_ctrl (
     always_comb begin
         unique case (phase_d)
             HOLD:            kind_d = NO_FRAME;
-            SEARCH, BRACKET: kind_d = step_d[0] ? HIGH_FRAME : LOW_FRAME;
+            SEARCH, BRACKET: kind_d = kind_t'(step_d[0] ? HIGH_FRAME : LOW_FRAME);
             CONVERT:         kind_d = INPUT_FRAME;
             default:         kind_d = LOW_FRAME;
         endcase

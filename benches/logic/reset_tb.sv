@@ -1,0 +1,114 @@
+// -----------------------------------------------------------------------------
+// reset_tb.sv  unknown controller outputs after reset, Icarus
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    localparam int HOLD_PERIODS = 5;
+    localparam int CONVERSIONS  = 3;
+    localparam int PERIOD_LIMIT = 400000;
+
+    logic       clk, rst_n, cal, comp;
+    logic       sel_in, sel_lo, sel_hi, rst_x, rst_ramp, ped;
+    logic [6:0] trim;
+    logic [9:0] code;
+    logic       valid, cal_done, cal_fail, over, under;
+
+    pyramp_ctrl dut (.*);
+
+    // -------------------------------------------------------------------------
+    // Comparator
+    // -------------------------------------------------------------------------
+    // Trip times are set for code 72 and scaled by 262 / (190 + trim) at other
+    // codes. VREF and V015 are 1023 periods apart at code 72, so the
+    // calibration ends there.
+    real trip_ns;
+
+    always @(negedge rst_x)
+        if (rst_n === 1'b1)
+            trip_ns = (sel_in ? 6000.0 : sel_hi ? 10730.0 : 500.0) * 262.0 / (190.0 + trim);
+
+    always @(negedge rst_ramp)
+        if (rst_n === 1'b1) begin
+            fork : ramp
+                #(trip_ns) comp = 1'b1;
+                @(posedge rst_ramp);
+            join_any
+            disable ramp;
+        end
+
+    always @(posedge rst_ramp)
+        if (rst_n === 1'b1) #50 comp = 1'b0;
+
+    // -------------------------------------------------------------------------
+    // Unknown outputs on every clock edge after release
+    // -------------------------------------------------------------------------
+    logic released;
+    int   unknown_outputs;
+    int   edges;
+
+    function automatic int unknown_ports();
+        int count = 0;
+        count += $isunknown(sel_in)   + $isunknown(sel_lo)   + $isunknown(sel_hi);
+        count += $isunknown(rst_x)    + $isunknown(rst_ramp) + $isunknown(ped);
+        count += $isunknown(trim)     + $isunknown(code)     + $isunknown(valid);
+        count += $isunknown(cal_done) + $isunknown(cal_fail) + $isunknown(over);
+        count += $isunknown(under);
+        return count;
+    endfunction
+
+    always @(clk)
+        if (released) begin
+            edges           += 1;
+            unknown_outputs += unknown_ports();
+        end
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+    initial begin
+        released        = 1'b0;
+        unknown_outputs = 0;
+        edges           = 0;
+
+        // Reset with every other input unknown
+        rst_n = 1'b0;
+        clk   = 1'bx;
+        cal   = 1'bx;
+        comp  = 1'bx;
+        #(10 * HOLD_PERIODS);
+
+        // Known inputs, then release between clock edges
+        clk  = 1'b0;
+        cal  = 1'b0;
+        comp = 1'b0;
+        fork
+            forever #5 clk = !clk;
+        join_none
+        #23 rst_n = 1'b1;
+        released = 1'b1;
+
+        // Hold, a whole calibration and a few conversions
+        fork : run
+            begin
+                @(posedge cal_done);
+                repeat (CONVERSIONS) @(posedge valid);
+                disable run;
+            end
+            begin
+                #(10.0 * PERIOD_LIMIT);
+                $display("reset test: no calibration and %0d conversions within %0d periods",
+                         CONVERSIONS, PERIOD_LIMIT);
+                $fatal(1);
+            end
+        join
+
+        @(posedge clk);
+        $display("reset test: %0d clock edges checked, trim %0d, cal_fail %0d, last code %0d",
+                 edges, trim, cal_fail, code);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

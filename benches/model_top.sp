@@ -1,0 +1,128 @@
+model_top: X gains, ramp capacitance and comparator delay of the analog top
+* ------------------------------------------------------------------------------
+* model_top.sp  block figures of the analog top for the model
+* ------------------------------------------------------------------------------
+.include cells/pyramp_adc.spice
+.include cells/ramp_source.spice
+.include cells/boost_amp.spice
+.include cells/sampler.spice
+.include cells/ref_divider.spice
+.include cells/comparator.spice
+
+.param vin_level = 0.30
+.param ped_on    = 1
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and input
+* ------------------------------------------------------------------------------
+vdda     vdda     0        {vdd}
+vref     vref_src 0        {vref}
+rvref    vref_src vref     10
+ibias    ibias    0        {ibias}
+rbias    ibias    0        100meg
+vin      vin_src  0        {vin_level}
+rvin     vin_src  vin      10k
+
+* ------------------------------------------------------------------------------
+* One frame, 10 ns periods and 200 ps edges
+* ------------------------------------------------------------------------------
+* Trim 72 throughout. The frame of the controller from period 80 on: X
+* released, input gate open, C_s to V015 with the pedestal, ramp released.
+vrst_x   rst_x    0  pwl(0 {vdd} 800n {vdd} 800.2n 0)
+vsel_in  sel_in   0  pwl(0 {vdd} 810n {vdd} 810.2n 0)
+vsel_lo  sel_lo   0  pwl(0 0     820n 0     820.2n {vdd})
+vped     ped      0  pwl(0 0     820n 0     820.2n {vdd*ped_on})
+vsel_hi  sel_hi   0  0
+vrst_rp  rst_ramp 0  pwl(0 {vdd} 840n {vdd} 840.2n 0)
+vtrim0   trim0    0  0
+vtrim1   trim1    0  0
+vtrim2   trim2    0  0
+vtrim3   trim3    0  {vdd}
+vtrim4   trim4    0  0
+vtrim5   trim5    0  0
+vtrim6   trim6    0  {vdd}
+
+xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
++        trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp pyramp_adc
+ccomp    comp     0  5f
+
+.option reltol=1e-4
+
+.control
+save v(xadc.x) v(xadc.vb) v(xadc.ramp) v(xadc.v015) v(vref) v(comp) v(vdda)
+set failed = 0
+
+* ------------------------------------------------------------------------------
+* Levels
+* ------------------------------------------------------------------------------
+* X and RAMP 200 ns after the ramp is released, when V015 has recovered from
+* the charge of C_s (about 20 of its time constants), then X crossing VB and
+* the comparator output crossing mid-supply. Until V015 has settled it pulls
+* X and, through C_c, RAMP.
+let anchor_delay = 1040n - 840n
+echo "anchor_delay = $&anchor_delay"
+let index = 0
+foreach level 0.15 0.30 0.60 0.90 1.05
+  alterparam vin_level = $level
+  alterparam ped_on = 1
+  reset
+  tran 1n 16u 0 2n
+  let half = v(vdda)[0]/2
+  meas tran x_start find v(xadc.x) at=1040n
+  meas tran vb_start find v(xadc.vb) at=1040n
+  meas tran ramp_start find v(xadc.ramp) at=1040n
+  meas tran v015 find v(xadc.v015) at=799n
+  meas tran vref_pin find v(vref) at=799n
+  let cross = -1
+  let trip = -1
+  meas tran cross when v(xadc.x)=v(xadc.vb) rise=1 td=841n
+  if cross > 0
+    meas tran ramp_cross find v(xadc.ramp) at=cross
+    meas tran trip when v(comp)=$&half rise=1 td=$&cross
+  end
+  if trip > cross
+    let start = x_start - vb_start
+    let delay = trip - cross
+    echo "x_start_$&index = $&start"
+    echo "ramp_start_$&index = $&ramp_start"
+    echo "ramp_cross_$&index = $&ramp_cross"
+    echo "delay_$&index = $&delay"
+    echo "level_$&index = $level"
+  else
+    echo "error: no comparator trip at vin = $level V"
+    set failed = 1
+  end
+
+  * Ramp capacitance from the time between 0.3 and 0.6 V on the 0.90 V frame
+  if $level = 0.90
+    let t_low = -1
+    let t_high = -1
+    meas tran t_low when v(xadc.ramp)=0.3 rise=1 td=841n
+    meas tran t_high when v(xadc.ramp)=0.6 rise=1 td=841n
+    if t_high > t_low
+      let ramp_time = t_high - t_low
+      echo "ramp_time_030_060 = $&ramp_time"
+    else
+      echo "error: ramp did not pass 0.3 and 0.6 V"
+      set failed = 1
+    end
+    echo "v015 = $&v015"
+    echo "vref_pin = $&vref_pin"
+  end
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------------------
+* Pedestal
+* ------------------------------------------------------------------------------
+* The 0.90 V frame again with PED held low, for the pedestal's share of X
+alterparam vin_level = 0.90
+alterparam ped_on = 0
+reset
+tran 1n 1050n 0 2n
+meas tran x_start find v(xadc.x) at=1040n
+meas tran vb_start find v(xadc.vb) at=1040n
+let start = x_start - vb_start
+echo "x_start_no_pedestal = $&start"
+.endc
+.end

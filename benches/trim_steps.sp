@@ -1,0 +1,88 @@
+trim_steps: ramp current steps over the trim codes around the typical target
+* ------------------------------------------------------------------------------
+* trim_steps.sp  trim step sizes in units of the unit leg
+* ------------------------------------------------------------------------------
+.include cells/boost_amp.spice
+.include cells/ramp_source.spice
+
+* ------------------------------------------------------------------------------
+* Supply, bias and trim code
+* ------------------------------------------------------------------------------
+vdda    vdda      0  {vdd}
+ibias   ibias     0  {ibias}
+rbias   ibias     0  100meg
+vtrim0  trim_src0 0  0
+vtrim1  trim_src1 0  0
+vtrim2  trim_src2 0  0
+vtrim3  trim_src3 0  0
+vtrim4  trim_src4 0  0
+vtrim5  trim_src5 0  0
+vtrim6  trim_src6 0  0
+rtrim0  trim_src0 trim0 1k
+rtrim1  trim_src1 trim1 1k
+rtrim2  trim_src2 trim2 1k
+rtrim3  trim_src3 trim3 1k
+rtrim4  trim_src4 trim4 1k
+rtrim5  trim_src5 trim5 1k
+rtrim6  trim_src6 trim6 1k
+rrst    0         rst   1k
+
+* ------------------------------------------------------------------------------
+* Ramp source, RAMP held at mid-range
+* ------------------------------------------------------------------------------
+xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 rst ramp gb gb
++       ibcmp ramp_source
+vramp   ramp      0  0.5
+xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Codes 62 to 82
+* ------------------------------------------------------------------------------
+* The unit is the mean step over the 20 codes. Each step is printed in units,
+* and the worst departure from one unit last.
+.control
+save i(vramp) v(vdda)
+op
+let supply = v(vdda)
+set supply = "$&supply"
+
+* Each operating point is a plot of its own, so the currents are kept in a
+* list variable
+set currents = ( )
+foreach code 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6
+    let level = $supply * (floor($code / weight) - 2 * floor($code / (2 * weight)))
+    alter vtrim$bit dc = $&level
+    let weight = 2 * weight
+  end
+  op
+  let current = i(vramp)
+  set currents = ( $currents $&current )
+  if $code = 62
+    set first = "$&current"
+  end
+  if $code = 82
+    set final = "$&current"
+  end
+end
+
+let unit = ($final - $first) / 20
+let worst = 0
+let code = 61
+foreach current $currents
+  if code gt 61
+    let step = ($current - $last) / unit
+    echo "step_$&code = $&step"
+    if abs(step - 1) gt worst
+      let worst = abs(step - 1)
+    end
+  end
+  set last = "$current"
+  let code = code + 1
+end
+let unit_na = 1e9 * abs(unit)
+echo "unit_na = $&unit_na"
+echo "step_error_units = $&worst"
+.endc
+.end

@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# bench_model.py  model bench: full-code linearity and transition noise
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pyramp import blocks, model, noise, trim_sweep
+from pyramp.linearity import linearity, read_sweep, write_sweep
+from pyramp.measure import MeasurementError
+from pyramp.spice import Corner, SimulationError, run
+
+SWEEP_LOW  = 0.14
+SWEEP_HIGH = 1.06
+STEPS_LSB  = 16
+
+
+def sweep(converter, calibration):
+    """Noiseless codes from 0.14 to 1.06 V in 1/16 LSB steps."""
+    step = converter.params.lsb / STEPS_LSB
+    inputs = SWEEP_LOW + step * np.arange(int(np.ceil((SWEEP_HIGH - SWEEP_LOW) / step)) + 1)
+    return inputs, model.codes_at(converter, calibration.trim, calibration.stored, inputs), step
+
+
+def noise_terms(corner, folder, params, trim):
+    """Transition noise terms from the .noise benches, as rms errors of the trip level on RAMP.
+
+    The ramp time is that of the longest conversion, VREF at the calibrated trim.
+    """
+    for bench in ("noise_comparator", "noise_ramp", "noise_sampler"):
+        run(corner, f"benches/{bench}.sp", folder / bench)
+    figures = {**noise.read_comparator(folder / "noise_comparator"),
+               **noise.read_ramp(folder / "noise_ramp"),
+               **noise.read_sampler(folder / "noise_sampler")}
+    t_ramp = float(model.Converter(params).trip_times([params.vref], trim)[0])
+    return noise.transition_terms(figures, params.g_s, params.g_c, params.c_ramp, t_ramp)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        corner = Corner()
+        params = blocks.parameters(corner, folder)
+        converter = model.Converter(params)
+        calibration = model.calibrate(converter.frame)
+        if calibration.fail:
+            raise SimulationError(f"the model's calibration failed at trim {calibration.trim}")
+
+        terms = noise_terms(corner, folder, params, calibration.trim)
+        ramp_lsb = params.lsb * params.g_s / params.g_c
+        errors = trim_sweep.sweep(params)
+        worst_error, worst_trim = max(errors.values())
+        inputs, codes, step = sweep(converter, calibration)
+        write_sweep(folder / "sweep.txt", inputs, codes)
+        result = linearity(*read_sweep(folder / "sweep.txt"), step, SWEEP_LOW, SWEEP_HIGH)
+    except (SimulationError, MeasurementError, model.CalibrationStuck, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    table = ["code transition_v dnl_lsb inl_lsb"]
+    for code in range(1, 1024):
+        dnl = result.dnl[code - 1] if code < 1023 else 0.0
+        table.append(f"{code} {result.transitions[code - 1]:.9f} {dnl:.5f} {result.inl[code - 1]:.5f}")
+    (folder / "linearity.txt").write_text("\n".join(table) + "\n")
+
+    print(f"model parameters: {params.source}")
+    print(f"c_ramp_pf = {params.c_ramp * 1e12:.4f}")
+    print(f"g_s = {params.g_s:.5f}")
+    print(f"g_p = {params.g_p:.5f}")
+    print(f"g_c = {params.g_c:.5f}")
+    print(f"delay_ns = {np.mean(params.delay_values) * 1e9:.3f}")
+    print(f"delay_spread_ns = {(max(params.delay_values) - min(params.delay_values)) * 1e9:.3f}")
+    print(f"trim = {calibration.trim}")
+    print(f"stored = {calibration.stored}")
+    print(f"sweep_trim_low = {min(trim for _, trim in errors.values())}")
+    print(f"sweep_trim_high = {max(trim for _, trim in errors.values())}")
+    print(f"sweep_error_lsb = {worst_error:.2f}")
+    print(f"missing_codes = {len(result.missing)}")
+    print("transition noise: an estimate from .noise, each term as LSB of input at the trip")
+    for name, value in terms.items():
+        print(f"noise_{name}_lsb = {value / ramp_lsb:.4f}")
+    print(f"noise_lsb = {noise.total(terms) / ramp_lsb:.4f}")
+    print(f"inl_lsb = {result.inl_peak:.4f}")
+    print(f"dnl_lsb = {result.dnl_peak:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,379 @@
+# ------------------------------------------------------------------------------
+# model.py  behavioural model of the converter's frames and calibration
+# ------------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Controller constants, as in pyramp_ctrl
+# ------------------------------------------------------------------------------
+PERIOD        = 10e-9
+HALF_PERIOD   = PERIOD / 2
+RAMP_START    = 84
+FRAME_LAST    = 1199
+ARM_COUNT     = 8
+NO_TRIP       = 2232
+SPAN          = 2046
+AGREE         = 2
+TOLERANCE     = 8
+HOLD_PERIODS  = 4096
+TRIM_START    = 64
+RESTART_LIMIT = 3
+EMPTY_STORE   = 1116
+FRAMES_LIMIT  = 200
+
+# Each comparator sample passes two synchroniser stages and the retiming
+# register, so a trip first seen in half-period sample m is judged as count m + 4.
+LATENCY_HALF  = 4
+LAST_HALF     = NO_TRIP - 1
+
+UNITS_BASE    = 190
+UNITS_DIODE   = 254
+
+LOW, HIGH, INPUT = "V015", "VREF", "VIN"
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+@dataclass
+class Parameters:
+    """Block figures of one corner.
+
+    ramp_volts and ramp_amps hold the ramp_dc sweep, the current into RAMP
+    against the RAMP voltage at each code of ramp_trims. The ramp is followed
+    from an anchor t_anchor after its release, once V015 has recovered from
+    the charge of C_s (which pulls X and, through C_c, RAMP until then), with
+    RAMP at the anchor and the comparator delay given at the input levels of
+    levels.
+    """
+    vref: float
+    v015: float
+    ramp_trims: tuple
+    ramp_volts: np.ndarray
+    ramp_amps: np.ndarray
+    c_ramp: float
+    g_s: float
+    g_p: float
+    g_c: float
+    levels: tuple
+    ramp_anchor: tuple
+    delay_values: tuple
+    t_anchor: float = 200e-9
+    e_x: float = 0.0
+    v_os: float = 0.0
+    t_release: float = 0.1e-9
+    noise_ramp_v: float = 0.0
+    source: str = ""
+
+    def at_level(self, values, level):
+        return np.interp(level, self.levels, values)
+
+    @property
+    def lsb(self):
+        return (self.vref - self.v015) / 1023
+
+    @classmethod
+    def design(cls, vref=1.05, c_ramp=11.3e-12):
+        """The plan's design values: a flat ramp of 1.0 uA at code 64, gains of 0.43."""
+        volts = np.linspace(0.0, 1.3, 131)
+        trims = (0, 72, 127)
+        amps = np.array([np.full_like(volts, 1e-6 * (UNITS_BASE + trim) / UNITS_DIODE) for trim in trims])
+        levels = (0.15, 1.05)
+        return cls(vref=vref, v015=vref / 7, ramp_trims=trims, ramp_volts=volts, ramp_amps=amps,
+                   c_ramp=c_ramp, g_s=0.43, g_p=0.43 / 4, g_c=0.43, levels=levels,
+                   ramp_anchor=(0.0, 0.0), delay_values=(45e-9, 45e-9), t_anchor=0.0,
+                   source="design values")
+
+
+# ------------------------------------------------------------------------------
+# Ramp
+# ------------------------------------------------------------------------------
+class Ramp:
+    """V_RAMP(t) at one trim, the integral of I(V_RAMP, trim) / C_RAMP."""
+
+    def __init__(self, params, trim):
+        if not 0 <= trim <= 127:
+            raise ValueError(f"trim {trim} is outside 0 to 127")
+        volts = np.asarray(params.ramp_volts, dtype=float)
+        amps = current_at_trim(params, trim)
+        if np.any(amps <= 0):
+            raise ValueError(f"the ramp current at trim {trim} is not positive everywhere")
+
+        # Time to each voltage of the sweep, by the trapezoidal rule on C / I
+        self.volts = volts
+        self.seconds_per_volt = params.c_ramp / amps
+        steps = np.diff(volts) * (self.seconds_per_volt[1:] + self.seconds_per_volt[:-1]) / 2
+        self.times = np.concatenate(([0.0], np.cumsum(steps)))
+
+    def time_at(self, level):
+        """Seconds from the sweep's first voltage to level, past its ends at the end currents."""
+        level = np.asarray(level, dtype=float)
+        inside = np.interp(level, self.volts, self.times)
+        above = self.times[-1] + (level - self.volts[-1]) * self.seconds_per_volt[-1]
+        below = (level - self.volts[0]) * self.seconds_per_volt[0]
+        return np.where(level > self.volts[-1], above, np.where(level < self.volts[0], below, inside))
+
+
+def current_at_trim(params, trim):
+    """I(V) at a trim code, interpolated between the swept codes by the unit count 190 + trim."""
+    trims = list(params.ramp_trims)
+    amps = np.asarray(params.ramp_amps, dtype=float)
+    if trim in trims:
+        return amps[trims.index(trim)]
+    if not trims[0] <= trim <= trims[-1]:
+        raise ValueError(f"trim {trim} is outside the swept codes {trims}")
+    upper = next(index for index, code in enumerate(trims) if code > trim)
+    lower = upper - 1
+    share = (trim - trims[lower]) / (trims[upper] - trims[lower])
+    return amps[lower] + share * (amps[upper] - amps[lower])
+
+
+# ------------------------------------------------------------------------------
+# One frame
+# ------------------------------------------------------------------------------
+@dataclass
+class Frame:
+    half: int
+    zero: bool
+    notrip: bool
+
+
+class Converter:
+    """Frames of the model as pyramp_ctrl counts them.
+
+    Noise is one Gaussian draw a frame of the trip level on RAMP, with the
+    sigma estimated from .noise, from a generator with a fixed seed.
+    """
+
+    def __init__(self, params, noise=False, seed=1):
+        self.params = params
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+        self.ramps = {}
+
+    def ramp(self, trim):
+        if trim not in self.ramps:
+            self.ramps[trim] = Ramp(self.params, trim)
+        return self.ramps[trim]
+
+    def level(self, kind, vin=None):
+        if kind == LOW:
+            return self.params.v015
+        if kind == HIGH:
+            return self.params.vref
+        return vin
+
+    def trip_level(self, level):
+        """RAMP voltage at which X crosses VB plus the comparator offset."""
+        p = self.params
+        return (p.g_s * (level - p.v015) + p.g_p * p.v015 - p.e_x + p.v_os) / p.g_c
+
+    def trip_times(self, levels, trim, draws=None):
+        """Seconds from the count-0 clock edge to the comparator output rising."""
+        p = self.params
+        levels = np.atleast_1d(np.asarray(levels, dtype=float))
+        targets = np.array([self.trip_level(level) for level in levels])
+        if draws is not None:
+            targets = targets + np.asarray(draws, dtype=float)
+        anchors = p.at_level(p.ramp_anchor, levels)
+        ramp = self.ramp(trim)
+        times = (p.t_release + p.t_anchor + ramp.time_at(targets) - ramp.time_at(anchors)
+                 + p.at_level(p.delay_values, levels))
+        # A trip level at or below the anchor means X is above VB from the start
+        return np.where(targets <= anchors, -math.inf, times)
+
+    def draw(self):
+        if not self.noise:
+            return 0.0
+        return float(self.random.normal(0.0, self.params.noise_ramp_v))
+
+    def frame(self, kind, trim, vin=None):
+        level = self.level(kind, vin)
+        time = float(self.trip_times([level], trim, draws=[self.draw()])[0])
+        return count_frame(time)
+
+    def halves(self, levels, trim):
+        """Noiseless half-period counts of many inputs at one trim, as integers (NO_TRIP for none)."""
+        times = self.trip_times(levels, trim)
+        return np.array([count_frame(time).half for time in times])
+
+
+def count_frame(time):
+    """Half-period count that pyramp_ctrl holds for a comparator rising at time after count 0."""
+    first_sample = ARM_COUNT * 2 - LATENCY_HALF
+    if time == -math.inf:
+        sample = 0
+    else:
+        sample = math.ceil(time / HALF_PERIOD - 1e-9)
+    if sample <= first_sample:
+        return Frame(half=0, zero=True, notrip=False)
+    half = sample + LATENCY_HALF
+    if half > LAST_HALF:
+        return Frame(half=NO_TRIP, zero=False, notrip=True)
+    return Frame(half=half, zero=False, notrip=False)
+
+
+# ------------------------------------------------------------------------------
+# Judge, as pyramp_ctrl's judge function
+# ------------------------------------------------------------------------------
+@dataclass
+class Result:
+    notrip: bool
+    half: int
+    spanned: int
+    distance: int
+    above: bool
+    agree: bool
+    in_band: bool
+    periods: int
+    code: int
+    over: bool
+    under: bool
+
+
+def judge(frame, target, stored):
+    half = NO_TRIP if frame.notrip else frame.half
+    offset = half - target
+    periods = (half + 1) >> 1
+    difference = periods - stored
+    under = difference < 0 or frame.zero
+    over = (difference >= 1024) or frame.notrip
+    code = 1023 if over else 0 if under else difference
+    distance = abs(offset)
+    return Result(notrip=frame.notrip, half=half, spanned=half + SPAN, distance=distance,
+                  above=offset > 0, agree=distance <= AGREE, in_band=distance <= TOLERANCE,
+                  periods=periods, code=code, over=over, under=under)
+
+
+# ------------------------------------------------------------------------------
+# Calibration, a transcription of pyramp_ctrl's sequence
+# ------------------------------------------------------------------------------
+@dataclass
+class Calibration:
+    trim: int
+    stored: int
+    done: bool
+    fail: bool
+    frames: list = field(default_factory=list)
+
+
+class CalibrationStuck(Exception):
+    pass
+
+
+def calibrate(frame):
+    """Trim search of pyramp_ctrl. frame(kind, trim) returns a Frame.
+
+    Returns the final trim, the stored count and the flags, with the list of
+    (kind, trim) frames in the order in which they were converted.
+    """
+    frames = []
+
+    def convert(kind, trim):
+        if len(frames) >= FRAMES_LIMIT:
+            raise CalibrationStuck(f"no result after {FRAMES_LIMIT} frames")
+        frames.append((kind, trim))
+        return frame(kind, trim)
+
+    restarts = 0
+    while True:
+        trim = TRIM_START
+        stored = EMPTY_STORE
+        outcome = _attempt(convert, trim, stored)
+        if outcome[0] == "abandon":
+            if restarts != RESTART_LIMIT:
+                restarts += 1
+                continue
+            _, trim, stored = outcome
+            return Calibration(trim=trim, stored=stored, done=True, fail=True, frames=frames)
+        kind, trim, wide = outcome
+        if wide and restarts != RESTART_LIMIT:
+            restarts += 1
+            continue
+        result = judge(convert(LOW, trim), 0, stored)
+        if result.notrip:
+            if restarts != RESTART_LIMIT:
+                restarts += 1
+                continue
+            return Calibration(trim=trim, stored=stored, done=True, fail=True, frames=frames)
+        return Calibration(trim=trim, stored=result.periods, done=True, fail=wide, frames=frames)
+
+
+def _attempt(convert, trim, stored):
+    """One attempt from the settle frames to the bracket choice.
+
+    Returns ("abandon", trim, stored) or ("bracketed", code, wide).
+    """
+    # V015 until two counts agree
+    target = 0
+    have_prior = False
+    while True:
+        result = judge(convert(LOW, trim), target, stored)
+        if result.notrip:
+            return ("abandon", trim, stored)
+        if have_prior and result.agree:
+            break
+        target = result.half
+        have_prior = True
+
+    # One bit a V015 and VREF pair, from bit 6 down
+    base = 0
+    for bit in range(6, -1, -1):
+        result = judge(convert(LOW, trim), target, stored)
+        if result.notrip:
+            return ("abandon", trim, stored)
+        target = result.spanned
+        result = judge(convert(HIGH, trim), target, stored)
+        code = trim if (result.notrip or result.above) else base
+        if bit == 0:
+            trim = code
+        else:
+            base = code
+            trim = code | (1 << (bit - 1))
+
+    # The found code and the code above it
+    result = judge(convert(LOW, trim), target, stored)
+    if result.notrip:
+        return ("abandon", trim, stored)
+    target = result.spanned
+    result = judge(convert(HIGH, trim), target, stored)
+    best = result.distance
+    first_in_band = result.in_band
+    if trim == 127:
+        return ("bracketed", trim, not result.in_band)
+    trim += 1
+    result = judge(convert(LOW, trim), target, stored)
+    if result.notrip:
+        return ("abandon", trim, stored)
+    target = result.spanned
+    result = judge(convert(HIGH, trim), target, stored)
+    closer = result.distance < best
+    return ("bracketed", trim if closer else trim - 1, not (first_in_band or result.in_band))
+
+
+# ------------------------------------------------------------------------------
+# Conversions
+# ------------------------------------------------------------------------------
+def convert_input(converter, calibration, vin):
+    """Code, over and under of one input frame after calibration."""
+    result = judge(converter.frame(INPUT, calibration.trim, vin), 0, calibration.stored)
+    return result.code, result.over, result.under
+
+
+def codes_at(converter, trim, stored, levels):
+    """Noiseless codes of many inputs at one trim and stored count."""
+    halves = converter.halves(levels, trim)
+    periods = (halves + 1) >> 1
+    codes = np.clip(periods - stored, 0, 1023)
+    return np.where(halves >= NO_TRIP, 1023, np.where(halves == 0, 0, codes))
+
+
+def stored_count(converter, trim):
+    """Stored count of a calibration ending at trim: V015 rounded to whole periods."""
+    frame = converter.frame(LOW, trim)
+    if frame.notrip:
+        raise ValueError(f"V015 does not trip at trim {trim}")
+    return (frame.half + 1) >> 1

@@ -7,3 +7,8 @@ The records here are written by the project for its own tests: the ramp records 
 | ramp_truncated.txt | a ramp current sweep that stops at 0.80 V, so it must be refused |
 | ramp_garbled.txt | a full sweep with one current field that is not a number |
 | merge_units.spice | an extracted subcircuit in Magic's form, for the merge of parallel units |
+| noise_spectrum_truncated.txt | a ramp current noise spectrum that stops at 1 MHz, so it must be refused |
+| noise_spectrum_garbled.txt | a full ramp current noise spectrum with one density that is not a number |
+| noise_devices_garbled.txt | ngspice's noise summary of the reference divider with one value that is not a number |
+| noise_poly_listing.txt | ngspice's expanded listing of the reference divider and one res_xhigh_po, whose body ngspice makes a B source (model lines left out and the B source's expression shortened) |
+| noise_poly_devices.txt | ngspice's noise summary of the same circuit, with no entry for that body |
