@@ -10,7 +10,7 @@ MERGED   = build/extracted/ramp_source.merged.spice
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ADC_LOG  = build/signoff/pyramp_adc.sim.adc/spec/adc/tt/run.log
 
-.PHONY: all ctrl layout extracted picture adc crossings test pytest signoff clean
+.PHONY: all ctrl layout extracted picture adc model logic flow flow-picture datasheet crossings test pytest signoff clean
 
 all: ctrl extracted
 
@@ -69,6 +69,37 @@ picture: $(GDS)
 adc: $(CTRL_LIB) $(MERGED) $(PYDEPS)
 	signoff sim signoff/pyramp_adc.toml adc --corner tt
 	@python3 -m pyramp.adc_table $(ADC_LOG)
+
+# ------------------------------------------------------------------------------
+# Model and controller
+# ------------------------------------------------------------------------------
+# The model bench at every corner, and the controller bench with its reset test
+model: $(MERGED) $(PYDEPS)
+	signoff sim signoff/pyramp_adc.toml model
+
+logic: $(PYDEPS)
+	python3 benches/logic/run.py
+
+# ------------------------------------------------------------------------------
+# Controller through the stock flow
+# ------------------------------------------------------------------------------
+# FLOW_RUN is the flow's work folder: build/flow after make flow, or the flow
+# folder of a sign-off run (make flow-picture FLOW_RUN=...).
+FLOW_RUN ?= build/flow
+
+flow:
+	bash flow/run.sh
+
+flow-picture:
+	klayout -zz -r flow/plot_routed.py -rd run=$(FLOW_RUN) -rd png=doc/controller_routed.png
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Plots and result tables of doc/datasheet.rst and the README, from the last
+# sign-off run of the converter (make test)
+datasheet: $(PYDEPS)
+	python3 -m pyramp.datasheet
 
 # ------------------------------------------------------------------------------
 # Crossings

@@ -221,3 +221,76 @@ when the supplies rise from zero). Every tt run then converges by dynamic
 gmin stepping, sample 3 included, and the nominal tt run keeps its codes,
 trim and error (``signoff sim signoff/pyramp_adc.toml adc --corner tt``,
 2026-12-25).
+
+7 Behavioural model and controller
+===================================
+
+**Model ramp started at its release.** The first model followed the ramp
+from its level at release and ran 0.22% fast against the top's transient:
+0.90 V tripped 21 ns early, the model calibrated to trim 71 against the
+transistors' 72 and the agree bench read 2 LSB at tt (``signoff sim`` of the
+agree bench at tt, 2026-12-25, extracted ramp source). The charge of C_s
+lifts V015 by about 70 mV when the bottom plate switches, and for some
+20 ns after the ramp's release the recovering V015 pulls X and, through C_c,
+RAMP by about 2 mV. The model now follows the ramp from an anchor 200 ns
+after release, where RAMP is measured at each input, and the agree bench reads
+0 LSB at tt with the same trim (same bench, 2026-12-25).
+
+**Ramp gain taken at each input.** With g_c as the chord from the anchor to
+the trip at each of the five inputs and interpolated between them, the model
+read 0.52 LSB of INL at ss_cold. RAMP at the trip is a straight line in the
+input to 0.001 LSB, because X holds the same charge at every trip, but X at
+the anchor is not (0.5 mV of residue), so the interpolated chords bent a
+straight transfer. The model now takes one g_c (the mean chord) and g_s from
+the slope of the trip level against the input, as the equations of the frame
+have them, and reads 0.03 to 0.06 LSB (``signoff sim`` of the model bench,
+every corner, 2026-12-25).
+
+**A figure read as an error.** The command benches refuse a run whose log
+holds an ngspice error line, and the first pattern also matched the adc
+bench's figure ``error_lsb = 0.5``. Only a line starting with "error"
+followed by a colon or a space now counts.
+
+**Operating points in a loop.** Each ``op`` opens a plot of its own, and
+vectors made in the one before are gone, so the trim step bench lost its
+currents. They are now kept in a list variable.
+
+**Planted model fault.** A VIN leg with its PMOS half left out moved the first
+model's INL at ss_cold from 0.52 to 0.51 LSB, because the lvt NMOS alone
+still settles 1.05 V there. A VIN leg 100 times too long gave no figure: the
+kit has no model bin for it, so ngspice stopped, which is a crash and not a
+catch. A 10 pF capacitor on VB moved the transistors' codes by 1 LSB against
+the model at tt, and 100 pF by 8 LSB with the trim 4 codes apart; that slip
+stands as ``fault_circuit_model`` (``tests/faults/vb_decoupling.patch``,
+caught by ``model_agreement``).
+
+**Retimed comparator sample.** Both comparator samples pass one more
+rising-edge register before any logic (finding T5), which adds one period
+of constant latency to every count. The whole converter at tt still reads
+170, 511 and 852 with trim 72 (``signoff sim signoff/pyramp_adc.toml adc
+--corner tt``, 2026-12-25). Icarus refused the frame-kind decode, a ``?:``
+of the enum's own constants, until it was written with a cast.
+
+**Controller timing at the cold slow corner.** With both comparator samples
+retimed, the controller routed with 0.41 ns of setup slack against the slow
+library at 100 C, but the same routed block timed with the library at -40 C
+and 1.60 V, which is slower and is where the converter's ss_cold corner
+runs, had -1.34 ns, and a flow repairing against the cold library still ended
+at -0.36 ns. The path ran from the trip flag through the count judge (the
+subtractions against the target and the stored count, the distance and its
+comparisons) into the frame-end decisions and the trim. Registering the
+judge's result one period before the frame's end left -0.03 ns; keeping twice
+the stored count less one beside it (a code is then one subtraction and a
+shift) and taking the distance from two subtractions side by side left
+between +0.05 and -0.05 ns from one flow run to the next, with the trip
+flag's selection of the count still at the head of the path. The count of
+the frame is now registered, then judged and registered again, and the
+decisions use that; the last two periods of a frame take no trip (the window
+is 1114 counts, against a largest valid count of about 1090). A bit-level
+Python transcription of the old and the new expressions gave the same codes
+and flags for every half count up to 2232 and every stored count up to 1116,
+and the same distances for every third count against every seventh target,
+and the controller bench passes. The flow
+repairs against the cold library, and flow/run.sh times the slow library hot
+and cold and the fast library. Leaving the adders to ABC instead of the
+kit's full-adder cells took a further 2 ns off the judge.

@@ -54,9 +54,12 @@ it. A row, test or run that is not built yet says so, and its part stands in
      - blocks
      - Target at code 72, unit sigma 2% or less, comparator sampled on both
        clock edges.
-     - ``code_error_mismatch``. The mismatch run of the trim steps around the
-       target and the model's sweep of slope and start phase are not built
-       yet (they come with the mismatch work and the model).
+     - ``code_error_mismatch``; row ``trim_step`` (trim_steps bench, every
+       step of codes 62 to 82 within 0.5 units of one unit leg, ten mismatch
+       samples at tt); row ``trim_sweep`` (model bench, worst error of 0.30,
+       0.60 and 0.90 V over ramp slopes across one trim step and ramp starts
+       across one period, every corner); the controller bench case
+       ``logic_cal_noise`` for the bracket choice.
    * - R5
      - At power-up the bias node couples to VDDA and needs 9 to 17 us to
        settle, so the first calibration frames run slow.
@@ -72,8 +75,11 @@ it. A row, test or run that is not built yet says so, and its part stands in
      - costs margin, failure silent
      - A VREF frame with no trip keeps the bit. A V015 frame with no trip, or
        a final pair far from 1023, raises cal_fail and restarts.
-     - Controller bench cases are not built yet (they come with the logic
-       bench around the model).
+     - Controller bench cases ``logic_high_targets`` (targets 93 and 127,
+       offsets 0 to 15 mV, trim exactly on the model's) and
+       ``logic_no_trip_frames`` (a VREF frame with no trip keeps its bit; a
+       V015 frame with no trip and the bias absent raise cal_fail), row
+       ``logic_bench``.
    * - R7
      - A grounded input started X above VB, so an edge-triggered trip never
        fired and 0 V read 1023.
@@ -81,7 +87,8 @@ it. A row, test or run that is not built yet says so, and its part stands in
      - The trip is the comparator level, and a comparator already high when
        it is first read gives count 0.
      - Row ``rail_errors`` (adc bench converts 0 V and VDDA at every corner
-       and expects 0 with under and 1023 with over).
+       and expects 0 with under and 1023 with over); the rails of the
+       controller bench's ``logic_sweep`` and ``logic_comp_high_at_start``.
    * - R8
      - VREF through 100 Ohm with a 10 uA divider shrinks the span by 1 LSB at
        0.90 V.
@@ -111,8 +118,9 @@ it. A row, test or run that is not built yet says so, and its part stands in
      - The ramp current noise was under-counted.
      - minor
      - Noise budget restated, 0.28 LSB rms.
-     - Stretch row ``transition_noise`` of the model, not built yet (pending
-       as ``stretch_rows_model``).
+     - Stretch row ``transition_noise`` of the model bench, every corner,
+       an estimate from .noise of the comparator, the references, the X
+       reset, the sampling of C_s and the ramp current over the ramp time.
 
 2 Second review
 ===============
@@ -136,8 +144,9 @@ A second reading of the plan gave four more cases.
      - The final pair keeps the code whose difference is closer to 1023, and
        cal_fail is raised only when that difference is more than 4 counts
        from 1023.
-     - Controller bench with model noise and the target at a decision
-       threshold, not built yet (logic bench).
+     - Controller bench case ``logic_cal_noise``: model noise on and the
+       target between the two bracket codes, frame by frame against the
+       model with the same noise draws.
    * - S2
      - A PMOS VIN leg with its well tied to VIN conducts when VIN is at 0.15 V
        and C_s is at 1.05 V, and miscalibrates the gain.
@@ -158,16 +167,16 @@ A second reading of the plan gave four more cases.
      - blocks
      - The comparator is ignored until count 8 (100 ns after PED), and a
        comparator high then gives count 0.
-     - Controller bench case, not built yet (logic bench).
+     - Controller bench case ``logic_comp_high_at_start``: a comparator held
+       high from the frames before, and trips forced at the samples around
+       count 8.
 
 3 Review of the layout, model and verification plan
 ====================================================
 
 A third reading covered the layout, the behavioural model and the
 verification plan. Each case below was shown by a worked case or a
-measurement; the last column names what covers it here. T2, T3 and T5 are
-not built yet: each stands in ``signoff/pending`` under ``review_t2``,
-``review_t3`` and ``review_t5``.
+measurement; the last column names what covers it here.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +214,9 @@ not built yet: each stands in ``signoff/pending`` under ``review_t2``,
      - The agree bench converts in the model at the transistors' own final
        trim, and a project row holds the model's own calibrated trim within
        one code of the transistors'.
-     - Not built yet (pending ``review_t2``): it waits for the model and the
-       agree bench.
+     - Row ``model_agreement`` (agree bench, ``diff_lsb``) and row
+       ``model_trim`` (the model's own trim against the transistors'), every
+       corner.
    * - T3
      - With noise in the sweep, DNL taken at the first reach of each code
        reads about 0.95 LSB on a straight ramp, and a refused record for a
@@ -214,8 +224,10 @@ not built yet: each stands in ``signoff/pending`` under ``review_t2``,
      - blocks
      - INL and DNL from a noiseless model sweep, a missing code read as DNL
        of -1, only a truncated or garbled record refused.
-     - Not built yet (pending ``review_t3``): it waits for the model and the
-       linearity measurement with its tests.
+     - Rows ``inl`` and ``dnl`` (model bench, noiseless sweep, every
+       corner), and the tests of pyramp/linearity.py: a quadratic bow of
+       known INL and sign, a missing code read as DNL of -1, both orders, a
+       truncated and a garbled record refused.
    * - T4
      - The extracted ramp source is written unit by unit, so the
        whole-converter run grows from seconds to minutes and CI nears its
@@ -234,5 +246,5 @@ not built yet: each stands in ``signoff/pending`` under ``review_t2``,
      - blocks
      - The falling-edge sample is retimed into a rising-edge register before
        any logic.
-     - Not built yet (pending ``review_t5``): ``flow_setup_slack`` at the
-       slow corner comes with the controller's run through the flow.
+     - Row ``flow_setup_slack`` from the controller's run through the stock
+       flow, slow and fast corners with a 5% derate.

@@ -48,12 +48,12 @@ class DatasheetError(Exception):
 # Sign-off run
 # ------------------------------------------------------------------------------
 def run_label():
-    """Names the sign-off run: its configuration, the date of its report and the commit."""
+    """Names the sign-off run: its configuration, the date of its report and its project's commit."""
     report = RUN / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report}: no sign-off run; run make test first")
     date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=RUN.parents[2], capture_output=True,
                             text=True).stdout.strip() or "no commit"
     return f"signoff run signoff/pyramp_adc.toml, {date:%Y-%m-%d %H:%M} UTC, commit {commit}"
 
@@ -244,7 +244,14 @@ def adc_figures():
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-def main():
+def main(arguments):
+    global RUN
+    if len(arguments) > 1:
+        print("usage: python3 -m pyramp.datasheet [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    if arguments:
+        RUN = Path(arguments[0]).resolve()
+
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -265,4 +272,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

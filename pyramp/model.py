@@ -2,7 +2,7 @@
 # model.py  behavioural model of the converter's frames and calibration
 # ------------------------------------------------------------------------------
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -26,8 +26,9 @@ FRAMES_LIMIT  = 200
 
 # Each comparator sample passes two synchroniser stages and the retiming
 # register, so a trip first seen in half-period sample m is judged as count m + 4.
+# The frame's last two periods take no trip, so the last pair judged is count 1113.
 LATENCY_HALF  = 4
-LAST_HALF     = NO_TRIP - 1
+LAST_HALF     = 2 * (FRAME_LAST - 2 - RAMP_START) + 1
 
 UNITS_BASE    = 190
 UNITS_DIODE   = 254

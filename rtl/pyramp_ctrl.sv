@@ -75,25 +75,33 @@ module pyramp_ctrl (
         logic        under;
     } result_t;
 
+    // stored_half is 2 * stored - 1, the smallest half count that rounds to
+    // the stored count, so that a code takes one subtraction and a shift
+    // instead of rounding the count to periods first.
     function automatic result_t judge(input logic [11:0] half, input logic zero,
                                       input logic notrip, input logic [12:0] target,
-                                      input logic [12:0] best, input logic [10:0] stored);
+                                      input logic [12:0] best, input logic [12:0] stored_half);
         result_t     result;
         logic [13:0] offset;
-        logic [11:0] difference;
+        logic [13:0] reverse;
+        logic [13:0] excess;
+        logic [12:0] difference;
 
+        // Both differences side by side, so that the distance needs no negation
         offset              = {2'b00, half} - {1'b0, target};
+        reverse             = {1'b0, target} - {2'b00, half};
         result.notrip       = notrip;
         result.spanned      = {1'b0, half} + SPAN;
-        result.distance     = offset[13] ? 13'(-offset) : offset[12:0];
+        result.distance     = offset[13] ? reverse[12:0] : offset[12:0];
         result.above        = !offset[13] && offset != 14'd0;
         result.agree        = result.distance <= AGREE;
         result.in_band      = result.distance <= TOLERANCE;
         result.closer       = result.distance < best;
         result.periods      = 11'((half + 12'd1) >> 1);
-        difference          = {1'b0, result.periods} - {1'b0, stored};
-        result.under        = difference[11] || zero;
-        result.over         = (!difference[11] && difference[10]) || notrip;
+        excess              = {2'b00, half} - {stored_half[12], stored_half};
+        difference          = excess[13:1];
+        result.under        = difference[12] || zero;
+        result.over         = (!difference[12] && (difference[11] || difference[10])) || notrip;
         result.code         = result.over ? 10'd1023 : result.under ? 10'd0 : difference[9:0];
         return result;
     endfunction
@@ -174,6 +182,7 @@ module pyramp_ctrl (
     logic        failing,    failing_d;
     logic [1:0]  restarts,   restarts_d;
     logic [10:0] stored,     stored_d;
+    logic [12:0] stored_half;
     logic [9:0]  code_d;
     logic        over_d,     under_d,    valid_d;
     logic        cal_done_d, cal_fail_d;
@@ -193,13 +202,20 @@ module pyramp_ctrl (
     logic        pair_zero;
     logic [11:0] pair_half;
     logic [11:0] judged_half;
-    result_t     judged;
-    result_t     open_frame;
-    result_t     result;
+    logic        tripped_now;
+    logic [11:0] frame_half;
+    logic        frame_zero;
+    logic        frame_notrip;
+    result_t     frame_result;
 
+    // The count and the judgement of it are each registered, so that the trip
+    // logic, the judge and the decisions taken at the frame's end each have a
+    // whole period at the slow and cold corner. The last two periods of a
+    // frame take no trip, so both registers hold the frame's count by then.
     assign in_frame   = phase != HOLD;
     assign frame_end  = in_frame && period == FRAME_LAST;
-    assign armed      = in_frame && !tripped && period >= RAMP_START + ARM_COUNT;
+    assign armed      = in_frame && !tripped && period >= RAMP_START + ARM_COUNT &&
+                        period < FRAME_LAST - 11'd1;
     assign first_pair = count == ARM_COUNT;
     assign trip       = armed && (comp_rise || comp_fall);
 
@@ -209,10 +225,20 @@ module pyramp_ctrl (
                         first_pair         ? 12'd0         : {count, 1'b0};
 
     assign judged_half = tripped ? held_half : pair_half;
-    assign judged      = judge(judged_half, tripped ? held_zero : pair_zero, 1'b0,
-                               target, best, stored);
-    assign open_frame  = judge(NO_TRIP, 1'b0, 1'b1, target, best, stored);
-    assign result      = (tripped || trip) ? judged : open_frame;
+    assign tripped_now = tripped || trip;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            frame_half   <= NO_TRIP;
+            frame_zero   <= 1'b0;
+            frame_notrip <= 1'b1;
+            frame_result <= '0;
+        end else begin
+            frame_half   <= tripped_now ? judged_half : NO_TRIP;
+            frame_zero   <= tripped_now && (tripped ? held_zero : pair_zero);
+            frame_notrip <= !tripped_now;
+            frame_result <= judge(frame_half, frame_zero, frame_notrip, target, best, stored_half);
+        end
 
     // -------------------------------------------------------------------------
     // Sequence
@@ -224,7 +250,7 @@ module pyramp_ctrl (
     logic       restart;
     logic [6:0] search_code;
 
-    assign search_code = (result.notrip || result.above) ? trim : base;
+    assign search_code = (frame_result.notrip || frame_result.above) ? trim : base;
 
     always_comb begin
         phase_d      = phase;
@@ -277,9 +303,9 @@ module pyramp_ctrl (
                 unique case (phase)
                     // Repeat V015 frames until two counts agree
                     SETTLE:
-                        if (result.notrip) begin
+                        if (frame_result.notrip) begin
                             abandon = 1'b1;
-                        end else if (have_prior && result.agree) begin
+                        end else if (have_prior && frame_result.agree) begin
                             phase_d     = SEARCH;
                             step_d      = 2'd0;
                             bit_index_d = 3'd6;
@@ -292,11 +318,11 @@ module pyramp_ctrl (
                     // One bit a V015 and VREF pair, from bit 6 down
                     SEARCH:
                         if (step == 2'd0) begin
-                            if (result.notrip) begin
+                            if (frame_result.notrip) begin
                                 abandon = 1'b1;
                             end else begin
                                 step_d   = 2'd1;
-                                target_d = result.spanned;
+                                target_d = frame_result.spanned;
                             end
                         end else begin
                             step_d = 2'd0;
@@ -314,18 +340,18 @@ module pyramp_ctrl (
                     BRACKET:
                         unique case (step)
                             2'd0, 2'd2:
-                                if (result.notrip) begin
+                                if (frame_result.notrip) begin
                                     abandon = 1'b1;
                                 end else begin
                                     step_d   = step + 2'd1;
-                                    target_d = result.spanned;
+                                    target_d = frame_result.spanned;
                                 end
                             2'd1: begin
-                                best_d       = result.distance;
-                                first_in_band_d = result.in_band;
+                                best_d       = frame_result.distance;
+                                first_in_band_d = frame_result.in_band;
                                 if (trim == 7'd127) begin
                                     bracketed    = 1'b1;
-                                    bracket_wide = !result.in_band;
+                                    bracket_wide = !frame_result.in_band;
                                 end else begin
                                     step_d = 2'd2;
                                     trim_d = trim + 7'd1;
@@ -333,26 +359,26 @@ module pyramp_ctrl (
                             end
                             default: begin
                                 bracketed    = 1'b1;
-                                bracket_code = result.closer ? trim : trim - 7'd1;
-                                bracket_wide = !(first_in_band || result.in_band);
+                                bracket_code = frame_result.closer ? trim : trim - 7'd1;
+                                bracket_wide = !(first_in_band || frame_result.in_band);
                             end
                         endcase
 
                     // V015 at the kept code gives the stored count
                     STORE:
-                        if (result.notrip) begin
+                        if (frame_result.notrip) begin
                             abandon = 1'b1;
                         end else begin
-                            stored_d   = result.periods;
+                            stored_d   = frame_result.periods;
                             cal_done_d = 1'b1;
                             cal_fail_d = failing;
                             phase_d    = CONVERT;
                         end
 
                     default: begin
-                        code_d  = result.code;
-                        over_d  = result.over;
-                        under_d = result.under;
+                        code_d  = frame_result.code;
+                        over_d  = frame_result.over;
+                        under_d = frame_result.under;
                         valid_d = 1'b1;
                     end
                 endcase
@@ -440,6 +466,7 @@ module pyramp_ctrl (
             failing    <= 1'b0;
             restarts   <= 2'd0;
             stored     <= EMPTY_STORE;
+            stored_half <= {1'b0, EMPTY_STORE, 1'b0} - 13'd1;
             code       <= 10'd0;
             over       <= 1'b0;
             under      <= 1'b0;
@@ -472,6 +499,7 @@ module pyramp_ctrl (
             failing    <= failing_d;
             restarts   <= restarts_d;
             stored     <= stored_d;
+            stored_half <= {1'b0, stored_d, 1'b0} - 13'd1;
             code       <= code_d;
             over       <= over_d;
             under      <= under_d;

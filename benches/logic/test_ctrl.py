@@ -22,7 +22,7 @@ HALF         = PERIOD // 2
 WINDOW       = (model.FRAME_LAST + 1 - model.RAMP_START) * PERIOD
 FRAME        = (model.FRAME_LAST + 1) * PERIOD
 COMP_RELEASE = 50 * NS
-LAST_PAIR    = 2 * (model.FRAME_LAST - model.RAMP_START)
+LAST_PAIR    = model.LAST_HALF - 1
 RESTART_GAP  = (model.HOLD_PERIODS + model.RAMP_START) * PERIOD
 CAL_LIMIT    = (4 * model.HOLD_PERIODS + model.FRAMES_LIMIT * (model.FRAME_LAST + 1)) * PERIOD
 

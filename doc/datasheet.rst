@@ -1,0 +1,317 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  pyramp-adc datasheet
+.. ----------------------------------------------------------------------------
+
+====================
+pyramp-adc datasheet
+====================
+
+1 Description
+=============
+
+pyramp-adc is a 10-bit single-slope housekeeping ADC for SKY130
+power-management chips, built from the kit's 1.8 V devices, MIM capacitors and
+high-resistance poly. It converts inputs of 0.15 to 1.05 V, driven through up
+to 10 kOhm, once every 12 us from a 100 MHz count clock, a 1 uA bias current
+and a 1.05 V reference. It calibrates its own gain and offset after every
+reset. The supply is 1.62 to 1.98 V over -40 to 125 C, and the analog supply
+current during conversion is about 36 uA at the typical corner.
+
+The input is sampled as charge on a summing node X that is reset to VB
+(0.90 V). A ramp from a gain-boosted PMOS cascode current source is coupled
+into X through a matched capacitor, and the count runs until X returns to VB.
+X is at the same voltage at every trip, so the transfer rests on the
+capacitor ratio and the flatness of the ramp current. The controller counts
+on both clock edges and trims the ramp current so that the 1.05 V reference
+lands 1023 counts above a 0.15 V tap of it.
+
+2 Block diagram
+===============
+
+The analog top ``pyramp_adc`` holds four leaf blocks and the ramp capacitor,
+and the digital controller ``pyramp_ctrl`` drives it.
+
+::
+
+      IBIAS, TRIM0..6, RST_RAMP
+              |
+      +-------v---------+  RAMP   +---------------------+  X   +------------+
+      | ramp_source     |-------->| sampler             |----->| comparator |--> COMP
+      | bias, trim,     |  C_ramp | mux, C_s, C_c, C_ped|  VB  |            |
+      | boost cascode   |         | X reset to VB       |----->|            |
+      +-------+---------+         +---^-----------^-----+      +-----^------+
+              | IBCMP                 | V015      | VB               |
+              +-----------------------+-----------+------------------+
+                             ref_divider (VREF to V015 and VB)
+
+      COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6
+                           --> code[9:0] valid cal_done cal_fail over under
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - ramp_source
+     - PMOS bias diode, base array of 190 units and a 7-bit binary trim of
+       unit legs, regulated cascode with its boost amplifier, ramp reset
+       switch, comparator bias leg. Drawn in Magic.
+   * - sampler
+     - Transmission-gate mux (VIN, V015, VREF) onto C_s (1 pF), ramp coupling
+       C_c (1 pF), pedestal C_ped (0.25 pF), X reset gate with dummies.
+   * - ref_divider
+     - Seven equal res_high_po segments from VREF, taps V015 (1/7) and VB
+       (6/7).
+   * - comparator
+     - Five-transistor NMOS-input preamp, PMOS common-source stage, inverter.
+   * - pyramp_adc
+     - The four leaves, C_ramp (four 2.65 pF MIM units) and the top's wire
+       loads.
+   * - pyramp_ctrl
+     - SystemVerilog controller: frame sequence, count, calibration.
+
+3 Pins
+======
+
+The analog top and the controller have the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 10 54
+
+   * - Pin
+     - Block
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - pyramp_adc
+     - supply
+     - 1.62 to 1.98 V analog supply and ground
+   * - VIN
+     - pyramp_adc
+     - in
+     - Input, 0.15 to 1.05 V, source resistance up to 10 kOhm
+   * - VREF
+     - pyramp_adc
+     - in
+     - 1.05 V reference, source resistance 10 Ohm or less (the divider draws
+       10 uA)
+   * - IBIAS
+     - pyramp_adc
+     - in
+     - 1 uA bias current sunk by the chip
+   * - SEL_IN, SEL_LO, SEL_HI
+     - pyramp_adc
+     - in
+     - Input select (VIN, V015, VREF)
+   * - RST_X, RST_RAMP, PED
+     - pyramp_adc
+     - in
+     - X reset, ramp reset, pedestal
+   * - TRIM0 .. TRIM6
+     - pyramp_adc
+     - in
+     - Ramp current trim, (190 + code) / 254 of the bias
+   * - COMP
+     - pyramp_adc
+     - out
+     - Comparator, high when X is above VB
+   * - clk, rst_n, cal
+     - pyramp_ctrl
+     - in
+     - 100 MHz count clock, asynchronous reset, calibration request
+   * - code[9:0], valid
+     - pyramp_ctrl
+     - out
+     - Result and its one-period strobe
+   * - cal_done, cal_fail
+     - pyramp_ctrl
+     - out
+     - Calibration state
+   * - over, under
+     - pyramp_ctrl
+     - out
+     - Input above or below the range
+
+4 Electrical characteristics
+============================
+
+Every row of the specification is judged at the typical corner (tt, 1.8 V,
+27 C), slow and cold (ss_cold, 1.62 V, -40 C, high resistors and
+capacitors) and fast and hot (ff_hot, 1.98 V, 125 C, low resistors and
+capacitors), and the mismatch rows on ten fixed-seed samples. The table
+below is written by ``python3 -m pyramp.datasheet`` (``make datasheet``)
+from the figures of the sign-off run that it names, and its last column
+says where each figure comes from. The ramp source is drawn, so every bench
+that holds it simulates its extracted netlist; the sampler, the divider and
+the comparator are simulated from their schematics. Rows marked stretch are
+goals that gate nothing.
+
+.. generated by python3 -m pyramp.datasheet, do not edit below
+
+.. end of generated table
+
+5 Transfer function and calibration
+===================================
+
+The code of an input V_IN is
+
+    code = 1023 (V_IN - VREF/7) / (6 VREF/7)
+
+limited to 0 .. 1023, with under set below 0.15 V and over set above
+1.05 V. The charge on X at the trip gives
+
+    C_c V_RAMP,trip = C_s (V_sel - V015) + C_ped V015
+
+so with C_s = C_c and C_ped = C_c/4 the ramp trips at V_sel - 0.15 V plus a
+pedestal of 37.5 mV, which keeps the 0.15 V count positive.
+
+After reset, and again whenever cal is asserted, the controller waits 4096
+periods, converts V015 until two counts agree within one count, and searches
+the trim from bit 6 down. Each step converts V015 and then VREF with the trial
+code and keeps the bit when the difference exceeds 1023 counts or the VREF
+frame has no trip. The two codes that bracket 1023 are compared at
+half-period resolution and the closer one is kept. Finally V015 is converted
+with the final trim, and that count, rounded to whole periods, is stored and
+subtracted from every later count. A V015 frame with no trip, or a final pair
+far from 1023, raises cal_fail and restarts the calibration, three times at
+most. The calibration takes about 22 frames (0.31 ms with the wait).
+
+6 Frame timing
+==============
+
+A frame is 1200 periods of the count clock (12.00 us). The controller drives
+the analog top as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Period
+     - Action
+   * - 0 .. 79
+     - RST_RAMP, RST_X and the selected input gate high, PED low; the trim
+       changes at period 0 only; the comparator is ignored
+   * - 80
+     - RST_X low, X released
+   * - 81
+     - Input gate low
+   * - 82
+     - SEL_LO and PED high
+   * - 84
+     - RST_RAMP low, count 0
+   * - 84 .. 1197
+     - Count. The first half period with the comparator high is the trip;
+       the count is captured and RST_RAMP is raised
+   * - 1198, 1199
+     - No trip is taken. The count is judged in period 1198 and the frame's
+       decisions are taken at the end of period 1199
+
+The comparator is sampled on both clock edges, each sample through a
+two-stage synchroniser and one more rising-edge register, so a count
+resolves half a period and carries a constant latency of two periods, which
+the stored count takes out. A comparator already high at count 0 gives code 0
+with under; a frame with no trip gives code 1023 with over. valid is high for
+one period at the end of each conversion frame.
+
+7 Typical curves
+================
+
+Each plot is made by ``python3 -m pyramp.datasheet`` from the sign-off run
+named at its foot.
+
+.. figure:: ramp_current.png
+
+   Ramp current against the RAMP voltage at trim 72 at the three corners, as
+   a change from its value at 0.5 V (ramp_dc bench, extracted ramp source).
+
+.. figure:: linearity.png
+
+   INL and DNL of the behavioural model against code at the corner of the
+   largest INL, from a noiseless sweep in 1/16 LSB steps.
+
+.. figure:: code_error.png
+
+   Code error after calibration against the input at each corner: the model's
+   sweep (lines) and the whole converter on transistors (points, adc bench).
+
+8 Layout
+========
+
+The ramp source is drawn by one Magic script (``layout/ramp_source.tcl``)
+from the kit's device generators. It passes Magic's and KLayout's DRC with
+no error and matches its schematic in LVS (``signoff run
+signoff/ramp_source.toml``). The diode and the seven trim legs sit in common
+centroid inside a ring of dummies, the base block beside them, and the core
+holds the cascode in its own well tied to S, the boost amplifier with its
+ABBA input quad and compensation capacitors, the bias sinks and the reset
+switch at the RAMP pin. S runs on metal5.
+
+.. figure:: ramp_source_layout.png
+
+   The ramp source as drawn (``make picture``, layout/plot_layout.py).
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd with a
+10 ns clock (``flow/run.sh``); the routed block is shown below.
+
+.. figure:: controller_routed.png
+
+   The routed controller (flow/plot_routed.py, from the flow run named in
+   the picture).
+
+9 Verification
+==============
+
+What was run is listed below, with what it covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Run
+     - Covers
+   * - Block benches
+     - Ramp flatness and cascode headroom (ramp_dc), boost-loop phase margin
+       (boost_loop), start-up (ramp_startup), trim steps over mismatch
+       (trim_steps), comparator delay (comp_delay), sampler settling
+       (sampler_settle), divider matching (ref_match), every corner.
+   * - Whole converter
+     - The adc bench runs calibration and six conversions with the
+       controller co-simulated through d_cosim and Verilator, at every
+       corner, over mismatch, from zero supplies at ss_cold and with VIN
+       high during calibration at ff_hot.
+   * - Behavioural model
+     - The model bench simulates the ramp source (ramp_dc), the analog top
+       (model_top) and three .noise benches at the corner, and computes the
+       full-code INL and DNL, the transition noise and the code error over
+       ramp slopes across one trim step and ramp starts across one period.
+       The agree bench adds the adc bench and compares the codes of 0.30,
+       0.60 and 0.90 V at the transistors' own final trim, and the model's
+       own calibrated trim with the transistors'.
+   * - Controller
+     - A cocotb bench on Icarus around the model checks every code and flag
+       against the model on input sweeps with both rails, calibration with
+       noise at a bracket threshold, a comparator high at count 0, frames
+       with no trip, targets 93 and 127 with offsets up to 15 mV, cal during
+       a conversion and reset in every part of a frame. A plain Icarus
+       testbench counts unknown outputs after reset with every input unknown.
+   * - Flow
+     - The kit's stock OpenROAD flow routes the controller and times it at
+       the slow and fast corners with a 5% derate.
+   * - Layout
+     - DRC (Magic and KLayout) and LVS of the ramp source.
+   * - Planted faults
+     - A sampler dummy on the wrong phase (sampler_cs_error), a via left out
+       of the S spine (LVS), 100 pF on VB (model_agreement) and a swapped
+       bracket choice in the controller (logic_bench), each caught.
+
+The following were not verified. The sampler, the divider and the comparator
+are not drawn, and the top's wiring is an estimate. Transition noise is an
+estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient; no transient run carries noise. The
+full-code linearity comes from the model, not from a transistor sweep. The
+controller is verified at RTL and through the flow's own timing; no
+gate-level simulation was run.

@@ -1,6 +1,6 @@
 # Test cases
 
-The records here are written by the project for its own tests: the ramp records in the format of ngspice's wrdata with wr_singlescale and wr_vecnames, the netlist in the form that Magic's extraction writes.
+The records here are written by the project for its own tests: the ramp and noise records in the format of ngspice's wrdata with wr_singlescale and wr_vecnames, the netlist in the form that Magic's extraction writes, and the code sweeps in the form that the model bench writes (pyramp/linearity.py, write_sweep).
 
 | File | Content |
 |---|---|
@@ -12,3 +12,5 @@ The records here are written by the project for its own tests: the ramp records 
 | noise_devices_garbled.txt | ngspice's noise summary of the reference divider with one value that is not a number |
 | noise_poly_listing.txt | ngspice's expanded listing of the reference divider and one res_xhigh_po, whose body ngspice makes a B source (model lines left out and the B source's expression shortened) |
 | noise_poly_devices.txt | ngspice's noise summary of the same circuit, with no entry for that body |
+| sweep_truncated.txt | a code sweep in 1/16 LSB steps of a transfer with a 0.2 LSB bow that stops at code 950, so it must be refused |
+| sweep_garbled.txt | the whole sweep of the same transfer with one code that is not a number |
