@@ -85,13 +85,16 @@ logic: $(PYDEPS)
 # ------------------------------------------------------------------------------
 # FLOW_RUN is the flow's work folder: build/flow after make flow, or the flow
 # folder of a sign-off run (make flow-picture FLOW_RUN=...).
-FLOW_RUN ?= build/flow
+# FLOW_LABEL names the run in the picture's caption.
+FLOW_RUN   ?= build/flow
+FLOW_LABEL ?= $(FLOW_RUN)
 
 flow:
 	bash flow/run.sh
 
 flow-picture:
-	klayout -zz -r flow/plot_routed.py -rd run=$(FLOW_RUN) -rd png=doc/controller_routed.png
+	klayout -zz -r flow/plot_routed.py -rd run=$(FLOW_RUN) -rd png=doc/controller_routed.png \
+		-rd "label=$(FLOW_LABEL)"
 
 # ------------------------------------------------------------------------------
 # Datasheet

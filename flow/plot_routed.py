@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # plot_routed.py  PNG picture of the routed controller
 # ------------------------------------------------------------------------------
-# Run as: klayout -zz -r flow/plot_routed.py -rd run=WORK_HOME -rd png=PNG
+# Run as: klayout -zz -r flow/plot_routed.py -rd run=WORK_HOME -rd png=PNG [-rd label=TEXT]
 import os
 import sys
 import time
@@ -44,7 +44,8 @@ def main():
     made = time.strftime("%Y-%m-%d %H:%M", time.localtime(os.path.getmtime(gds)))
     caption = pya.Annotation()
     caption.p1 = caption.p2 = pya.DPoint(box.left + 0.02 * box.width(), box.bottom - 0.03 * box.height())
-    caption.fmt = f"pyramp_ctrl routed, run {os.path.normpath(run)}, {made}"
+    # The run is named by the project's own path to it where given (-rd label=...)
+    caption.fmt = f"pyramp_ctrl routed, {globals().get('label') or os.path.normpath(run)}, {made}"
     caption.style = pya.Annotation.StyleLine
     caption.outline = pya.Annotation.OutlineDiag
     caption.main_xalign = pya.Annotation.AlignLeft

@@ -98,48 +98,67 @@ def limit_text(row):
 
 
 def figure_text(records):
-    """Each corner's figure, or the range over the mismatch samples of a corner."""
-    by_corner = {}
+    """Each corner's figure, the range over a corner's mismatch samples, or a statistic's bounds."""
+    groups = {}
     for record in records:
-        corner = record["where"].split()[0]
-        by_corner.setdefault(corner, []).append(float(record["value"]))
+        sample = re.match(r"^(\S+) sample \d+$", record["where"])
+        key = sample.group(1) if sample else record["where"]
+        groups.setdefault(key, []).append(float(record["value"]))
     texts = []
-    for corner, numbers in by_corner.items():
+    for key, numbers in groups.items():
         if len(numbers) == 1:
-            texts.append(f"{corner} {numbers[0]:.4g}")
+            texts.append(f"{key} {numbers[0]:.4g}")
+        elif " " in key:
+            texts.append(f"{key}: {min(numbers):.4g} to {max(numbers):.4g}")
         else:
-            texts.append(f"{corner} {min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)")
+            texts.append(f"{key} {min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)")
     return ", ".join(texts)
+
+
+def statuses():
+    """Status of each row as the sign-off run's table gives it, by the row's description."""
+    path = RUN / "spec" / "table.md"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no table")
+    result = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise DatasheetError(f"{path}: a line that is not a row of eight cells: {line}")
+        result[cells[0]] = cells[7]
+    return result
 
 
 def result_rows():
     figures = values()
+    status = statuses()
     lines = []
     for row in rows():
         bench = row["figure"].split(".")[0]
         records = figures.get(row["name"], [])
         text = figure_text(records) if records else "not measured"
-        unit = row.get("unit", "")
-        kind = "stretch" if row.get("stretch") else "row"
-        lines.append((row["name"], row.get("about", ""), limit_text(row), unit, text, SOURCES.get(bench, bench), kind))
+        about = row.get("about", "")
+        if about not in status:
+            raise DatasheetError(f"row {row['name']} is not in the run's table")
+        lines.append((row["name"], about, limit_text(row), row.get("unit", ""), text,
+                      SOURCES.get(bench, bench), status[about]))
     return lines
 
 
 def markdown_table(lines):
-    table = ["| Row | Limit | Unit | Figure by corner | From |", "|---|---|---|---|---|"]
-    for name, about, limit, unit, text, source, kind in lines:
-        mark = " (stretch)" if kind == "stretch" else ""
-        table.append(f"| {name}{mark} | {limit} | {unit} | {text} | {source} |")
+    table = ["| Row | Limit | Unit | Figure by corner | Status | From |", "|---|---|---|---|---|---|"]
+    for name, about, limit, unit, text, source, status in lines:
+        table.append(f"| {name} | {limit} | {unit} | {text} | {status} | {source} |")
     return table
 
 
 def rst_table(lines):
-    table = [".. list-table::", "   :header-rows: 1", "   :widths: 16 30 10 6 26 20", "",
-             "   * - Row", "     - Description", "     - Limit", "     - Unit", "     - Figure by corner", "     - From"]
-    for name, about, limit, unit, text, source, kind in lines:
-        mark = " (stretch)" if kind == "stretch" else ""
-        table += [f"   * - {name}{mark}", f"     - {about}", f"     - {limit}", f"     - {unit}",
-                  f"     - {text}", f"     - {source}"]
+    table = [".. list-table::", "   :header-rows: 1", "   :widths: 14 26 9 5 22 10 14", "",
+             "   * - Row", "     - Description", "     - Limit", "     - Unit", "     - Figure by corner",
+             "     - Status", "     - From"]
+    for name, about, limit, unit, text, source, status in lines:
+        table += [f"   * - {name}", f"     - {about}", f"     - {limit}", f"     - {unit}",
+                  f"     - {text}", f"     - {status}", f"     - {source}"]
     return table
 
 
@@ -207,20 +226,26 @@ def error_plot(pyplot, label, figures):
         inputs, codes = read_sweep(bench_folder("model", corner) / "sweep.txt")
         vref = 1.05
         ideal = 1023 * (inputs - vref / 7) / (6 * vref / 7)
+
+        # The error averaged over each code's inputs, which takes out the
+        # quantisation of +-0.5 LSB
         inside = (codes > 0) & (codes < 1023)
-        axes.plot(inputs[inside], codes[inside] - ideal[inside], color=COLOURS[corner], linewidth=0.4,
-                  label=f"{corner}, model")
+        held = np.unique(codes[inside])
+        centres = np.array([np.mean(inputs[codes == code]) for code in held])
+        errors = np.array([np.mean(codes[codes == code] - ideal[codes == code]) for code in held])
+        axes.plot(centres, errors, color=COLOURS[corner], linewidth=0.8, label=f"{corner}, model")
         # The transistors' conversions of the adc bench at the same corner
-        levels, errors = [], []
+        levels, readings = [], []
         for level, name in ((0.30, "code_030_up"), (0.60, "code_060_up"), (0.90, "code_090_up")):
             record = [r for r in figures.get(name, []) if r["where"] == corner]
             if record:
                 levels.append(level)
-                errors.append(float(record[0]["value"]) - 1023 * (level - vref / 7) / (6 * vref / 7))
+                readings.append(float(record[0]["value"]) - 1023 * (level - vref / 7) / (6 * vref / 7))
         if levels:
-            axes.plot(levels, errors, "o", color=COLOURS[corner], label=f"{corner}, transistors")
+            axes.plot(levels, readings, "o", color=COLOURS[corner], label=f"{corner}, transistors")
     axes.set_xlabel("input (V)")
     axes.set_ylabel("code error (LSB)")
+    axes.set_ylim(-2, 2)
     axes.set_title("Code error after calibration against input", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
