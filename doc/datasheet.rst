@@ -557,7 +557,8 @@ switch at the RAMP pin. S runs on metal5.
 
 .. figure:: ramp_source_layout.png
 
-   The ramp source as drawn (``make picture``, layout/plot_layout.py).
+   The ramp source as drawn, from the GDS of the sign-off run named under it
+   (layout/plot_layout.py through ``python3 -m pyramp.datasheet``).
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd with a
 10 ns clock (``flow/run.sh``); the routed block is shown below.

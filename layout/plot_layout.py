@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # plot_layout.py  PNG picture of a built layout
 # ------------------------------------------------------------------------------
-# Run as: klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG
+# Run as: klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG [-rd label=TEXT]
 import os
 import struct
 import sys
@@ -35,9 +35,22 @@ def main():
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
+    view.set_config("ruler-color", "#000000")
 
+    # Caption under the layout, naming the run whose GDS it is
     box = view.cellview(0).layout().top_cell().dbbox()
+    label = globals().get("label")
+    if label:
+        caption = pya.Annotation()
+        caption.p1 = caption.p2 = pya.DPoint(box.left + 0.01 * box.width(), box.bottom - 0.03 * box.height())
+        caption.fmt = label
+        caption.style = pya.Annotation.StyleLine
+        caption.outline = pya.Annotation.OutlineDiag
+        caption.main_xalign = pya.Annotation.AlignLeft
+        view.insert_annotation(caption)
+        box.bottom -= 0.06 * box.height()
+    view.zoom_box(box.enlarged(0.01 * box.width(), 0.01 * box.height()))
+
     height = int(WIDTH * box.height() / box.width())
     view.save_image(png, WIDTH, height)
     add_comment(png, f"Made by layout/plot_layout.py from {os.path.basename(gds)}, the output of layout/ramp_source.tcl")

@@ -254,6 +254,17 @@ def error_plot(pyplot, label, figures):
     figure.savefig(DOC / "code_error.png", dpi=110)
 
 
+def layout_plot(label):
+    """The ramp source as drawn, from the GDS that the sign-off run checked."""
+    gds = RUN.parents[2] / "build" / "layout" / "ramp_source.gds"
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: no layout of the run")
+    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "plot_layout.py"), "-rd", f"gds={gds}",
+               "-rd", f"png={DOC / 'ramp_source_layout.png'}", "-rd", f"label={label}"]
+    if subprocess.run(command, capture_output=True, text=True).returncode:
+        raise DatasheetError("klayout could not plot the layout")
+
+
 def adc_figures():
     """The adc bench's printed codes at each corner, read from its logs."""
     result = {}
@@ -286,6 +297,7 @@ def main(arguments):
         ramp_plot(pyplot, label)
         worst = linearity_plot(pyplot, label)
         error_plot(pyplot, label, adc_figures())
+        layout_plot(label)
         lines = result_rows()
         replace_between(ROOT / "README.md", markdown_table(lines), label, ("<!--", "-->"))
         replace_between(DOC / "datasheet.rst", rst_table(lines), label, ("..", ""))

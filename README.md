@@ -100,7 +100,7 @@ Both main commands need ngspice 45 with XSPICE, Verilator (the controller is bui
 
 ![Ramp source layout](doc/ramp_source_layout.png)
 
-The ramp source as drawn (made by layout/plot_layout.py from the GDS that layout/ramp_source.tcl writes): the diode and the seven trim legs in common centroid inside a ring of dummies (left), the base block (top right), and the core with the cascode in its own well, the boost amplifier with its compensation capacitors, the bias sinks and the reset switch at the RAMP pin (bottom right). S runs on metal5 over the channel between them.
+The ramp source as drawn (made by layout/plot_layout.py, through `make datasheet`, from the GDS that layout/ramp_source.tcl wrote for the sign-off run named under it): the diode and the seven trim legs in common centroid inside a ring of dummies (left), the base block (top right), and the core with the cascode in its own well, the boost amplifier with its compensation capacitors, the bias sinks and the reset switch at the RAMP pin (bottom right). S runs on metal5 over the channel between them.
 
 ## 4 Pins
 
