@@ -24,7 +24,7 @@ def sweep(converter, calibration):
     return inputs, model.codes_at(converter, calibration.trim, calibration.stored, inputs), step
 
 
-def noise_terms(corner, folder, params, trim):
+def noise_terms(corner, folder, converter, trim):
     """Transition noise terms from the .noise benches, as rms errors of the trip level on RAMP.
 
     The ramp time is that of the longest conversion, VREF at the calibrated trim.
@@ -34,7 +34,8 @@ def noise_terms(corner, folder, params, trim):
     figures = {**noise.read_comparator(folder / "noise_comparator"),
                **noise.read_ramp(folder / "noise_ramp"),
                **noise.read_sampler(folder / "noise_sampler")}
-    t_ramp = float(model.Converter(params).trip_times([params.vref], trim)[0])
+    params = converter.params
+    t_ramp = float(converter.trip_times([params.vref], trim)[0])
     return noise.transition_terms(figures, params.g_s, params.g_c, params.c_ramp, t_ramp)
 
 
@@ -49,10 +50,10 @@ def main():
         if calibration.fail:
             raise SimulationError(f"the model's calibration failed at trim {calibration.trim}")
 
-        terms = noise_terms(corner, folder, params, calibration.trim)
+        terms = noise_terms(corner, folder, converter, calibration.trim)
         ramp_lsb = params.lsb * params.g_s / params.g_c
         errors = trim_sweep.sweep(params)
-        worst_error, worst_trim = max(errors.values())
+        worst_error = max(error for error, _ in errors.values())
         inputs, codes, step = sweep(converter, calibration)
         write_sweep(folder / "sweep.txt", inputs, codes)
         result = linearity(*read_sweep(folder / "sweep.txt"), step, SWEEP_LOW, SWEEP_HIGH)

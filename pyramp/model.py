@@ -196,11 +196,6 @@ class Converter:
         time = float(self.trip_times([level], trim, draws=[self.draw()])[0])
         return count_frame(time)
 
-    def halves(self, levels, trim):
-        """Noiseless half-period counts of many inputs at one trim, as integers (NO_TRIP for none)."""
-        times = self.trip_times(levels, trim)
-        return np.array([count_frame(time).half for time in times])
-
 
 def count_frame(time):
     """Half-period count that pyramp_ctrl holds for a comparator rising at time after count 0."""
@@ -366,10 +361,8 @@ def convert_input(converter, calibration, vin):
 
 def codes_at(converter, trim, stored, levels):
     """Noiseless codes of many inputs at one trim and stored count."""
-    halves = converter.halves(levels, trim)
-    periods = (halves + 1) >> 1
-    codes = np.clip(periods - stored, 0, 1023)
-    return np.where(halves >= NO_TRIP, 1023, np.where(halves == 0, 0, codes))
+    times = converter.trip_times(levels, trim)
+    return np.array([judge(count_frame(time), 0, stored).code for time in times])
 
 
 def stored_count(converter, trim):

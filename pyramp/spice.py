@@ -34,11 +34,9 @@ class Corner:
             if not path.is_file():
                 raise SimulationError(f"{path}: no such file")
         self.name = os.environ.get("SIGNOFF_CORNER", "")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        self.vref = float(os.environ.get("SIGNOFF_VREF", "nan"))
         self.cells = subcircuits(self.netlist.read_text())
 
-    def deck(self, source, replace=None):
+    def deck(self, source):
         """The deck at source with the corner header and netlist in place of its own cells.
 
         An included file whose subcircuits the netlist already holds is dropped,
@@ -58,12 +56,7 @@ class Corner:
                 line = f".include {included}"
             body.append(line)
         text = "\n".join([title, f".include {self.header}", f".include {self.netlist}", *body]) + "\n"
-        text = text.replace("$ROOT", str(ROOT))
-        for old, new in (replace or {}).items():
-            if old not in text:
-                raise SimulationError(f"{source}: '{old}' not found to replace")
-            text = text.replace(old, new)
-        return text
+        return text.replace("$ROOT", str(ROOT))
 
 
 def subcircuits(text):
@@ -73,12 +66,12 @@ def subcircuits(text):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run(corner, source, folder, replace=None, minutes=30):
+def run(corner, source, folder, minutes=30):
     """Run one deck in its own folder and return the figures that it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
-    deck.write_text(corner.deck(source, replace))
+    deck.write_text(corner.deck(source))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     log = folder / "run.log"
     try:
