@@ -294,3 +294,10 @@ and the controller bench passes. The flow
 repairs against the cold library, and flow/run.sh times the slow library hot
 and cold and the fast library. Leaving the adders to ABC instead of the
 kit's full-adder cells took a further 2 ns off the judge.
+
+**Sweep record refused as gapped.** The model bench writes its sweep and
+reads it back through the same reader as the tests, and the first record,
+written with nine decimals, was refused for a gap wider than its 1/16 LSB
+step: the rounding had moved neighbouring inputs apart by 1e-10 V. The
+record is now written with twelve decimals and a gap counts only beyond 1%
+over the step. A sweep that stops short of its input range is still refused.
