@@ -12,18 +12,27 @@ adc: whole converter with its controller, calibration and six conversions
 * ------------------------------------------------------------------------------
 * Cases
 * ------------------------------------------------------------------------------
-* power_up = 1 raises VDDA from zero in 1 us instead of starting from the
-* operating point. vin_cal is the input while calibration runs.
+* power_up = 1 raises VDDA from zero in 1 us with the bias sink following it,
+* and power_up = 2 brings the sink 10 us after VDDA, instead of starting from
+* the operating point. Reset is released once the bias is up. vin_cal is the
+* input while calibration runs.
 .param power_up = 0
 .param vin_cal  = 0.15
+.param supply_on = {min(power_up, 1)}
+.param sink_at   = {power_up > 1.5 ? 10u : 0}
+.param reset_at  = {power_up > 0.5 ? sink_at + 1.1u : 100n}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
 * ------------------------------------------------------------------------------
-vdda     vdda     0        pwl(0 {vdd*(1 - power_up)} 1u {vdd})
+vdda     vdda     0        pwl(0 {vdd*(1 - supply_on)} 1u {vdd})
 vref     vref_src 0        {vref}
 rvref    vref_src vref     10
-ibias    ibias    0        {ibias}
+
+* The chip's bias sink is a transistor, so it cannot pull IBIAS below ground.
+* Its enable rises over 1 us, with VDDA or 10 us after it.
+vsink    sink_on  0        pwl(0 {1 - supply_on} {sink_at + 1n} {1 - supply_on} {sink_at + 1u} 1)
+bibias   ibias    0        i = {ibias} * v(sink_on) * tanh(max(v(ibias), 0) / 50m)
 rbias    ibias    0        100meg
 
 * ------------------------------------------------------------------------------
@@ -45,6 +54,9 @@ rvin     vin_src  vin      10k
 xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
 +        trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp pyramp_adc
 
+* The controller's input on COMP, the flow's buf_4 on the pin and its wire
+ccomp    comp     0        5f
+
 * At the operating point the controller's outputs are all low: its reset
 * acts at the first clock edge. RAMP, X and the C_s bottom plate then have no
 * DC path, and the ramp source saturates against a floating RAMP, an
@@ -52,8 +64,8 @@ xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
 * starts them where the reset puts them 5 ns later: the ramp discharged, X at
 * VB (6/7 of VREF) and C_s at V015 (1/7 of VREF), or at zero from zero
 * supplies.
-.ic v(xadc.ramp)=0 v(xadc.x)={(1 - power_up)*6*vref/7}
-+   v(xadc.xsamp.bottom)={(1 - power_up)*vref/7}
+.ic v(xadc.ramp)=0 v(xadc.x)={(1 - supply_on)*6*vref/7}
++   v(xadc.xsamp.bottom)={(1 - supply_on)*vref/7}
 
 * ------------------------------------------------------------------------------
 * Controller
@@ -72,7 +84,7 @@ aclock   zero     d_clk    clock
 .model clock d_osc cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5
 +        init_phase=180 rise_delay=10p fall_delay=10p
 
-vrst_n   rst_n    0        pwl(0 0 100n 0 100.2n {vdd})
+vrst_n   rst_n    0        pwl(0 0 {reset_at} 0 {reset_at + 0.2n} {vdd})
 vcal     cal      0        0
 ain      [rst_n cal comp] [d_rst_n d_cal d_comp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -117,7 +129,7 @@ save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x
 +    v(valid) v(done) v(fail) v(over) v(under)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 +    v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10n 440u 0 20n
+tran 10n 455u 0 20n
 
 let supply = vecmax(v(vdda))
 let half = supply / 2

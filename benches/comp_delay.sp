@@ -56,7 +56,9 @@ xcramp4 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 xdiv    vref 0 v015 vb ref_divider
 xs      vdda 0 vin v015 vref vb ramp x sel_in sel_lo sel_hi rst_x ped sampler
 xc      vdda 0 x vb ib out comparator
-cout    out  0 5f
+* The top's 10 fF wire estimate on COMP and 5 fF for the controller's input,
+* the flow's buf_4 on the pin (2.4 fF in the kit's Liberty) and its wire
+cout    out  0 15f
 
 .option reltol=1e-4
 

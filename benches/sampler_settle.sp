@@ -106,7 +106,9 @@ xcramp4 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 xdiv    vref 0 v015 vb ref_divider
 xs      vdda 0 vin v015 vref vb ramp x sel_in sel_lo sel_hi rst_x ped sampler
 xc      vdda 0 x vb ib out comparator
-cout    out  0 5f
+* The top's 10 fF wire estimate on COMP and 5 fF for the controller's input,
+* the flow's buf_4 on the pin (2.4 fF in the kit's Liberty) and its wire
+cout    out  0 15f
 
 * Tight tolerances, because X is read in microvolts and reltol=1e-5 leaves
 * about 3 uV of solver noise on it
@@ -119,6 +121,11 @@ set failed = 0
 let x_worst    = 0
 let cs_worst   = 0
 let leak_worst = 0
+let charge_worst = 0
+
+* X gain C_s / C_total of the top. It only scales the plate's small move
+* after X's release, so the design value serves.
+let g_s = 0.43
 let frame = 12e-6
 
 * Pattern 0 for the two low levels, pattern 1 for the two high ones
@@ -137,10 +144,14 @@ foreach level 0.15 0.60 0.90 1.05
   while frame_index <= 5
     let start = (frame_index - 1)*frame
 
-    * X just before RST_X falls, C_s just before the selected gate opens, and
-    * the VIN current after the edge currents of the frame start have decayed
+    * X and the C_s bottom plate just before RST_X falls, where the charge on
+    * X is frozen, X again at period 81.5 for the charge that the release left
+    * on it, and the VIN current after the edge currents of the frame start
+    * have decayed. Between periods 81 and 82 the plate floats, so what X
+    * holds then is the release's charge and the plate's move through C_s.
     let x_time = start + 800n
-    let cs_time = start + 810n
+    let cs_time = start + 799.9n
+    let charge_time = start + 815n
     let leak_from = start + 400n
     let leak_to = start + 790n
 
@@ -164,6 +175,10 @@ foreach level 0.15 0.60 0.90 1.05
     meas tran x_at find v(x) at=$&x_time
     meas tran vb_at find v(vb) at=$&x_time
     meas tran bottom_at find v(xs.bottom) at=$&cs_time
+    let x_late = -1e3
+    let bottom_late = -1e3
+    meas tran x_late find v(x) at=$&charge_time
+    meas tran bottom_late find v(xs.bottom) at=$&charge_time
     * VIN is taken ahead of its 10 kOhm. VREF is taken at the pin, because
     * the divider's 10 uA drops 0.1 mV across its 10 Ohm for every tap alike.
     if kind = 0
@@ -187,12 +202,22 @@ foreach level 0.15 0.60 0.90 1.05
     end
 
     if bottom_at > -1e2 and source_at > -1e2
-      let cs_error = abs(bottom_at - source_at)*1e3
+      let cs_error = abs(bottom_at - source_at)*1e6
       if cs_error > cs_worst
         let cs_worst = cs_error
       end
     else
       echo "error: no C_s reading in frame $&frame_index of vin $level"
+      set failed = 1
+    end
+
+    if x_late > -1e2 and vb_at > -1e2 and bottom_late > -1e2 and bottom_at > -1e2
+      let x_charge = abs(x_late - vb_at - g_s*(bottom_late - bottom_at))*1e6
+      if x_charge > charge_worst
+        let charge_worst = x_charge
+      end
+    else
+      echo "error: no X reading after the release in frame $&frame_index of vin $level"
       set failed = 1
     end
 
@@ -211,14 +236,15 @@ foreach level 0.15 0.60 0.90 1.05
       end
     end
 
-    echo "vin $level frame $&frame_index source $&kind: X $&x_error uV, C_s $&cs_error mV"
+    echo "vin $level frame $&frame_index source $&kind: X $&x_error uV, C_s $&cs_error uV, charge $&x_charge uV"
     let frame_index = frame_index + 1
   end
 end
 
 if $failed = 0
   echo "x_residue_uv = $&x_worst"
-  echo "cs_error_mv = $&cs_worst"
+  echo "cs_error_uv = $&cs_worst"
+  echo "x_charge_uv = $&charge_worst"
   echo "vin_leak_na = $&leak_worst"
 end
 .endc

@@ -83,10 +83,9 @@ xrst_n  VB    gate_rst      X       VSSA  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xrst_p  VB    gate_rst_n    X       VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Dummies with source and drain shorted, half of a reset device on each side,
-* for its half of the channel charge. Without them the reset gate leaves a
-* 0.7 mV kick on the C_s bottom plate that the 10 kOhm source has not removed
-* by period 81. The VB pair keeps the kick on VB from reaching X through the
-* comparator input pair.
+* for its half of the channel charge. Without them the reset gate leaves its
+* channel charge on X as it opens, where X has just been frozen. The VB pair
+* keeps the kick on VB from reaching X through the comparator input pair.
 xdxn    X     gate_dummy_n  X       VSSA  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdxp    X     gate_dummy_p  X       VDDA  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdbn    VB    gate_dummy_n  VB      VSSA  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

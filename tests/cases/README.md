@@ -14,3 +14,6 @@ The records here are written by the project for its own tests: the ramp and nois
 | noise_poly_devices.txt | ngspice's noise summary of the same circuit, with no entry for that body |
 | sweep_truncated.txt | a code sweep in 1/16 LSB steps of a transfer with a 0.2 LSB bow that stops at code 950, so it must be refused |
 | sweep_garbled.txt | the whole sweep of the same transfer with one code that is not a number |
+| cosim_clean.log | the start of an adc testbench log in ngspice's form with two d_cosim steps behind the digital time and no event in the past |
+| cosim_past.log | the same with one simulated event and one requested output in the past |
+| cosim_no_transient.log | a log that stops before the transient, so it must be refused |
