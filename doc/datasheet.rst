@@ -115,6 +115,11 @@ The analog top and the controller have the pins below.
      - pyramp_adc
      - in
      - Ramp current trim, (190 + code) / 254 of the bias
+   * - KICK
+     - pyramp_adc
+     - in
+     - Start-up kick: while high, IBIAS is pulled down through a poly
+       resistor so that the bias bank returns to its working point from above
    * - COMP
      - pyramp_adc
      - out
@@ -135,6 +140,30 @@ The analog top and the controller have the pins below.
      - pyramp_ctrl
      - out
      - Input above or below the range
+   * - kick
+     - pyramp_ctrl
+     - out
+     - Start-up kick, to KICK
+
+3.1 Absolute maximum ratings
+----------------------------
+
+The mux and reset PMOS devices have their wells on VDDA, so VIN or VREF
+driven above VDDA forward-biases their junctions into the well. This also
+holds while VDDA is still rising, so neither may come up ahead of the supply.
+The control pins drive only the gates of local buffers and are held to the
+same limit. The limit is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Minimum
+     - Maximum
+   * - VIN, VREF, IBIAS and every control pin
+     - VSSA - 0.3 V
+     - VDDA + 0.3 V
 
 4 Electrical characteristics
 ============================
@@ -561,7 +590,11 @@ switch at the RAMP pin. S runs on metal5.
    (layout/plot_layout.py through ``python3 -m pyramp.datasheet``).
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd with a
-10 ns clock (``flow/run.sh``); the routed block is shown below.
+10 ns clock (``flow/run.sh``); the routed block is shown below. The kit's
+sky130_fd_sc_hd libraries stop at 100 C, so the controller is timed with the
+slow library at 100 C and at -40 C (1.60 V) and with the fast library at
+-40 C (1.95 V). Its timing between 100 C and the converter's 125 C is not
+verified.
 
 .. figure:: controller_routed.png
 
