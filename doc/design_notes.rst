@@ -301,3 +301,43 @@ written with nine decimals, was refused for a gap wider than its 1/16 LSB
 step: the rounding had moved neighbouring inputs apart by 1e-10 V. The
 record is now written with twelve decimals and a gap counts only beyond 1%
 over the step. A sweep that stops short of its input range is still refused.
+
+8 Figures taken where the circuit sets them
+===========================================
+
+**C_s read after X was frozen.** The row sampler_cs_error read the C_s
+bottom plate at 810 ns, after X's release at 800 ns. The charge on X is
+frozen at the release, and the plate is overwritten when it switches to
+V015 at 820 ns, so the row judged the reset kick through 10 kOhm instead of
+what the code keeps. The plate is now read at 799.9 ns against its source,
+and reads 0.1 to 1.7 uV over the three corners (``signoff sim
+signoff/pyramp_adc.toml sampler_settle``, each corner, 2026-12-25,
+schematic). Printed in mV, the figure read 0.0001 and the sign-off refused
+it as lacking its unit's prefix, so it is printed in uV.
+
+**Planted sampler fault out of sight.** The planted fault (the X dummies on
+each other's gate phase) acts only at and after X's release. On a copy of
+the project with the fault applied, the corrected C_s row read 0.1 uV at tt,
+so it no longer caught the fault. A new row, sampler_x_charge, holds the
+charge that the release leaves on X: X at period 81.5 against VB before the
+release, less g_s (0.43) times the plate's move since the release, because
+between periods 81 and 82 the plate floats and moves X only through C_s.
+The design reads 243 uV at tt, 264 uV at ss_cold and 181 uV at ff_hot, and
+the faulty copy 984 uV at tt, against a limit of 400 uV, about one LSB
+referred to X (same bench and runs). The fault now targets that row.
+
+**VB kicked at period 81.5.** The first form of the X-charge figure took VB
+at period 81.5 too and read up to 916 uV at tt on the design, input by
+input from 77 to 916 uV. X's own move after the release reaches VB through
+the comparator's input pair, and VB had not recovered 15 ns later, so the
+figure read VB's transient and not charge on X. VB is now taken just before
+the release, the level it returns to by the trip.
+
+**Bias sink without a kick.** With IBIAS from the tanh sink and no start-up
+kick, the whole converter still calibrated and converted within 0.5 LSB at
+tt from the operating point and from zero supplies in both orders, and at
+ff_hot with the sink arriving 10 us after VDDA (``signoff sim
+signoff/pyramp_adc.toml adc --samples 0``, tt, and ``--at power_up=2`` at
+ff_hot, 2026-12-25, extracted ramp source), because the settle step repeats
+until two V015 counts agree. The slow start is a fault of the block, which
+ramp_startup holds.
