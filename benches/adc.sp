@@ -61,7 +61,7 @@ xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
 .model ctrl d_cosim simulation="$ROOT/build/ctrl/pyramp_ctrl.so"
 
 actrl    [d_clk d_rst_n d_cal d_comp]
-+        [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped
++        [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped d_kick
 +         d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 +         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +         d_valid d_done d_fail d_over d_under d_kind1 d_kind0] ctrl
@@ -78,9 +78,9 @@ ain      [rst_n cal comp] [d_rst_n d_cal d_comp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Controls into the converter, 200 ps edges
-aout     [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped
+aout     [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped d_kick
 +         d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_trim6]
-+        [sel_in sel_lo sel_hi rst_x rst_ramp ped
++        [sel_in sel_lo sel_hi rst_x rst_ramp ped kick
 +         trim0 trim1 trim2 trim3 trim4 trim5 trim6] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 +        input_load=1e-15 t_rise=200p t_fall=200p

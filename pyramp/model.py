@@ -19,10 +19,15 @@ SPAN          = 2046
 AGREE         = 2
 TOLERANCE     = 8
 HOLD_PERIODS  = 4096
+KICK_PERIODS  = 200
+SETTLE_FRAMES = 8
 TRIM_START    = 64
 RESTART_LIMIT = 3
 EMPTY_STORE   = 1116
-FRAMES_LIMIT  = 200
+
+# Longest calibration: four attempts, each with its whole settle step,
+# search, bracket pairs and store frame
+FRAMES_LIMIT  = (RESTART_LIMIT + 1) * (SETTLE_FRAMES + 2 * 7 + 4 + 1)
 
 # Each comparator sample passes two synchroniser stages and the retiming
 # register, so a trip first seen in half-period sample m is judged as count m + 4.
@@ -218,6 +223,7 @@ def count_frame(time):
 @dataclass
 class Result:
     notrip: bool
+    missing: bool
     half: int
     spanned: int
     distance: int
@@ -239,7 +245,8 @@ def judge(frame, target, stored):
     over = (difference >= 1024) or frame.notrip
     code = 1023 if over else 0 if under else difference
     distance = abs(offset)
-    return Result(notrip=frame.notrip, half=half, spanned=half + SPAN, distance=distance,
+    return Result(notrip=frame.notrip, missing=frame.notrip or frame.zero, half=half,
+                  spanned=half + SPAN, distance=distance,
                   above=offset > 0, agree=distance <= AGREE, in_band=distance <= TOLERANCE,
                   periods=periods, code=code, over=over, under=under)
 
@@ -280,46 +287,42 @@ def calibrate(frame):
         stored = EMPTY_STORE
         outcome = _attempt(convert, trim, stored)
         if outcome[0] == "abandon":
-            if restarts != RESTART_LIMIT:
-                restarts += 1
-                continue
             _, trim, stored = outcome
+        else:
+            _, trim, wide, low_half = outcome
+            if not wide or restarts == RESTART_LIMIT:
+                # V015 at the kept code, held to the bracket frame at that code
+                result = judge(convert(LOW, trim), low_half, stored)
+                if not result.missing and result.agree:
+                    return Calibration(trim=trim, stored=result.periods, done=True, fail=wide, frames=frames)
+        if restarts == RESTART_LIMIT:
             return Calibration(trim=trim, stored=stored, done=True, fail=True, frames=frames)
-        kind, trim, wide = outcome
-        if wide and restarts != RESTART_LIMIT:
-            restarts += 1
-            continue
-        result = judge(convert(LOW, trim), 0, stored)
-        if result.notrip:
-            if restarts != RESTART_LIMIT:
-                restarts += 1
-                continue
-            return Calibration(trim=trim, stored=stored, done=True, fail=True, frames=frames)
-        return Calibration(trim=trim, stored=result.periods, done=True, fail=wide, frames=frames)
+        restarts += 1
 
 
 def _attempt(convert, trim, stored):
     """One attempt from the settle frames to the bracket choice.
 
-    Returns ("abandon", trim, stored) or ("bracketed", code, wide).
+    Returns ("abandon", trim, stored), or ("bracketed", code, wide, half) with
+    the V015 half count of the bracket frame at the kept code.
     """
-    # V015 until two counts agree
+    # V015 until two counts agree, SETTLE_FRAMES at most
     target = 0
-    have_prior = False
-    while True:
+    for settles in range(SETTLE_FRAMES):
         result = judge(convert(LOW, trim), target, stored)
-        if result.notrip:
+        if result.missing:
             return ("abandon", trim, stored)
-        if have_prior and result.agree:
+        if settles and result.agree:
             break
         target = result.half
-        have_prior = True
+    else:
+        return ("abandon", trim, stored)
 
     # One bit a V015 and VREF pair, from bit 6 down
     base = 0
     for bit in range(6, -1, -1):
         result = judge(convert(LOW, trim), target, stored)
-        if result.notrip:
+        if result.missing:
             return ("abandon", trim, stored)
         target = result.spanned
         result = judge(convert(HIGH, trim), target, stored)
@@ -332,22 +335,26 @@ def _attempt(convert, trim, stored):
 
     # The found code and the code above it
     result = judge(convert(LOW, trim), target, stored)
-    if result.notrip:
+    if result.missing:
         return ("abandon", trim, stored)
+    low_found = result.half
     target = result.spanned
     result = judge(convert(HIGH, trim), target, stored)
     best = result.distance
     first_in_band = result.in_band
     if trim == 127:
-        return ("bracketed", trim, not result.in_band)
+        return ("bracketed", trim, not result.in_band, low_found)
     trim += 1
     result = judge(convert(LOW, trim), target, stored)
-    if result.notrip:
+    if result.missing:
         return ("abandon", trim, stored)
+    low_above = result.half
     target = result.spanned
     result = judge(convert(HIGH, trim), target, stored)
-    closer = result.distance < best
-    return ("bracketed", trim if closer else trim - 1, not (first_in_band or result.in_band))
+    wide = not (first_in_band or result.in_band)
+    if result.distance < best:
+        return ("bracketed", trim, wide, low_above)
+    return ("bracketed", trim - 1, wide, low_found)
 
 
 # ------------------------------------------------------------------------------

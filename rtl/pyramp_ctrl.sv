@@ -12,6 +12,7 @@ module pyramp_ctrl (
     output logic       rst_x,
     output logic       rst_ramp,
     output logic       ped,
+    output logic       kick,
     output logic [6:0] trim,
     output logic [9:0] code,
     output logic       valid,
@@ -40,6 +41,8 @@ module pyramp_ctrl (
 
     // Calibration
     localparam logic [11:0] HOLD_LAST     = 12'd4095;
+    localparam logic [11:0] KICK_PERIODS  = 12'd200;
+    localparam logic [2:0]  SETTLE_LAST   = 3'd7;
     localparam logic [6:0]  TRIM_START    = 7'd64;
     localparam logic [1:0]  RESTART_LIMIT = 2'd3;
     localparam logic [10:0] EMPTY_STORE   = 11'd1116;
@@ -63,6 +66,7 @@ module pyramp_ctrl (
     // Figures of one frame's count, judged against the targets below
     typedef struct packed {
         logic        notrip;
+        logic        missing;
         logic [12:0] spanned;
         logic [12:0] distance;
         logic        above;
@@ -91,6 +95,7 @@ module pyramp_ctrl (
         offset              = {2'b00, half} - {1'b0, target};
         reverse             = {1'b0, target} - {2'b00, half};
         result.notrip       = notrip;
+        result.missing      = notrip || zero;
         result.spanned      = {1'b0, half} + SPAN;
         result.distance     = offset[13] ? reverse[12:0] : offset[12:0];
         result.above        = !offset[13] && offset != 14'd0;
@@ -176,7 +181,9 @@ module pyramp_ctrl (
     logic [6:0]  base,       base_d;
     logic [6:0]  trim_d;
     logic [12:0] target,     target_d;
-    logic        have_prior, have_prior_d;
+    logic [2:0]  settles,    settles_d;
+    logic [11:0] low_found,  low_found_d;
+    logic [11:0] low_above,  low_above_d;
     logic [12:0] best,       best_d;
     logic        first_in_band, first_in_band_d;
     logic        failing,    failing_d;
@@ -243,12 +250,13 @@ module pyramp_ctrl (
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
-    logic       abandon;
-    logic       bracketed;
-    logic [6:0] bracket_code;
-    logic       bracket_wide;
-    logic       restart;
-    logic [6:0] search_code;
+    logic        abandon;
+    logic        bracketed;
+    logic [6:0]  bracket_code;
+    logic [11:0] bracket_low;
+    logic        bracket_wide;
+    logic        restart;
+    logic [6:0]  search_code;
 
     assign search_code = (frame_result.notrip || frame_result.above) ? trim : base;
 
@@ -265,7 +273,9 @@ module pyramp_ctrl (
         base_d       = base;
         trim_d       = trim;
         target_d     = target;
-        have_prior_d = have_prior;
+        settles_d    = settles;
+        low_found_d  = low_found;
+        low_above_d  = low_above;
         best_d       = best;
         first_in_band_d = first_in_band;
         failing_d    = failing;
@@ -280,14 +290,15 @@ module pyramp_ctrl (
         abandon      = 1'b0;
         bracketed    = 1'b0;
         bracket_code = trim;
+        bracket_low  = low_found;
         bracket_wide = 1'b0;
         restart      = 1'b0;
 
         if (!in_frame) begin
             hold_d = hold + 12'd1;
             if (hold == HOLD_LAST) begin
-                phase_d      = SETTLE;
-                have_prior_d = 1'b0;
+                phase_d   = SETTLE;
+                settles_d = 3'd0;
             end
         end else begin
             period_d = frame_end ? 11'd0 : period + 11'd1;
@@ -301,24 +312,26 @@ module pyramp_ctrl (
             if (frame_end) begin
                 tripped_d = 1'b0;
                 unique case (phase)
-                    // Repeat V015 frames until two counts agree
+                    // Repeat V015 frames until two counts agree, eight at most
                     SETTLE:
-                        if (frame_result.notrip) begin
+                        if (frame_result.missing) begin
                             abandon = 1'b1;
-                        end else if (have_prior && frame_result.agree) begin
+                        end else if (settles != 3'd0 && frame_result.agree) begin
                             phase_d     = SEARCH;
                             step_d      = 2'd0;
                             bit_index_d = 3'd6;
                             base_d      = 7'd0;
+                        end else if (settles == SETTLE_LAST) begin
+                            abandon = 1'b1;
                         end else begin
-                            target_d     = {1'b0, judged_half};
-                            have_prior_d = 1'b1;
+                            target_d  = {1'b0, judged_half};
+                            settles_d = settles + 3'd1;
                         end
 
                     // One bit a V015 and VREF pair, from bit 6 down
                     SEARCH:
                         if (step == 2'd0) begin
-                            if (frame_result.notrip) begin
+                            if (frame_result.missing) begin
                                 abandon = 1'b1;
                             end else begin
                                 step_d   = 2'd1;
@@ -340,11 +353,13 @@ module pyramp_ctrl (
                     BRACKET:
                         unique case (step)
                             2'd0, 2'd2:
-                                if (frame_result.notrip) begin
+                                if (frame_result.missing) begin
                                     abandon = 1'b1;
                                 end else begin
                                     step_d   = step + 2'd1;
                                     target_d = frame_result.spanned;
+                                    if (step == 2'd0) low_found_d = frame_half;
+                                    else              low_above_d = frame_half;
                                 end
                             2'd1: begin
                                 best_d       = frame_result.distance;
@@ -360,13 +375,16 @@ module pyramp_ctrl (
                             default: begin
                                 bracketed    = 1'b1;
                                 bracket_code = frame_result.closer ? trim : trim - 7'd1;
+                                bracket_low  = frame_result.closer ? low_above : low_found;
                                 bracket_wide = !(first_in_band || frame_result.in_band);
                             end
                         endcase
 
-                    // V015 at the kept code gives the stored count
+                    // V015 at the kept code gives the stored count. It must agree
+                    // with the bracket frame at that code, so that a glitch in
+                    // this one frame cannot offset every later code.
                     STORE:
-                        if (frame_result.notrip) begin
+                        if (frame_result.missing || !frame_result.agree) begin
                             abandon = 1'b1;
                         end else begin
                             stored_d   = frame_result.periods;
@@ -375,12 +393,8 @@ module pyramp_ctrl (
                             phase_d    = CONVERT;
                         end
 
-                    default: begin
-                        code_d  = frame_result.code;
-                        over_d  = frame_result.over;
-                        under_d = frame_result.under;
+                    default:
                         valid_d = 1'b1;
-                    end
                 endcase
             end
         end
@@ -393,6 +407,7 @@ module pyramp_ctrl (
                 cal_fail_d = cal_fail || bracket_wide;
                 failing_d  = bracket_wide;
                 trim_d     = bracket_code;
+                target_d   = {1'b0, bracket_low};
                 phase_d    = STORE;
             end
         end
@@ -426,6 +441,14 @@ module pyramp_ctrl (
             stored_d  = EMPTY_STORE;
             failing_d = 1'b0;
         end
+
+        // Results move only with their strobe. A request at the end of a
+        // conversion frame suppresses valid, and the code must then hold too.
+        if (valid_d) begin
+            code_d  = frame_result.code;
+            over_d  = frame_result.over;
+            under_d = frame_result.under;
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -433,6 +456,7 @@ module pyramp_ctrl (
     // -------------------------------------------------------------------------
     logic in_frame_d;
     logic gate_d;
+    logic kick_d;
 
     always_comb begin
         unique case (phase_d)
@@ -445,6 +469,10 @@ module pyramp_ctrl (
 
     assign in_frame_d = phase_d != HOLD;
     assign gate_d     = in_frame_d && period_d < GATE_CLOSE;
+
+    // KICK pulls the ramp source's bias node down at the start of every wait,
+    // so that the bias bank settles from above.
+    assign kick_d     = !in_frame_d && hold_d < KICK_PERIODS;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -460,7 +488,9 @@ module pyramp_ctrl (
             base       <= 7'd0;
             trim       <= TRIM_START;
             target     <= 13'd0;
-            have_prior <= 1'b0;
+            settles    <= 3'd0;
+            low_found  <= 12'd0;
+            low_above  <= 12'd0;
             best       <= 13'd0;
             first_in_band <= 1'b0;
             failing    <= 1'b0;
@@ -480,6 +510,7 @@ module pyramp_ctrl (
             rst_x      <= 1'b1;
             rst_ramp   <= 1'b1;
             ped        <= 1'b0;
+            kick       <= 1'b1;
         end else begin
             phase      <= phase_d;
             step       <= step_d;
@@ -493,7 +524,9 @@ module pyramp_ctrl (
             base       <= base_d;
             trim       <= trim_d;
             target     <= target_d;
-            have_prior <= have_prior_d;
+            settles    <= settles_d;
+            low_found  <= low_found_d;
+            low_above  <= low_above_d;
             best       <= best_d;
             first_in_band <= first_in_band_d;
             failing    <= failing_d;
@@ -513,6 +546,7 @@ module pyramp_ctrl (
             rst_x      <= !in_frame_d || period_d < X_RELEASE;
             rst_ramp   <= !in_frame_d || period_d < RAMP_START || tripped_d;
             ped        <= in_frame_d && period_d >= PEDESTAL;
+            kick       <= kick_d;
         end
 
 endmodule

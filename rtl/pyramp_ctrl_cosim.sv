@@ -1,10 +1,10 @@
 // -----------------------------------------------------------------------------
 // pyramp_ctrl_cosim.sv  pyramp_ctrl on two vectors for d_cosim
 // -----------------------------------------------------------------------------
-// Bits, first listed first: pins_in clk rst_n cal comp; pins_out sel_in sel_lo sel_hi rst_x rst_ramp ped trim[6:0] code[9:0] valid cal_done cal_fail over under kind[1:0]
+// Bits, first listed first: pins_in clk rst_n cal comp; pins_out sel_in sel_lo sel_hi rst_x rst_ramp ped kick trim[6:0] code[9:0] valid cal_done cal_fail over under kind[1:0]
 module pyramp_ctrl_cosim (
     input  logic [3:0]  pins_in,
-    output logic [29:0] pins_out
+    output logic [30:0] pins_out
 );
 
     logic [6:0] trim;
@@ -15,12 +15,13 @@ module pyramp_ctrl_cosim (
         .rst_n    (pins_in[2]),
         .cal      (pins_in[1]),
         .comp     (pins_in[0]),
-        .sel_in   (pins_out[29]),
-        .sel_lo   (pins_out[28]),
-        .sel_hi   (pins_out[27]),
-        .rst_x    (pins_out[26]),
-        .rst_ramp (pins_out[25]),
-        .ped      (pins_out[24]),
+        .sel_in   (pins_out[30]),
+        .sel_lo   (pins_out[29]),
+        .sel_hi   (pins_out[28]),
+        .rst_x    (pins_out[27]),
+        .rst_ramp (pins_out[26]),
+        .ped      (pins_out[25]),
+        .kick     (pins_out[24]),
         .trim     (trim),
         .code     (code),
         .valid    (pins_out[6]),

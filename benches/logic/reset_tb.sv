@@ -10,7 +10,7 @@ module reset_tb;
     localparam int PERIOD_LIMIT = 400000;
 
     logic       clk, rst_n, cal, comp;
-    logic       sel_in, sel_lo, sel_hi, rst_x, rst_ramp, ped;
+    logic       sel_in, sel_lo, sel_hi, rst_x, rst_ramp, ped, kick;
     logic [6:0] trim;
     logic [9:0] code;
     logic       valid, cal_done, cal_fail, over, under;
@@ -52,6 +52,7 @@ module reset_tb;
         int count = 0;
         count += $isunknown(sel_in)   + $isunknown(sel_lo)   + $isunknown(sel_hi);
         count += $isunknown(rst_x)    + $isunknown(rst_ramp) + $isunknown(ped);
+        count += $isunknown(kick);
         count += $isunknown(trim)     + $isunknown(code)     + $isunknown(valid);
         count += $isunknown(cal_done) + $isunknown(cal_fail) + $isunknown(over);
         count += $isunknown(under);
@@ -65,12 +66,31 @@ module reset_tb;
         end
 
     // -------------------------------------------------------------------------
+    // KICK in reset and in conversion
+    // -------------------------------------------------------------------------
+    int kick_checks;
+    int kick_failures;
+
+    task automatic check_kick(input logic expected, input string where);
+        kick_checks += 1;
+        if (kick !== expected) begin
+            kick_failures += 1;
+            $display("reset test: kick %b %s, expected %b", kick, where, expected);
+        end
+    endtask
+
+    always @(kick)
+        if (rst_n === 1'b0) check_kick(1'b1, "changed while rst_n is low");
+
+    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
     initial begin
         released        = 1'b0;
         unknown_outputs = 0;
         edges           = 0;
+        kick_checks     = 0;
+        kick_failures   = 0;
 
         // Reset with every other input unknown
         rst_n = 1'b0;
@@ -78,6 +98,7 @@ module reset_tb;
         cal   = 1'bx;
         comp  = 1'bx;
         #(10 * HOLD_PERIODS);
+        check_kick(1'b1, "in reset with every other input unknown");
 
         // Known inputs, then release between clock edges
         clk  = 1'b0;
@@ -93,7 +114,10 @@ module reset_tb;
         fork : run
             begin
                 @(posedge cal_done);
-                repeat (CONVERSIONS) @(posedge valid);
+                repeat (CONVERSIONS) begin
+                    @(posedge valid);
+                    check_kick(1'b0, "at a conversion's valid");
+                end
                 disable run;
             end
             begin
@@ -107,6 +131,14 @@ module reset_tb;
         @(posedge clk);
         $display("reset test: %0d clock edges checked, trim %0d, cal_fail %0d, last code %0d",
                  edges, trim, cal_fail, code);
+
+        // Reset again with the clock running
+        #3 rst_n = 1'b0;
+        #1 check_kick(1'b1, "1 ns after rst_n falls in conversion");
+        #(10 * HOLD_PERIODS) check_kick(1'b1, "at the end of a reset with the clock running");
+        rst_n = 1'b1;
+        @(posedge clk);
+        $display("reset test: %0d kick checks, %0d failed", kick_checks, kick_failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
