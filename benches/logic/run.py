@@ -22,7 +22,8 @@ from cocotb_tools.runner import get_runner  # noqa: E402
 RTL   = ROOT / "rtl" / "pyramp_ctrl.sv"
 RESET = HERE / "reset_tb.sv"
 TESTS = ["logic_sweep", "logic_cal_noise", "logic_comp_high_at_start", "logic_no_trip_frames",
-         "logic_high_targets", "logic_cal_restart", "logic_reset_release"]
+         "logic_high_targets", "logic_cal_restart", "logic_reset_release", "logic_settle_alternating",
+         "logic_store_glitch", "logic_v015_zero", "logic_kick", "logic_cal_pulse"]
 
 
 # ------------------------------------------------------------------------------
@@ -59,17 +60,19 @@ def controller_bench(folder):
 # Reset test
 # ------------------------------------------------------------------------------
 def reset_test(folder):
-    """Runs the plain Icarus testbench and returns its count of unknown outputs."""
+    """Runs the plain Icarus testbench and returns its unknown outputs, KICK checks and KICK failures."""
     log = folder / "reset.log"
     with open(log, "w") as file:
         for command in (["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), str(RESET), str(RTL)],
                         ["vvp", "-n", str(folder / "reset.vvp")]):
             if subprocess.run(command, cwd=folder, stdout=file, stderr=subprocess.STDOUT).returncode:
                 sys.exit(f"reset test failed in {command[0]}; see {log}")
-    found = re.findall(r"^unknown_outputs = (\d+)$", log.read_text(), re.MULTILINE)
-    if len(found) != 1:
+    text = log.read_text()
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    kick = re.findall(r"^reset test: (\d+) kick checks, (\d+) failed$", text, re.MULTILINE)
+    if len(found) != 1 or len(kick) != 1:
         sys.exit(f"reset test printed no count; see {log}")
-    return int(found[0])
+    return int(found[0]), int(kick[0][0]), int(kick[0][1])
 
 
 # ------------------------------------------------------------------------------
@@ -78,8 +81,11 @@ def reset_test(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    unknown = reset_test(folder)
+    unknown, kick_checks, kick_failures = reset_test(folder)
     checks, failures = controller_bench(folder)
+    print(f"{'reset_tb kick':26s} {kick_checks:6d} checks {kick_failures:5d} failed")
+    checks += kick_checks
+    failures += kick_failures
     print(f"checks = {checks}")
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {failures}")

@@ -9,7 +9,7 @@ import os
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
 
 from pyramp import model
 
@@ -24,14 +24,25 @@ FRAME        = (model.FRAME_LAST + 1) * PERIOD
 COMP_RELEASE = 50 * NS
 LAST_PAIR    = model.LAST_HALF - 1
 RESTART_GAP  = (model.HOLD_PERIODS + model.RAMP_START) * PERIOD
-CAL_LIMIT    = (4 * model.HOLD_PERIODS + model.FRAMES_LIMIT * (model.FRAME_LAST + 1)) * PERIOD
+KICK_LEAD    = (model.HOLD_PERIODS + model.RAMP_START - model.KICK_PERIODS) * PERIOD
+SYNC         = 2 * PERIOD
+
+# The longest calibration, counted from rst_n through its two-stage
+# synchroniser, with one period to spare
+CAL_LIMIT    = (4 * model.HOLD_PERIODS + model.FRAMES_LIMIT * (model.FRAME_LAST + 1)) * PERIOD + SYNC + PERIOD
+
+# Datasheet figures: the last counted period, the latency of a count in half
+# periods, and the shortest cal pulse
+LAST_COUNTED = 1197
+LATENCY_HALF = 4
+CAL_WIDTH    = 12 * NS
 
 # ------------------------------------------------------------------------------
 # Converter figures
 # ------------------------------------------------------------------------------
 # C_ramp of 11.7 pF puts the calibrated trim at 71, near the typical target.
 TYPICAL = dataclasses.replace(model.Parameters.design(), c_ramp=11.7e-12)
-RESET_VALUES = dict(sel_in=0, sel_lo=1, sel_hi=0, rst_x=1, rst_ramp=1, ped=0, trim=model.TRIM_START,
+RESET_VALUES = dict(sel_in=0, sel_lo=1, sel_hi=0, rst_x=1, rst_ramp=1, ped=0, kick=1, trim=model.TRIM_START,
                     code=0, valid=0, cal_done=0, cal_fail=0, over=0, under=0)
 NEVER = model.Frame(half=model.NO_TRIP, zero=False, notrip=True)
 
@@ -45,6 +56,8 @@ class Tally:
         self.name = name
         self.checks = 0
         self.failures = 0
+        self.edges = 0
+        self.watcher = cocotb.start_soon(self.steady_results())
 
     def check(self, label, got, expected):
         self.checks += 1
@@ -53,7 +66,25 @@ class Tally:
             self.dut._log.error("FAIL %s: got %s, expected %s", label, got, expected)
         return got == expected
 
+    async def steady_results(self):
+        """Checks on every rising clock edge out of reset that code, over and under move only with valid."""
+        dut = self.dut
+        last = None
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if str(dut.rst_n.value) != "1":
+                last = None
+                continue
+            self.edges += 1
+            results = (str(dut.code.value), str(dut.over.value), str(dut.under.value))
+            if last is not None and results != last:
+                self.check(f"valid as the results moved at {get_sim_time()} fs", str(dut.valid.value), "1")
+            last = results
+
     def close(self):
+        self.watcher.cancel()
+        self.check("clock edges watched for results without valid", self.edges > 0, True)
         path = os.environ.get("LOGIC_TALLY")
         if path:
             with open(path, "a") as file:
@@ -188,6 +219,9 @@ async def reset(dut, tally, label, bench=None, **options):
 
 def check_outputs(dut, tally, label):
     for name, value in RESET_VALUES.items():
+        if not hasattr(dut, name):
+            tally.check(f"{label} {name}", "no such port", value)
+            continue
         signal = getattr(dut, name).value
         tally.check(f"{label} {name}", int(signal) if signal.is_resolvable else str(signal), value)
 
@@ -231,11 +265,38 @@ async def calibration(bench, tally, label, override=None):
     tally.check(f"{label} outcomes", [frame for frame, _ in bench.outcomes], outcomes)
     for index, (frame, held) in enumerate(bench.outcomes):
         tally.check(f"{label} frame {index} count", held, frame)
+    if not got["fail"]:
+        specified_calibration(bench, tally, label, got)
     return expected, converter
 
 
-async def conversions(bench, tally, label, inputs, expect):
-    """Converts each input and holds the count, code and flags to expect(input)."""
+def specified_calibration(bench, tally, label, got):
+    """Holds a good calibration to the specification, from the comparator's own counts."""
+    trim = got["trim"]
+    frames = bench.frames
+    pair = next((index for index in range(len(frames) - 2, 0, -1)
+                 if frames[index] == (model.HIGH, trim) and frames[index - 1] == (model.LOW, trim)), None)
+    if not tally.check(f"{label} final pair found", pair is not None, True):
+        return
+
+    # VREF 1023 counts above V015 within the tolerance, in half counts
+    low, high = bench.outcomes[pair - 1][0], bench.outcomes[pair][0]
+    tally.check(f"{label} final pair tripped", low.notrip or low.zero or high.notrip, False)
+    tally.check(f"{label} final pair span {high.half - low.half}",
+                abs(high.half - low.half - 2 * 1023) <= model.TOLERANCE, True)
+
+    # Stored count, the last V015 frame rounded to whole periods
+    store = bench.outcomes[-1][0]
+    tally.check(f"{label} stored-count frame", frames[-1], (model.LOW, trim))
+    tally.check(f"{label} stored count rounded", got["stored"], (store.half + 1) // 2)
+
+
+async def conversions(bench, tally, label, inputs, expect, ideal=None):
+    """Converts each input and holds the count, code and flags to expect(input).
+
+    ideal(input), where given, is the code of the datasheet's transfer
+    function, which the code must meet within one code.
+    """
     dut = bench.dut
     bench.inputs = list(inputs)
     bench.converted.clear()
@@ -255,6 +316,29 @@ async def conversions(bench, tally, label, inputs, expect):
         tally.check(f"{label} code {vin:.6g}", got[0], code)
         tally.check(f"{label} over {vin:.6g}", got[1], over)
         tally.check(f"{label} under {vin:.6g}", got[2], under)
+        if ideal is not None:
+            specified_code(tally, f"{label} {vin:.6g}", got, ideal(vin))
+
+
+def transfer(converter, trim):
+    """Datasheet transfer function at the span of the model's ramp at trim, in codes."""
+    params = converter.params
+    low, high = converter.trip_times([params.v015, params.vref], trim)
+    span = (high - low) / model.PERIOD
+    return lambda vin: span * (vin - params.v015) / (params.vref - params.v015)
+
+
+def specified_code(tally, label, got, ideal):
+    code, over, under = got
+    tally.check(f"{label} code {code} within a code of {ideal:.3f}", abs(code - min(max(ideal, 0.0), 1023.0)) <= 1, True)
+
+    # Flags are checked only more than a code from either end
+    if ideal < -1:
+        tally.check(f"{label} flags below the range", (over, under), (False, True))
+    elif ideal > 1024:
+        tally.check(f"{label} flags above the range", (over, under), (True, False))
+    elif 1 <= ideal <= 1022:
+        tally.check(f"{label} flags in range", (over, under), (False, False))
 
 
 def from_model(converter, calibrated):
@@ -301,7 +385,8 @@ async def logic_sweep(dut):
     fine = [0.6 + lsb / 4 * step for step in range(40)]
     coarse = [round(0.14 + 0.02 * step, 3) for step in range(47)]
     rails = [0.0, 0.1, 0.11, 0.12, 0.15, 1.05, 1.06, 1.8]
-    await conversions(bench, tally, "sweep", fine + coarse + rails, from_model(converter, calibrated))
+    ideal = transfer(converter, int(dut.trim.value))
+    await conversions(bench, tally, "sweep", fine + coarse + rails, from_model(converter, calibrated), ideal)
     tally.close()
 
 
@@ -411,10 +496,17 @@ async def logic_no_trip_frames(dut):
         tally.check(f"{label} restart hold", bench.starts[lost + 1] - bench.ends[lost], RESTART_GAP)
         await conversions(bench, tally, label, [0.3], from_model(converter, calibrated))
 
-    # Trips in the last pair of the window, and just after it
+    # Trips on the two samples of the last counted period, then on the first
+    # samples after it, which the window refuses
+    last_sample = 2 * (LAST_COUNTED - model.RAMP_START) + 1 - LATENCY_HALF
+    samples = [last_sample - 1, last_sample, last_sample + 0.5, last_sample + 1, last_sample + 2]
     bench.override = lambda kind, trim, index: bench.vin if kind == model.INPUT else False
-    times = [2226 * HALF * 1e-15, 2227 * HALF * 1e-15, 2228 * HALF * 1e-15, 2225.5 * HALF * 1e-15]
+    times = [sample * HALF * 1e-15 for sample in samples]
     await conversions(bench, tally, "window end", times, from_frame(calibrated, model.count_frame))
+    for sample, (_, held) in zip(samples, bench.outcomes[-len(samples):]):
+        accepted = math.ceil(sample) <= last_sample
+        expected = sample + LATENCY_HALF if accepted else model.NO_TRIP
+        tally.check(f"window end sample {sample} held", (held.half, held.notrip), (expected, not accepted))
 
     # Bias absent: three restarts, then cal_done with cal_fail and no trip after
     bench = await reset(dut, tally, "no bias reset", bench)
@@ -552,4 +644,264 @@ async def logic_reset_release(dut):
         dut.rst_n.value = 1
         calibrated, converter = await calibration(bench, tally, label)
         await conversions(bench, tally, label, [0.45], from_model(converter, calibrated))
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# V015 counts that never agree
+# ------------------------------------------------------------------------------
+def v015_time(trim):
+    return float(model.Converter(TYPICAL).trip_times([TYPICAL.v015], trim)[0])
+
+
+def alternating(frames):
+    """V015 two periods late in every odd frame below index frames, as a disturbance at half the frame rate."""
+    def override(kind, trim, index):
+        if kind != model.LOW or index >= frames:
+            return False
+        return v015_time(trim) + (2 * model.PERIOD if index % 2 else 0.0)
+    return override
+
+
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def logic_settle_alternating(dut):
+    tally = await start(dut, "logic_settle_alternating")
+    settle = model.SETTLE_FRAMES
+    attempts = model.RESTART_LIMIT + 1
+
+    # Alternating for ever: every attempt ends after its last settle frame
+    bench = await reset(dut, tally, "reset")
+    released = get_sim_time()
+    done = []
+    watcher = rising(dut, "cal_done", done)
+    calibrated, converter = await calibration(bench, tally, "alternating", alternating(10 ** 6))
+    watcher.cancel()
+    bound = (attempts * (model.HOLD_PERIODS + settle * (model.FRAME_LAST + 1))) * PERIOD + SYNC
+    tally.check("alternating cal_done within the bound", len(done) == 1 and done[0] - released <= bound, True)
+    tally.check("alternating cal_fail", int(dut.cal_fail.value), 1)
+    tally.check("alternating frames", bench.frames, [(model.LOW, model.TRIM_START)] * (attempts * settle))
+    await conversions(bench, tally, "alternating", [0.6], from_model(converter, calibrated))
+
+    # The last settle frame agrees with the one before: no restart
+    bench = await reset(dut, tally, "last agrees reset", bench)
+    failed = []
+    watcher = rising(dut, "cal_fail", failed)
+    calibrated, converter = await calibration(bench, tally, "last agrees", alternating(settle - 1))
+    watcher.cancel()
+    tally.check("last agrees search starts", bench.frames[settle + 1], (model.HIGH, model.TRIM_START))
+    tally.check("last agrees cal_fail never raised", failed, [])
+
+    # One alternation more: the first attempt ends, the second calibrates
+    bench = await reset(dut, tally, "one more reset", bench)
+    failed = []
+    watcher = rising(dut, "cal_fail", failed)
+    calibrated, converter = await calibration(bench, tally, "one more", alternating(settle))
+    watcher.cancel()
+    frame_end = bench.starts[settle - 1] + WINDOW
+    restarted = len(bench.starts) > settle and bench.starts[settle] - frame_end == RESTART_GAP
+    tally.check("one more restart hold", restarted, True)
+    tally.check("one more cal_fail raised", failed[:1], [frame_end])
+    tally.check("one more cal_fail", int(dut.cal_fail.value), 0)
+    await conversions(bench, tally, "one more", [0.3, 0.9], from_model(converter, calibrated))
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# Glitch in the stored-count frame
+# ------------------------------------------------------------------------------
+@cocotb.test(timeout_time=20, timeout_unit="ms")
+async def logic_store_glitch(dut):
+    tally = await start(dut, "logic_store_glitch")
+    converter = model.Converter(TYPICAL)
+    unforced = model.calibrate(lambda kind, trim: converter.frame(kind, trim))
+    last = len(unforced.frames) - 1
+
+    # A trip at 236 ns is held as count 26 against a true count of 50
+    glitch = 236e-9
+    tally.check("glitch count", (model.count_frame(glitch).half + 1) // 2, 26)
+    bench = await reset(dut, tally, "reset")
+    failed = []
+    watcher = rising(dut, "cal_fail", failed)
+    override = lambda kind, trim, index: glitch if index == last else False
+    calibrated, converter = await calibration(bench, tally, "glitch", override)
+    watcher.cancel()
+
+    # The attempt is abandoned at the frame's end and the next one stores the true count
+    frame_end = bench.starts[last] + WINDOW
+    tally.check("glitch cal_fail raised", failed[:1], [frame_end])
+    restarted = len(bench.starts) > last + 1 and bench.starts[last + 1] - frame_end == RESTART_GAP
+    tally.check("glitch restart hold", restarted, True)
+    tally.check("glitch stored count", int(dut.stored.value), unforced.stored)
+    tally.check("glitch cal_fail", int(dut.cal_fail.value), 0)
+    ideal = transfer(converter, int(dut.trim.value))
+    await conversions(bench, tally, "glitch", [0.3, 0.6, 0.9], from_model(converter, calibrated), ideal)
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# V015 frames reading count 0
+# ------------------------------------------------------------------------------
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def logic_v015_zero(dut):
+    tally = await start(dut, "logic_v015_zero")
+    converter = model.Converter(TYPICAL)
+    unforced = model.calibrate(lambda kind, trim: converter.frame(kind, trim))
+    attempts = model.RESTART_LIMIT + 1
+
+    # Comparator high at arming in every V015 frame, as with the pedestal open
+    bench = await reset(dut, tally, "reset")
+    override = lambda kind, trim, index: -math.inf if kind == model.LOW else False
+    calibrated, converter = await calibration(bench, tally, "every v015", override)
+    tally.check("every v015 cal_fail", int(dut.cal_fail.value), 1)
+    tally.check("every v015 frames", bench.frames, [(model.LOW, model.TRIM_START)] * attempts)
+    holds = [bench.starts[index + 1] - bench.starts[index] - WINDOW for index in range(len(bench.starts) - 1)]
+    tally.check("every v015 restart holds", holds, [RESTART_GAP] * (attempts - 1))
+    await conversions(bench, tally, "every v015", [0.6], from_model(converter, calibrated))
+
+    # Count 0 in one V015 frame of each step: the attempt ends there
+    frames = unforced.frames
+    search = frames.index((model.HIGH, model.TRIM_START)) - 1
+    steps = (("settle", 0), ("search", search), ("bracket found", len(frames) - 5),
+             ("bracket above", len(frames) - 3), ("store", len(frames) - 1))
+    for label, lost in steps:
+        tally.check(f"{label} frame is V015", frames[lost][0], model.LOW)
+        bench = await reset(dut, tally, f"{label} reset", bench)
+        failed = []
+        watcher = rising(dut, "cal_fail", failed)
+        override = lambda kind, trim, index, lost=lost: -math.inf if index == lost else False
+        calibrated, converter = await calibration(bench, tally, f"{label} zero", override)
+        watcher.cancel()
+        frame_end = bench.starts[lost] + WINDOW
+        tally.check(f"{label} zero cal_fail raised", failed[:1], [frame_end])
+        restarted = len(bench.starts) > lost + 1 and bench.starts[lost + 1] - frame_end == RESTART_GAP
+        tally.check(f"{label} zero restart hold", restarted, True)
+        tally.check(f"{label} zero stored count", int(dut.stored.value), unforced.stored)
+        tally.check(f"{label} zero cal_fail", int(dut.cal_fail.value), 0)
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# KICK
+# ------------------------------------------------------------------------------
+def changes(dut, signal, record):
+    async def watch():
+        while True:
+            await ValueChange(getattr(dut, signal))
+            record.append((get_sim_time(), str(getattr(dut, signal).value)))
+    return cocotb.start_soon(watch())
+
+
+def kicked(start):
+    """KICK's edges for a wait that ends at the count-0 edge start of the attempt's first frame."""
+    return [(start - RESTART_GAP, "1"), (start - KICK_LEAD, "0")]
+
+
+async def cal_pulse(dut, raised, width=CAL_WIDTH):
+    await at(raised)
+    dut.cal.value = 1
+    await Timer(width, "step")
+    dut.cal.value = 0
+
+
+@cocotb.test(timeout_time=20, timeout_unit="ms")
+async def logic_kick(dut):
+    tally = await start(dut, "logic_kick")
+    edges = []
+    watcher = changes(dut, "kick", edges)
+
+    # After reset, then after an attempt abandoned in its first frame
+    bench = await reset(dut, tally, "reset")
+    released = get_sim_time()
+    tally.check("kick high through the reset", [value for _, value in edges if value != "1"], [])
+    edges.clear()
+    override = lambda kind, trim, index: None if index == 0 else False
+    calibrated, converter = await calibration(bench, tally, "abandoned", override)
+    first, second = bench.starts[0], bench.starts[1]
+    tally.check("release kick edges", edges, kicked(first)[1:] + kicked(second))
+    tally.check("release kick length", 201 * PERIOD < first - KICK_LEAD - released <= 202 * PERIOD, True)
+    tally.check("abandon kick rise at the frame end", second - RESTART_GAP, bench.ends[0])
+
+    # Low while converting
+    edges.clear()
+    await conversions(bench, tally, "converting", [0.3, 0.9], from_model(converter, calibrated))
+    tally.check("converting kick edges", edges, [])
+
+    # cal in a conversion
+    edges.clear()
+    bench.clear()
+    raised = await count_zero(dut) + 400 * PERIOD + 3 * NS
+    await cal_pulse(dut, raised)
+    calibrated, converter = await calibration(bench, tally, "in conversion")
+    tally.check("in conversion kick edges", edges, kicked(bench.starts[0]))
+    rises = [time - raised for time, _ in edges[:1]]
+    tally.check("in conversion kick rise after cal", [2 * PERIOD < rise <= 3 * PERIOD for rise in rises], [True])
+
+    # cal again in the wait, after the kick has ended
+    edges.clear()
+    bench.clear()
+    first = await count_zero(dut) + 400 * PERIOD + 3 * NS
+    await cal_pulse(dut, first)
+    second = first + (model.KICK_PERIODS + 100) * PERIOD
+    await cal_pulse(dut, second)
+    calibrated, converter = await calibration(bench, tally, "in the wait")
+    waits = [(edges[0][0], "1"), (edges[0][0] + model.KICK_PERIODS * PERIOD, "0")] if edges else []
+    tally.check("in the wait kick edges", edges, waits + kicked(bench.starts[0]))
+    rises = [time - raised for (time, _), raised in zip(edges[::2], (first, second))]
+    tally.check("in the wait kick rises after cal", [2 * PERIOD < rise <= 3 * PERIOD for rise in rises], [True, True])
+
+    # rst_n during a conversion raises KICK at once and holds it
+    edges.clear()
+    asserted = await count_zero(dut) + 300 * PERIOD + 4 * NS
+    await at(asserted)
+    bench = await reset(dut, tally, "in conversion reset", bench)
+    tally.check("in conversion reset kick edges", edges, [(asserted, "1")])
+    watcher.cancel()
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# cal pulses of the shortest width
+# ------------------------------------------------------------------------------
+async def requested(bench, tally, label, raised):
+    """Pulses cal at raised for the datasheet's shortest width and checks the calibration it starts."""
+    dut = bench.dut
+    await at(raised)
+    bench.clear()
+    valids = []
+    watcher = rising(dut, "valid", valids)
+    dut.cal.value = 1
+    await Timer(CAL_WIDTH, "step")
+    dut.cal.value = 0
+    await Timer(4 * PERIOD, "step")
+    tally.check(f"{label} cal_done cleared", int(dut.cal_done.value), 0)
+    calibrated, converter = await calibration(bench, tally, label)
+    watcher.cancel()
+    tally.check(f"{label} valid while calibrating", valids, [])
+    return calibrated, converter
+
+
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def logic_cal_pulse(dut):
+    tally = await start(dut, "logic_cal_pulse")
+    bench = await reset(dut, tally, "reset")
+    calibrated, converter = await calibration(bench, tally, "typical")
+    await conversions(bench, tally, "before", [0.45], from_model(converter, calibrated))
+    before = (int(dut.code.value), int(dut.over.value), int(dut.under.value))
+
+    # The pulse's one sampling edge starts period 1198 of a conversion of
+    # 0.90 V, so the request meets the frame's end: no valid, and the result
+    # of 0.45 V stays
+    bench.inputs = [0.9]
+    sampled = await count_zero(dut) + (model.FRAME_LAST - 1 - model.RAMP_START) * PERIOD
+    calibrated, converter = await requested(bench, tally, "frame end", sampled - 3 * NS)
+    results = (int(dut.code.value), int(dut.over.value), int(dut.under.value))
+    tally.check("frame end results held", results, before)
+    await conversions(bench, tally, "frame end", [0.45, 0.9], from_model(converter, calibrated))
+
+    # One sampling edge at other phases of the pulse
+    for phase in (5.0, 9.5):
+        label = f"sampled {phase} ns after the rise"
+        sampled = await count_zero(dut) + 500 * PERIOD
+        calibrated, converter = await requested(bench, tally, label, sampled - round(phase * NS))
+        await conversions(bench, tally, label, [0.3, 0.9], from_model(converter, calibrated))
     tally.close()
