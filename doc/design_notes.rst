@@ -341,3 +341,46 @@ signoff/pyramp_adc.toml adc --samples 0``, tt, and ``--at power_up=2`` at
 ff_hot, 2026-12-25, extracted ramp source), because the settle step repeats
 until two V015 counts agree. The slow start is a fault of the block, which
 ramp_startup holds.
+
+9 Calibration integrity
+=======================
+
+**Calibration checks of the landed controller.** The controller bench's
+new cases were run once against a copy of the controller as it stood before
+this work (``python3 benches/logic/run.py`` pointed at the copy,
+2026-12-25). With V015 trips alternating by two periods, calibration never
+left the settle step: after 119 V015 frames at trim 64, cal_done and
+cal_fail were both still low. With a trip at count 26 in the stored-count
+frame (true count 50), the controller stored 26 with cal_fail low, and every
+later code read 24 LSB high (195, 536 and 878 against 171, 512 and 854 for
+0.30, 0.60 and 0.90 V). With every V015 frame reading count 0, calibration
+ended good at trim 84 with a stored count of 0, and a count of 0 in a single
+V015 frame was never abandoned: in the bracket frame at the found code it
+moved the final trim from 71 to 72, and in the stored-count frame it stored
+0. A cal pulse at the end of a conversion frame changed the code from 341 to
+854 while valid stayed low. The cases failed 15, 13 and 38 checks there
+(logic_settle_alternating, logic_store_glitch, logic_v015_zero), and
+logic_cal_pulse 3.
+
+The settle step now ends after eight frames, a V015 count of 0 is a frame
+with no trip in every calibration step, the stored count must agree within
+the settle tolerance (2 half counts) with the bracket frame at the kept
+code, and code, over and under load only with valid. Every case then passes
+(``signoff sim signoff/pyramp_adc.toml logic``, 3807 checks, 0 failed,
+2026-12-25).
+
+**Window-end case.** With the latency of four half periods, the old case's
+trips at samples 2226 to 2228 all fell past the window, so the last
+accepted samples were never tried. The case now trips on samples 2222 and
+2223, which are held as half counts 2226 and 2227, and on samples 2223.5,
+2224 and 2225, which are refused. Both controllers pass it.
+
+**Bracket fault regenerated.** The planted bracket fault no longer applied
+to the new controller, because the choice of the bracket frame's V015 count
+now sits beside the choice of code. Its hunk swaps both arms, and the bench
+still catches it in every case.
+
+**Reset test and KICK.** The reset test connects the controller by ``.*``
+and stopped compiling once kick was added, and its summary line first read
+trim 64 and code 0 because it was printed after the new second reset. Both
+were fixed in the testbench.
