@@ -358,9 +358,10 @@ ended good at trim 84 with a stored count of 0, and a count of 0 in a single
 V015 frame was never abandoned: in the bracket frame at the found code it
 moved the final trim from 71 to 72, and in the stored-count frame it stored
 0. A cal pulse at the end of a conversion frame changed the code from 341 to
-854 while valid stayed low. The cases failed 15, 13 and 38 checks there
+854 while valid stayed low. Leaving out the checks of the kick output,
+which the old controller lacks, the cases failed 12, 12 and 32 checks there
 (logic_settle_alternating, logic_store_glitch, logic_v015_zero), and
-logic_cal_pulse 3.
+logic_cal_pulse 2.
 
 The settle step now ends after eight frames, a V015 count of 0 is a frame
 with no trip in every calibration step, the stored count must agree within
