@@ -510,9 +510,43 @@ code and keeps the bit when the difference exceeds 1023 counts or the VREF
 frame has no trip. The two codes that bracket 1023 are compared at
 half-period resolution and the closer one is kept. Finally V015 is converted
 with the final trim, and that count, rounded to whole periods, is stored and
-subtracted from every later count. A V015 frame with no trip, or a final pair
-far from 1023, raises cal_fail and restarts the calibration, three times at
-most. The calibration takes about 22 frames (0.31 ms with the wait).
+subtracted from every later count. The calibration takes about 22 frames
+(0.31 ms with the wait).
+
+An attempt is abandoned, raising cal_fail and restarting the calibration
+(three times at most, then converting with cal_fail set), in the cases of
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Limit
+   * - V015 counts do not agree
+     - eight V015 frames in the settle step
+   * - A V015 frame with no trip, or with count 0 (the comparator high when
+       it is armed)
+     - any calibration step
+   * - The final pair far from 1023 counts
+     - 1023 plus or minus 4 counts
+   * - The stored V015 count against the bracket's V015 count at the kept
+       code
+     - one count (two half counts)
+
+The longest calibration is 4 (4096 + 27 x 1200) periods (1.46 ms), and one
+whose V015 counts never agree ends with cal_fail after 4 (4096 + 8 x 1200)
+periods (0.55 ms). cal is taken on its rising edge through a two-stage
+synchroniser and must be high for at least 12 ns and low for 12 ns before
+the next request. The wait starts 2 to 3 periods after cal rises. A request
+at the end of a conversion frame gives that frame no valid, and code, over
+and under change only with valid.
+
+KICK is high while rst_n is low and for the first 200 periods (2.00 us) of
+every calibration wait, after reset, after cal and after an abandoned
+attempt, and low in every frame. It pulls IBIAS down so that the bias bank
+returns to its working point from above. The chip should release rst_n once
+its bias sink is up.
 
 6 Frame timing
 ==============
