@@ -248,3 +248,132 @@ measurement; the last column names what covers it here.
        any logic.
      - Row ``flow_setup_slack`` from the controller's run through the stock
        flow, slow and fast corners with a 5% derate.
+
+4 Review of the finished specification
+======================================
+
+With every row met, the finished design was read again by three reviewers
+(cells and benches; model, linearity and noise; controller, its bench and
+the flow), and the start-up finding was measured on copies of the decks.
+The plan for power-up, the second range, the fine trim and the drawn top
+was then reviewed by one more reviewer, whose findings V4 and V5 belong to
+this work. Each finding below was shown by a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The start-up bench drove IBIAS from an ideal source, which pulls the
+       pin below ground while VDDA is still zero and pre-biases the 603
+       gates. A sink that cannot pull below ground gives 50 to 69 us to
+       0.1%, against the 20 us row.
+     - blocks
+     - A start-up kick on IBIAS, driven by the controller's KICK, with no
+       current at the operating point. Every power-up bench drives IBIAS
+       from a sink that cannot pull below ground, in both orders.
+     - Row ``ramp_startup`` (both orders in one run, every corner,
+       extracted ramp source); row ``kick_leak``; rows
+       ``adc_power_up_ss_cold``, ``adc_power_up_ff_hot`` and
+       ``calibration_power_up`` (adc bench from zero supplies, the sink
+       with VDDA and 10 us after it).
+   * - U2
+     - V015 counts alternating by two periods kept calibration in the settle
+       step for ever, with cal_done and cal_fail both low.
+     - failure silent
+     - The settle step ends after eight frames, and the attempt counts
+       towards cal_fail.
+     - Controller bench case ``logic_settle_alternating``; failed on the
+       landed controller (design notes, section 9).
+   * - U3
+     - A glitch in the stored-count frame was stored, and every later code
+       read about 24 LSB high with cal_fail low; V015 frames reading count 0
+       ended calibration good.
+     - failure silent
+     - A V015 count of 0 is a frame with no trip in every step; the stored
+       count must agree within the settle tolerance with the bracket's V015
+       count at the kept code.
+     - Controller bench cases ``logic_store_glitch`` and
+       ``logic_v015_zero``; both failed on the landed controller.
+   * - U4
+     - The window-end case tripped past the window, and most checks compared
+       the controller with the model's transcription of itself.
+     - costs margin
+     - Trips on the last accepted and the first refused samples; checks
+       against the specification.
+     - Row ``logic_bench``: every good calibration is held to a final pair
+       of 2046 plus or minus 8 half counts and to a stored count equal to
+       the rounded STORE frame's count, the sweep to the datasheet's
+       transfer function within one code, and every clock edge to results
+       that change only with valid (``logic_cal_pulse`` covers cal at the
+       end of a frame).
+   * - U5
+     - The X reset term was taken with the C_s plate on V015, and a C_s
+       plate term was counted after X's release, where the V015 switch
+       overwrites it.
+     - costs margin
+     - The noise of the charge on X at its release, with the plate on the
+       input through its source resistance; no plate term after it.
+     - Row ``transition_noise`` (stretch, every corner) and the tests of
+       pyramp/noise.py with unequal g_s and g_c.
+   * - U6
+     - INL and DNL were read from a sweep in 1/16 LSB steps, so DNL was the
+       step itself.
+     - costs margin
+     - Transition levels by bisection on the noiseless model to 1/1000 LSB;
+       the stepped sweep kept as a record check.
+     - Rows ``inl`` and ``dnl`` (model bench, every corner) and the tests
+       of pyramp/linearity.py.
+   * - U7
+     - The trip line was fitted through the levels that the agreement then
+       compared, and its residual was thrown away, so a bow on the
+       transistors would pass.
+     - costs margin
+     - The fit residual printed and held; fractional trip times at 0.45 and
+       0.75 V, which the fit never saw, compared after the calibrated line;
+       RAMP's capacitance against voltage checked.
+     - Rows ``fit_residual`` (model bench) and ``fraction_agreement``
+       (agree bench), every corner.
+   * - U8
+     - sampler_cs_error read the C_s plate after X's release, so it judged
+       the reset kick through 10 kOhm instead of what X holds.
+     - costs margin
+     - The plate read at X's release less 0.1 ns, against the source.
+     - Row ``sampler_cs_error`` (sampler_settle bench, every corner).
+   * - U9
+     - A d_cosim line saying that a simulated event is in the past passed
+       silently.
+     - failure silent
+     - Such a line fails the adc bench; the count of steps behind the
+       digital time is printed.
+     - Row ``cosim_order`` (adc bench, post script
+       pyramp/cosim_log.py, every run), and ``cosim_behind_steps`` printed.
+   * - V4
+     - With the C_s row read at X's release, the planted dummy-phase fault,
+       which acts at and after the release, was no longer caught.
+     - blocks CI
+     - A row on the charge that the release leaves on X, which the fault
+       targets.
+     - Row ``sampler_x_charge`` (sampler_settle bench, every corner) and
+       ``fault_circuit``; the faulty copy reads 984 uV at tt against
+       400 uV (design notes, section 8).
+   * - V5
+     - A start-up leg that lets go below the working point leaves a slow
+       tail, about 22 us at ff_hot for 100 mV short.
+     - blocks
+     - The kick overshoots: it pulls IBIAS to a few uA of diode current and
+       the bank returns from above.
+     - Row ``ramp_startup`` in both orders, ff_hot with the late sink
+       deciding it; the power-up rows of the adc bench.
+
+The minor findings were handled as follows. The datasheet gives absolute
+maximum ratings (section 3.1), cal's minimum width and the rule that code,
+over and under change only with valid (section 5), and states that the
+controller is timed up to 100 C only, because the kit's libraries stop
+there (section 8). comp_delay and sampler_settle load the comparator with
+15 fF, the top's wire estimate and the controller's input.
