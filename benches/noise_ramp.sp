@@ -9,8 +9,18 @@ noise_ramp: current noise of the ramp source into RAMP
 * Supply and bias
 * ------------------------------------------------------------------------------
 vdda    vdda      0  {vdd}
-ibias   ibias     0  {ibias}
+ibias   ibias     0  0
 rbias   ibias     0  100meg
+
+* IBIAS is sunk as the chip sinks it, by an NMOS mirror of a noiseless 1 uA
+* reference, so that the bias current's noise reaches the ramp. Each side is
+* 1024 um2, where the mirror's flicker noise is small against its white
+* noise (a 16 um2 side adds 2.5 times as much over the ramp at tt). The
+* ideal source is off until the second run, which takes the ramp source
+* alone.
+iref    vdda      nref   {ibias}
+xnref   nref      nref   0  0  sky130_fd_pr__nfet_01v8 w=4 l=16 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsink  ibias     nref   0  0  sky130_fd_pr__nfet_01v8 w=4 l=16 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Trim 72 and reset off, each through 1 kOhm
@@ -41,10 +51,11 @@ hsense  isense    0  vramp 1
 * ------------------------------------------------------------------------------
 * Noise
 * ------------------------------------------------------------------------------
-* The spectrum goes to noise_ramp_spectrum.txt for the integral over the ramp
-* time. Every device's integrated contribution goes to noise_ramp_devices.txt
-* and the expanded netlist to noise_ramp_listing.txt, so that a poly resistor
-* that ngspice has made silent can be found.
+* Each spectrum goes to its own file for the integral over the ramp time, with
+* the mirror sinking IBIAS (noise_ramp_spectrum.txt) and with the ideal source
+* (noise_ramp_source_spectrum.txt). Every device's integrated contribution and
+* the expanded netlist are written too, so that a poly resistor that ngspice
+* has made silent can be found.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,7 +63,9 @@ listing expand > noise_ramp_listing.txt
 
 op
 let ramp_ua = i(vramp)*1e6
+let bias_amps = @iref[dc]
 set ramp_ua = "$&ramp_ua"
+set bias_amps = "$&bias_amps"
 
 noise v(isense) vramp dec 10 0.1 1g 1
 let total = 0
@@ -63,21 +76,45 @@ setplot noise1
 let density = onoise_spectrum
 wrdata noise_ramp_spectrum.txt density
 let points = length(density)
+set points = "$&points"
 
-if points < 100
-  echo "error: the ramp noise spectrum has $&points points"
-else
-  if $total > 0
+* Ramp source alone
+alter iref dc = 0
+alter ibias dc = $bias_amps
+op
+let source_ua = i(vramp)*1e6
+set source_ua = "$&source_ua"
+
+noise v(isense) vramp dec 10 0.1 1g 1
+let source_total = 0
+let source_total = onoise_total
+set source_total = "$&source_total"
+print all > noise_ramp_source_devices.txt
+setplot noise3
+let density = onoise_spectrum
+wrdata noise_ramp_source_spectrum.txt density
+let source_points = length(density)
+set source_points = "$&source_points"
+
+if $points < 100
+  echo "error: the ramp noise spectrum has $points points"
+end
+if $source_points < 100
+  echo "error: the ramp source's own spectrum has $source_points points"
+end
+if $total > 0
+  if $source_total > 0
     let total_na = $total*1e9
-    let low_fa = density[0]*1e15
-    let high_fa = density[points - 1]*1e15
+    let source_na = $source_total*1e9
     echo "ramp_ua = $ramp_ua"
+    echo "source_ua = $source_ua"
     echo "ramp_noise_na = $&total_na"
-    echo "ramp_density_low_fa = $&low_fa"
-    echo "ramp_density_high_fa = $&high_fa"
+    echo "source_noise_na = $&source_na"
   else
-    echo "error: no integrated ramp current noise"
+    echo "error: no integrated noise of the ramp source alone"
   end
+else
+  echo "error: no integrated ramp current noise"
 end
 .endc
 .end

@@ -1,6 +1,6 @@
-noise_sampler: kT/C of the X reset and of the C_s bottom plate
+noise_sampler: noise of the charge on X at its release
 * ------------------------------------------------------------------------------
-* noise_sampler.sp  sampled noise at X and on C_s
+* noise_sampler.sp  charge frozen on X at its release
 * ------------------------------------------------------------------------------
 .include cells/boost_amp.spice
 .include cells/ramp_source.spice
@@ -13,7 +13,7 @@ noise_sampler: kT/C of the X reset and of the C_s bottom plate
 * Supplies and references
 * ------------------------------------------------------------------------------
 vdda    vdda     0     {vdd}
-vref    vref_src 0     dc {vref} ac 1
+vref    vref_src 0     {vref}
 rref    vref_src vref  10
 vin     vin_src  0     dc 0.6 ac 1
 rin     vin_src  vin   10k
@@ -23,10 +23,11 @@ rbias   ibias    0     100meg
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
-* Reset phase to start with. The control section sets each phase by alter.
+* The last period before X is released: X reset, the C_s bottom plate on VIN,
+* C_ped on V015 and RAMP held at ground
 vrst_x  rst_x    0  {vdd}
-vsel_in sel_in   0  0
-vsel_lo sel_lo   0  {vdd}
+vsel_in sel_in   0  {vdd}
+vsel_lo sel_lo   0  0
 vsel_hi sel_hi   0  0
 vped    ped      0  0
 vrst_rp rst_ramp 0  {vdd}
@@ -48,64 +49,68 @@ xadc    vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
 ccomp   comp     0  5f
 
 * ------------------------------------------------------------------------------
-* Noise in three phases
+* Noise of the nodes that share X's charge
 * ------------------------------------------------------------------------------
-* Each phase is integrated from 1 Hz to 100 GHz, far past every pole of the
-* switches, so that the totals are the kT/C plateaus. X floats once RST_X is
-* low, and its level then comes from leakage alone, which changes only the
-* comparator's operating point.
+* X's charge over its capacitance is v(X) less each coupled node times its
+* gain into X. The noise of each node and of each pair difference gives the
+* covariances from which that combination is formed with any gains. The
+* comparator's input device couples its tail node to X through its gate. Each
+* run is integrated from 1 Hz to 100 GHz, far past every pole of the switches,
+* so that the totals are the plateaus of the sampled noise.
 .control
 set wr_singlescale
 set wr_vecnames
 listing expand > noise_sampler_listing.txt
+set nodes = ( xadc.x xadc.xsamp.bottom xadc.ramp xadc.xsamp.pedestal xadc.xcomp.tail )
+set labels = ( x bottom ramp pedestal tail )
+
+* C_s as four of its units, and the tail's coupling capacitance to X
 op
-let supply = v(vdda)
-set supply = "$&supply"
+let cs_pf = 4e12*@c.xadc.xsamp.xcs1.c1[capacitance]
+let tail_cgs_ff = 1e15*abs(@m.xadc.xcomp.xinp.msky130_fd_pr__nfet_01v8_lvt[cgs])
+echo "cs_pf = $&cs_pf"
+echo "tail_cgs_ff = $&tail_cgs_ff"
 
-* X reset: RST_X and SEL_LO high, PED low
-noise v(xadc.x) vref dec 10 1 100g 1
-let reset = 0
-let reset = onoise_total
-set reset = "$&reset"
-print all > noise_sampler_reset_devices.txt
-
-* Input sampled: SEL_IN high, X released
-alter vrst_x dc = 0
-alter vsel_lo dc = 0
-alter vsel_in dc = $supply
-noise v(xadc.xsamp.bottom) vin dec 10 1 100g 1
-let sample = 0
-let sample = onoise_total
-set sample = "$&sample"
-print all > noise_sampler_input_devices.txt
-
-* V015 on the bottom plate: SEL_LO and PED high, X released
-alter vsel_in dc = 0
-alter vsel_lo dc = $supply
-alter vped dc = $supply
-noise v(xadc.xsamp.bottom) vref dec 10 1 100g 1
-let tap = 0
-let tap = onoise_total
-set tap = "$&tap"
-print all > noise_sampler_tap_devices.txt
-
-if $reset > 0
-  if $sample > 0
-    if $tap > 0
-      let reset_uv = $reset*1e6
-      let sample_uv = $sample*1e6
-      let tap_uv = $tap*1e6
-      echo "x_reset_uv = $&reset_uv"
-      echo "cs_sample_uv = $&sample_uv"
-      echo "v015_bottom_uv = $&tap_uv"
-    else
-      echo "error: no integrated noise on the bottom plate from V015"
-    end
-  else
-    echo "error: no integrated noise on the bottom plate in the input phase"
+* An error line refuses the whole log, so each total is printed as it comes.
+* The counters are shell variables, because each noise run makes a new plot
+* that hides the vectors of the last.
+set i = 1
+while $i <= $#nodes
+  noise v($nodes[$i]) vin dec 10 1 100g 1
+  let total = 0
+  let total = onoise_total
+  if $i = 1
+    print all > noise_sampler_devices.txt
   end
-else
-  echo "error: no integrated noise at X in reset"
+  if total > 0
+    let microvolts = total*1e6
+    echo "noise_$labels[$i]_uv = $&microvolts"
+  else
+    echo "error: no integrated noise at $nodes[$i]"
+  end
+  let next = $i + 1
+  set i = "$&next"
+end
+
+set i = 1
+while $i <= $#nodes
+  let next = $i + 1
+  set j = "$&next"
+  while $j <= $#nodes
+    noise v($nodes[$i],$nodes[$j]) vin dec 10 1 100g 1
+    let total = 0
+    let total = onoise_total
+    if total > 0
+      let microvolts = total*1e6
+      echo "noise_$labels[$i]_$labels[$j]_uv = $&microvolts"
+    else
+      echo "error: no integrated noise between $nodes[$i] and $nodes[$j]"
+    end
+    let next = $j + 1
+    set j = "$&next"
+  end
+  let next = $i + 1
+  set i = "$&next"
 end
 .endc
 .end

@@ -25,7 +25,7 @@ def sweep(converter, calibration):
 
 
 def noise_terms(corner, folder, converter, trim):
-    """Transition noise terms from the .noise benches, as rms errors of the trip level on RAMP.
+    """Transition noise terms from the .noise benches, in LSB of input.
 
     The ramp time is that of the longest conversion, VREF at the calibrated trim.
     """
@@ -36,7 +36,7 @@ def noise_terms(corner, folder, converter, trim):
                **noise.read_sampler(folder / "noise_sampler")}
     params = converter.params
     t_ramp = float(converter.trip_times([params.vref], trim)[0])
-    return noise.transition_terms(figures, params.g_s, params.g_c, params.c_ramp, t_ramp)
+    return noise.transition_terms(figures, params, t_ramp)
 
 
 def main():
@@ -51,7 +51,6 @@ def main():
             raise SimulationError(f"the model's calibration failed at trim {calibration.trim}")
 
         terms = noise_terms(corner, folder, converter, calibration.trim)
-        ramp_lsb = params.lsb * params.g_s / params.g_c
         errors = trim_sweep.sweep(params)
         worst_error = max(error for error, _ in errors.values())
         inputs, codes, step = sweep(converter, calibration)
@@ -79,11 +78,12 @@ def main():
     print(f"sweep_trim_low = {min(trim for _, trim in errors.values())}")
     print(f"sweep_trim_high = {max(trim for _, trim in errors.values())}")
     print(f"sweep_error_lsb = {worst_error:.2f}")
-    print(f"missing_codes = {len(result.missing)}")
-    print("transition noise: an estimate from .noise, each term as LSB of input at the trip")
+    print("transition noise: an estimate from .noise, each term as LSB of input at the trip, "
+          "IBIAS sunk by the bench's NMOS mirror")
     for name, value in terms.items():
-        print(f"noise_{name}_lsb = {value / ramp_lsb:.4f}")
-    print(f"noise_lsb = {noise.total(terms) / ramp_lsb:.4f}")
+        print(f"noise_{name}_lsb = {value:.4f}")
+    print(f"noise_lsb = {noise.total(terms):.4f}")
+    print(f"missing_codes = {len(result.missing)}")
     print(f"inl_lsb = {result.inl_peak:.4f}")
     print(f"dnl_lsb = {result.dnl_peak:.4f}")
     return 0

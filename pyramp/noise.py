@@ -14,8 +14,14 @@ DEVICE = re.compile(r"^onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$")
 ELEMENT = re.compile(r"^\s*\d+\s*:\s*([rb]\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 
 COMPARATOR_FIGURES = ("preamp_gain", "x_gain_ramp", "stage1_noise_uv", "x_noise_uv")
-RAMP_FIGURES = ("ramp_ua", "ramp_noise_na")
-SAMPLER_FIGURES = ("x_reset_uv", "cs_sample_uv", "v015_bottom_uv")
+RAMP_FIGURES = ("ramp_ua", "source_ua", "ramp_noise_na", "source_noise_na")
+
+# Nodes that share X's charge at its release, in the order of the weights
+SAMPLER_NODES = ("x", "bottom", "ramp", "pedestal", "tail")
+SAMPLER_FIGURES = ("cs_pf", "tail_cgs_ff",
+                   *(f"noise_{node}_uv" for node in SAMPLER_NODES),
+                   *(f"noise_{first}_{second}_uv" for index, first in enumerate(SAMPLER_NODES)
+                     for second in SAMPLER_NODES[index + 1:]))
 
 # Blocks of the comparator bench by instance. The ramp source appears only
 # through its IBCMP leg there, because RAMP is held by a source.
@@ -200,13 +206,24 @@ def read_comparator(folder, log=None):
 
 
 def read_ramp(folder, log=None):
-    """Ramp bench: figures, the current spectrum in A^2/Hz and poly resistor noise."""
+    """Ramp bench: figures, the current spectra in A^2/Hz and poly resistor noise.
+
+    ramp_spectrum is taken with the bench's NMOS mirror sinking IBIAS and
+    source_spectrum with an ideal bias source, so that their difference is
+    the bias current's noise.
+    """
     folder = Path(folder)
     figures = read_figures(log if log is not None else folder / "run.log", RAMP_FIGURES)
-    _, devices = read_devices(folder / "noise_ramp_devices.txt")
-    figures["poly"] = check_poly_noise(folder / "noise_ramp_listing.txt", devices)
+    listing = folder / "noise_ramp_listing.txt"
+    figures["poly"] = {}
+    for run in ("noise_ramp", "noise_ramp_source"):
+        _, devices = read_devices(folder / f"{run}_devices.txt")
+        figures["poly"][run] = check_poly_noise(listing, devices)
 
     figures["ramp_spectrum"] = read_spectrum(folder / "noise_ramp_spectrum.txt")
+    figures["source_spectrum"] = read_spectrum(folder / "noise_ramp_source_spectrum.txt")
+    if not np.array_equal(figures["ramp_spectrum"][0], figures["source_spectrum"][0]):
+        raise MeasurementError("the two ramp spectra are not at the same frequencies")
     return figures
 
 
@@ -223,16 +240,67 @@ def read_spectrum(path):
 
 
 def read_sampler(folder, log=None):
-    """Sampler bench: figures and poly resistor noise of each phase."""
+    """Sampler bench: figures, the covariance of the nodes on X (V^2) and poly resistor noise."""
     folder = Path(folder)
     figures = read_figures(log if log is not None else folder / "run.log", SAMPLER_FIGURES)
-    listing = folder / "noise_sampler_listing.txt"
-    poly = {}
-    for phase in ("reset", "input", "tap"):
-        _, devices = read_devices(folder / f"noise_sampler_{phase}_devices.txt")
-        poly[phase] = check_poly_noise(listing, devices)
-    figures["poly"] = poly
+    _, devices = read_devices(folder / "noise_sampler_devices.txt")
+    figures["poly"] = check_poly_noise(folder / "noise_sampler_listing.txt", devices)
+    figures["x_covariance"] = covariance(figures, SAMPLER_NODES)
     return figures
+
+
+# ------------------------------------------------------------------------------
+# Charge on X at its release
+# ------------------------------------------------------------------------------
+def covariance(figures, nodes):
+    """Covariance (V^2) of the node voltages, from the rms noise of each node and of each pair difference (uV).
+
+    The noise of v(a) - v(b) is var(a) + var(b) - 2 cov(a, b). A pair whose
+    correlation comes out beyond 1 cannot come from one circuit and is refused.
+    """
+    try:
+        rms = np.array([figures[f"noise_{node}_uv"] for node in nodes]) * 1e-6
+        matrix = np.diag(rms ** 2)
+        for i, first in enumerate(nodes):
+            for j in range(i + 1, len(nodes)):
+                pair = (figures[f"noise_{first}_{nodes[j]}_uv"] * 1e-6) ** 2
+                matrix[i, j] = matrix[j, i] = (matrix[i, i] + matrix[j, j] - pair) / 2
+    except KeyError as missing:
+        raise MeasurementError(f"no figure {missing.args[0]}") from None
+    if np.any(rms <= 0) or not np.all(np.isfinite(matrix)):
+        raise MeasurementError("a node noise that is not positive and finite")
+    correlation = matrix / np.outer(rms, rms)
+    if np.any(np.abs(correlation) > 1 + 1e-4):
+        i, j = np.unravel_index(np.argmax(np.abs(correlation)), correlation.shape)
+        raise MeasurementError(f"nodes {nodes[i]} and {nodes[j]} correlate by {correlation[i, j]:.4f}")
+    return matrix
+
+
+def combination_rms(matrix, weights):
+    """Rms of the weighted sum of the nodes whose covariance is matrix."""
+    weights = np.asarray(weights, dtype=float)
+    matrix = np.asarray(matrix, dtype=float)
+    if matrix.shape != (len(weights), len(weights)):
+        raise MeasurementError(f"{len(weights)} weights for a covariance of shape {matrix.shape}")
+    variance = float(weights @ matrix @ weights)
+    scale = float(np.abs(weights) @ np.abs(matrix) @ np.abs(weights))
+    if variance < -1e-9 * scale:
+        raise MeasurementError(f"negative variance {variance:.4g} V^2 of the combination")
+    return math.sqrt(max(variance, 0.0))
+
+
+def release_weights(figures, g_s, g_c, g_p):
+    """Weights of the SAMPLER_NODES in X's charge over its whole capacitance.
+
+    X's charge is C_total v(X) less each coupling capacitance times the
+    voltage of its far node. The comparator's tail couples through the input
+    device's gate-source capacitance, whose share of C_total is g_s times its
+    ratio to C_s.
+    """
+    if not (figures["cs_pf"] > 0 and figures["tail_cgs_ff"] >= 0):
+        raise MeasurementError(f"C_s of {figures['cs_pf']} pF and a tail coupling of {figures['tail_cgs_ff']} fF")
+    g_tail = g_s * figures["tail_cgs_ff"] * 1e-15 / (figures["cs_pf"] * 1e-12)
+    return np.array([1.0, -g_s, -g_c, -g_p, -g_tail])
 
 
 # ------------------------------------------------------------------------------
@@ -286,30 +354,57 @@ def ramp_charge_rms(freq, s_i, t_ramp):
 # ------------------------------------------------------------------------------
 # Transition terms
 # ------------------------------------------------------------------------------
-def transition_terms(figures, g_s, g_c, c_ramp, t_ramp):
-    """Rms terms of the trip, each as an error of the ramp voltage (V on RAMP).
+def lsb_at_x(params):
+    """Move of X for one LSB of input."""
+    return params.g_s * params.lsb
+
+
+def lsb_on_ramp(params):
+    """Move of the trip level on RAMP for one LSB of input, g_s / g_c of the LSB."""
+    return params.lsb * params.g_s / params.g_c
+
+
+def transition_terms(figures, params, t_ramp):
+    """Rms terms of the trip in LSB of input.
 
     figures holds the X-referred comparator noise by group (comparator_x_uv,
-    reference_x_uv, switches_x_uv), x_reset_uv at X, cs_sample_uv on the C_s
-    bottom plate and ramp_spectrum as (frequency, A^2/Hz).
+    reference_x_uv, switches_x_uv), the covariance of the nodes on X at its
+    release (x_covariance, with cs_pf and tail_cgs_ff), and the ramp current
+    spectra with the bench's bias sink and with an ideal bias (ramp_spectrum,
+    source_spectrum, each as frequency and A^2/Hz). A noise voltage at X moves
+    the trip by its ratio to lsb_at_x, and a charge on RAMP by its voltage's
+    ratio to lsb_on_ramp.
     """
-    for name, value in (("g_s", g_s), ("g_c", g_c), ("c_ramp", c_ramp), ("t_ramp", t_ramp)):
-        if not value > 0:
-            raise MeasurementError(f"{name} = {value}")
-    needed = ("comparator_x_uv", "reference_x_uv", "switches_x_uv", "x_reset_uv",
-              "cs_sample_uv", "ramp_spectrum")
+    for name in ("g_s", "g_c", "g_p", "c_ramp", "lsb"):
+        if not getattr(params, name) > 0:
+            raise MeasurementError(f"{name} = {getattr(params, name)}")
+    if not t_ramp > 0:
+        raise MeasurementError(f"ramp time {t_ramp} s")
+    needed = ("comparator_x_uv", "reference_x_uv", "switches_x_uv", "x_covariance", "cs_pf",
+              "tail_cgs_ff", "ramp_spectrum", "source_spectrum")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise MeasurementError(f"no figure {', '.join(missing)}")
 
-    freq, s_i = figures["ramp_spectrum"]
+    at_x = lsb_at_x(params)
+    on_ramp = lsb_on_ramp(params)
+    weights = release_weights(figures, params.g_s, params.g_c, params.g_p)
+    release = combination_rms(figures["x_covariance"], weights)
+
+    with_sink = ramp_charge_rms(*figures["ramp_spectrum"], t_ramp)
+    source = ramp_charge_rms(*figures["source_spectrum"], t_ramp)
+    if with_sink < source * (1 - 1e-6):
+        raise MeasurementError(f"the ramp charge with the bias sink ({with_sink:.4g} C) is below "
+                               f"the ramp source's alone ({source:.4g} C)")
+    bias = math.sqrt(max(with_sink ** 2 - source ** 2, 0.0))
+
     return {
-        "comparator":   figures["comparator_x_uv"] * 1e-6 / g_c,
-        "reference":    figures["reference_x_uv"] * 1e-6 / g_c,
-        "switches":     figures["switches_x_uv"] * 1e-6 / g_c,
-        "x_reset":      figures["x_reset_uv"] * 1e-6 / g_c,
-        "cs_sampling":  g_s * figures["cs_sample_uv"] * 1e-6 / g_c,
-        "ramp_current": ramp_charge_rms(freq, s_i, t_ramp) / c_ramp,
+        "comparator":   figures["comparator_x_uv"] * 1e-6 / at_x,
+        "reference":    figures["reference_x_uv"] * 1e-6 / at_x,
+        "switches":     figures["switches_x_uv"] * 1e-6 / at_x,
+        "x_release":    release / at_x,
+        "ramp_current": source / params.c_ramp / on_ramp,
+        "bias_current": bias / params.c_ramp / on_ramp,
     }
 
 
