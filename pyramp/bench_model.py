@@ -8,13 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from pyramp import blocks, model, noise, trim_sweep
-from pyramp.linearity import linearity, read_sweep, write_sweep
+from pyramp.linearity import (bisect_transitions, check_record, from_levels, read_sweep,
+                              transition_levels, write_sweep)
 from pyramp.measure import MeasurementError
 from pyramp.spice import Corner, SimulationError, run
 
 SWEEP_LOW  = 0.14
 SWEEP_HIGH = 1.06
 STEPS_LSB  = 16
+BISECT_LSB = 1000
 
 
 def sweep(converter, calibration):
@@ -22,6 +24,16 @@ def sweep(converter, calibration):
     step = converter.params.lsb / STEPS_LSB
     inputs = SWEEP_LOW + step * np.arange(int(np.ceil((SWEEP_HIGH - SWEEP_LOW) / step)) + 1)
     return inputs, model.codes_at(converter, calibration.trim, calibration.stored, inputs), step
+
+
+def bisection(converter, calibration):
+    """Transition levels of the noiseless model to 1/1000 LSB."""
+    resolution = converter.params.lsb / BISECT_LSB
+
+    def code_of(inputs):
+        return model.codes_at(converter, calibration.trim, calibration.stored, inputs)
+
+    return bisect_transitions(code_of, SWEEP_LOW, SWEEP_HIGH, resolution), resolution
 
 
 def noise_terms(corner, folder, converter, trim):
@@ -53,9 +65,14 @@ def main():
         terms = noise_terms(corner, folder, converter, calibration.trim)
         errors = trim_sweep.sweep(params)
         worst_error = max(error for error, _ in errors.values())
+
+        # Linearity from the bisection, with the stepped sweep as a check of it
+        levels, resolution = bisection(converter, calibration)
+        result = from_levels(levels)
         inputs, codes, step = sweep(converter, calibration)
         write_sweep(folder / "sweep.txt", inputs, codes)
-        result = linearity(*read_sweep(folder / "sweep.txt"), step, SWEEP_LOW, SWEEP_HIGH)
+        record = transition_levels(*read_sweep(folder / "sweep.txt"), step, SWEEP_LOW, SWEEP_HIGH)
+        record_difference = check_record(record, levels, step, resolution, SWEEP_HIGH)
     except (SimulationError, MeasurementError, model.CalibrationStuck, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -84,6 +101,7 @@ def main():
         print(f"noise_{name}_lsb = {value:.4f}")
     print(f"noise_lsb = {noise.total(terms):.4f}")
     print(f"missing_codes = {len(result.missing)}")
+    print(f"record_difference_lsb = {record_difference / params.lsb:.4f}")
     print(f"inl_lsb = {result.inl_peak:.4f}")
     print(f"dnl_lsb = {result.dnl_peak:.4f}")
     return 0

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# linearity.py  transition levels, DNL and INL of a code sweep
+# linearity.py  transition levels, DNL and INL of a transfer
 # ------------------------------------------------------------------------------
 import math
 from dataclasses import dataclass
@@ -104,14 +104,90 @@ def transition_levels(inputs, codes, step, low, high):
 
 
 # ------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------
+def bisect_transitions(code_of, low, high, resolution):
+    """Input at which each code 1 to 1023 is first reached, by bisection of a transfer.
+
+    code_of maps an array of inputs to their codes and must not fall as the
+    input rises. Each level is the lowest input found with a code of at least
+    k, within resolution above the true one. A code never reached by high
+    gets the level high, and a code that is skipped gets the level of the
+    next, so that both read as missing.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and high > low):
+        raise MeasurementError(f"the range {low} to {high} V is empty")
+    if not resolution > 0:
+        raise MeasurementError(f"resolution {resolution} V")
+
+    def checked(inputs):
+        codes = np.asarray(code_of(inputs))
+        if codes.shape != inputs.shape:
+            raise MeasurementError(f"{codes.shape} codes for {inputs.shape} inputs")
+        if np.any(codes < 0) or np.any(codes > CODES - 1):
+            raise MeasurementError("a code lies outside 0 to 1023")
+        return codes
+
+    wanted = np.arange(1, CODES)
+    first = checked(np.array([low]))[0]
+    if first >= 1:
+        raise MeasurementError(f"code {first} at {low:.4g} V, so the first transition lies below the range")
+
+    below = np.full(wanted.shape, float(low))
+    above = np.full(wanted.shape, float(high))
+    for _ in range(math.ceil(math.log2((high - low) / resolution))):
+        middle = (below + above) / 2
+        reached = checked(middle) >= wanted
+        above = np.where(reached, middle, above)
+        below = np.where(reached, below, middle)
+    return above
+
+
+def check_record(record_levels, levels, step, resolution, high):
+    """Largest difference of a stepped sweep's transition levels from the bisected ones.
+
+    A sweep finds each transition at its first point at or above it, so its
+    level may lie up to one step above the bisected level and never more than
+    the resolution below. A code that the bisection does not reach by high
+    must lie at or past high in the record too.
+    """
+    record_levels = np.asarray(record_levels, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if record_levels.shape != levels.shape or levels.shape != (CODES - 1,):
+        raise MeasurementError("the record and the bisection do not hold 1023 levels each")
+    margin = 1e-12
+    inside = levels < high
+    early = np.flatnonzero(~inside & (record_levels < high - margin))
+    if len(early):
+        raise MeasurementError(f"code {early[0] + 1} is reached in the record at {record_levels[early[0]]:.6g} V "
+                               f"and never by the bisection")
+    difference = record_levels[inside] - levels[inside]
+    wrong = np.flatnonzero((difference < -resolution - margin) | (difference > step + margin))
+    if len(wrong):
+        code = np.flatnonzero(inside)[wrong[0]] + 1
+        raise MeasurementError(f"transition {code} of the record is {difference[wrong[0]]:.4g} V from the "
+                               f"bisection, outside -{resolution:.3g} to {step:.3g} V")
+    return float(np.max(np.abs(difference))) if len(difference) else 0.0
+
+
+# ------------------------------------------------------------------------------
 # DNL and INL
 # ------------------------------------------------------------------------------
-def linearity(inputs, codes, step, low, high):
+def from_levels(levels):
     """DNL of codes 1 to 1022 and endpoint-corrected INL of transitions 1 to 1023, in LSB."""
-    levels = transition_levels(inputs, codes, step, low, high)
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES - 1,):
+        raise MeasurementError(f"{levels.shape} transition levels where 1023 are expected")
+    if np.any(np.diff(levels) < 0):
+        raise MeasurementError("the transition levels fall")
     width = (levels[-1] - levels[0]) / (CODES - 2)
     if width <= 0:
         raise MeasurementError("the first and last transitions coincide")
     dnl = np.diff(levels) / width - 1
     inl = (levels - levels[0]) / width - np.arange(CODES - 1)
     return Linearity(transitions=levels, dnl=dnl, inl=inl, width=width)
+
+
+def linearity(inputs, codes, step, low, high):
+    """DNL and INL from the transition levels of a stepped sweep."""
+    return from_levels(transition_levels(inputs, codes, step, low, high))
