@@ -58,27 +58,41 @@ set failed = 0
 * X and RAMP 200 ns after the ramp is released, when V015 has recovered from
 * the charge of C_s (about 20 of its time constants), then X crossing VB and
 * the comparator output crossing mid-supply. Until V015 has settled it pulls
-* X and, through C_c, RAMP.
+* X and, through C_c, RAMP. The model is fitted to 0.15, 0.30, 0.60, 0.90 and
+* 1.05 V only, and the trip times of 0.45 and 0.75 V test it.
 let anchor_delay = 1040n - 840n
 echo "anchor_delay = $&anchor_delay"
+let absent = -99
 let index = 0
-foreach level 0.15 0.30 0.60 0.90 1.05
+foreach level 0.15 0.30 0.45 0.60 0.75 0.90 1.05
   alterparam vin_level = $level
   alterparam ped_on = 1
   reset
   tran 1n 16u 0 2n
   let half = v(vdda)[0]/2
+  let x_start = absent
+  let vb_start = absent
+  let ramp_start = absent
+  let v015 = absent
+  let vref_pin = absent
+  let cross = -1
+  let ramp_cross = absent
+  let trip = -1
   meas tran x_start find v(xadc.x) at=1040n
   meas tran vb_start find v(xadc.vb) at=1040n
   meas tran ramp_start find v(xadc.ramp) at=1040n
   meas tran v015 find v(xadc.v015) at=799n
   meas tran vref_pin find v(vref) at=799n
-  let cross = -1
-  let trip = -1
   meas tran cross when v(xadc.x)=v(xadc.vb) rise=1 td=841n
   if cross > 0
     meas tran ramp_cross find v(xadc.ramp) at=cross
     meas tran trip when v(comp)=$&half rise=1 td=$&cross
+  end
+  let found = (x_start gt absent)*(vb_start gt absent)*(ramp_start gt absent)*(v015 gt absent)
+  let found = found*(vref_pin gt absent)*(ramp_cross gt absent)
+  if found = 0
+    echo "error: a level of the $level V frame was not measured"
+    set failed = 1
   end
   if trip > cross
     let start = x_start - vb_start
@@ -87,6 +101,8 @@ foreach level 0.15 0.30 0.60 0.90 1.05
     echo "ramp_start_$&index = $&ramp_start"
     echo "ramp_cross_$&index = $&ramp_cross"
     echo "delay_$&index = $&delay"
+    let trip_$&index = trip
+    print trip_$&index
     echo "level_$&index = $level"
   else
     echo "error: no comparator trip at vin = $level V"
@@ -109,6 +125,26 @@ foreach level 0.15 0.30 0.60 0.90 1.05
     echo "v015 = $&v015"
     echo "vref_pin = $&vref_pin"
   end
+
+  * RAMP's crossings on the 1.05 V frame, whose trip comes after 0.9 V. Once
+  * the comparator has switched, its kick reaches RAMP through C_c and moves
+  * later crossings by about 1 ns, which no trip sees.
+  if $level = 1.05
+    let previous = 841n
+    foreach millivolts 200 300 400 500 600 700 800 900
+      let volts = $millivolts/1000
+      let t_cross = -1
+      meas tran t_cross when v(xadc.ramp)=$&volts rise=1 td=841n
+      if t_cross > previous
+        let ramp_at_$millivolts = t_cross
+        print ramp_at_$millivolts
+        let previous = t_cross
+      else
+        echo "error: the ramp did not pass $millivolts mV after its last crossing"
+        set failed = 1
+      end
+    end
+  end
   let index = index + 1
 end
 
@@ -120,9 +156,15 @@ alterparam vin_level = 0.90
 alterparam ped_on = 0
 reset
 tran 1n 1050n 0 2n
+let x_start = absent
+let vb_start = absent
 meas tran x_start find v(xadc.x) at=1040n
 meas tran vb_start find v(xadc.vb) at=1040n
-let start = x_start - vb_start
-echo "x_start_no_pedestal = $&start"
+if (x_start gt absent)*(vb_start gt absent) = 1
+  let start = x_start - vb_start
+  echo "x_start_no_pedestal = $&start"
+else
+  echo "error: X was not measured on the frame without the pedestal"
+end
 .endc
 .end

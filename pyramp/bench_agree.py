@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench_agree.py  model against transistors on the three codes
+# bench_agree.py  model against transistors on codes and trip times
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -14,12 +14,30 @@ LEVELS = (0.30, 0.60, 0.90)
 READINGS = ("code_030_up", "code_060_up", "code_090_up", "code_030_down", "code_060_down", "code_090_down")
 
 
+def fractions(params, top):
+    """Fractional codes of the check levels on the transistors and in the model, trim 72.
+
+    Each side's codes lie on the line through its own trip times of 0.15 and
+    1.05 V, so that gain and offset are taken out and only the shape is left.
+    """
+    ends = (blocks.TOP_LEVELS[0], blocks.TOP_LEVELS[-1])
+    levels = (ends[0], *blocks.CHECK_LEVELS, ends[1])
+    transistors = top.at("trip", levels)
+    modelled = model.Converter(params).trip_times(levels, blocks.TOP_TRIM)
+    if not np.all(np.isfinite(modelled)):
+        raise SimulationError("the model does not trip at every check level")
+    return (blocks.fractional_codes(transistors[1:-1], transistors[0], transistors[-1]),
+            blocks.fractional_codes(modelled[1:-1], modelled[0], modelled[-1]))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/agree"))
     folder.mkdir(parents=True, exist_ok=True)
     try:
         corner = Corner()
-        params = blocks.parameters(corner, folder)
+        params, top = blocks.parameters(corner, folder)
+        on_transistors, in_model = fractions(params, top)
+
         adc = run(corner, "benches/adc.sp", folder / "adc")
         trim, cal_fail, *readings = need(adc, "trim", "cal_fail", *READINGS, source="adc")
         if cal_fail:
@@ -40,11 +58,14 @@ def main():
 
     for name, code, reading in zip(READINGS, codes, readings):
         print(f"{name}: model {code}, transistors {reading:.0f}")
+    for level, transistor, modelled in zip(blocks.CHECK_LEVELS, on_transistors, in_model):
+        print(f"fraction at {level:.2f} V: model {modelled:.3f}, transistors {transistor:.3f}")
     print(f"trim = {trim}")
     print(f"model_stored = {stored}")
     print(f"model_trim = {calibration.trim}")
     print(f"model_cal_fail = {int(calibration.fail)}")
     print(f"trim_difference = {abs(calibration.trim - trim)}")
+    print(f"fraction_diff_lsb = {np.max(np.abs(in_model - on_transistors)):.4f}")
     print(f"diff_lsb = {np.max(differences):.0f}")
     return 0
 

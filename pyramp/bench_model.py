@@ -56,7 +56,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         corner = Corner()
-        params = blocks.parameters(corner, folder)
+        params, top = blocks.parameters(corner, folder)
+        fit_residual = blocks.fit_residual_lsb(top, params)
+        ramp_shape = blocks.ramp_shape_lsb(top, params)
         converter = model.Converter(params)
         calibration = model.calibrate(converter.frame)
         if calibration.fail:
@@ -90,6 +92,8 @@ def main():
     print(f"g_c = {params.g_c:.5f}")
     print(f"delay_ns = {np.mean(params.delay_values) * 1e9:.3f}")
     print(f"delay_spread_ns = {(max(params.delay_values) - min(params.delay_values)) * 1e9:.3f}")
+    print(f"fit_residual_lsb = {fit_residual:.4f}")
+    print(f"ramp_shape_lsb = {ramp_shape:.4f}")
     print(f"trim = {calibration.trim}")
     print(f"stored = {calibration.stored}")
     print(f"sweep_trim_low = {min(trim for _, trim in errors.values())}")
