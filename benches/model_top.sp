@@ -128,7 +128,7 @@ foreach level 0.15 0.30 0.45 0.60 0.75 0.90 1.05
 
   * RAMP's crossings on the 1.05 V frame, whose trip comes after 0.9 V. Once
   * the comparator has switched, its kick reaches RAMP through C_c and moves
-  * later crossings by about 1 ns, which no trip sees.
+  * later crossings by 1 to 2 ns, which no trip sees.
   if $level = 1.05
     let previous = 841n
     foreach millivolts 200 300 400 500 600 700 800 900
