@@ -8,13 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from pyramp import blocks, model, noise, trim_sweep
-from pyramp.linearity import linearity, read_sweep, write_sweep
+from pyramp.linearity import (bisect_transitions, check_record, from_levels, read_sweep,
+                              transition_levels, write_sweep)
 from pyramp.measure import MeasurementError
 from pyramp.spice import Corner, SimulationError, run
 
 SWEEP_LOW  = 0.14
 SWEEP_HIGH = 1.06
 STEPS_LSB  = 16
+BISECT_LSB = 1000
 
 
 def sweep(converter, calibration):
@@ -24,8 +26,18 @@ def sweep(converter, calibration):
     return inputs, model.codes_at(converter, calibration.trim, calibration.stored, inputs), step
 
 
+def bisection(converter, calibration):
+    """Transition levels of the noiseless model to 1/1000 LSB."""
+    resolution = converter.params.lsb / BISECT_LSB
+
+    def code_of(inputs):
+        return model.codes_at(converter, calibration.trim, calibration.stored, inputs)
+
+    return bisect_transitions(code_of, SWEEP_LOW, SWEEP_HIGH, resolution), resolution
+
+
 def noise_terms(corner, folder, converter, trim):
-    """Transition noise terms from the .noise benches, as rms errors of the trip level on RAMP.
+    """Transition noise terms from the .noise benches, in LSB of input.
 
     The ramp time is that of the longest conversion, VREF at the calibrated trim.
     """
@@ -36,7 +48,7 @@ def noise_terms(corner, folder, converter, trim):
                **noise.read_sampler(folder / "noise_sampler")}
     params = converter.params
     t_ramp = float(converter.trip_times([params.vref], trim)[0])
-    return noise.transition_terms(figures, params.g_s, params.g_c, params.c_ramp, t_ramp)
+    return noise.transition_terms(figures, params, t_ramp)
 
 
 def main():
@@ -44,19 +56,25 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         corner = Corner()
-        params = blocks.parameters(corner, folder)
+        params, top = blocks.parameters(corner, folder)
+        fit_residual = blocks.fit_residual_lsb(top, params)
+        ramp_shape = blocks.ramp_shape_lsb(top, params)
         converter = model.Converter(params)
         calibration = model.calibrate(converter.frame)
         if calibration.fail:
             raise SimulationError(f"the model's calibration failed at trim {calibration.trim}")
 
         terms = noise_terms(corner, folder, converter, calibration.trim)
-        ramp_lsb = params.lsb * params.g_s / params.g_c
         errors = trim_sweep.sweep(params)
         worst_error = max(error for error, _ in errors.values())
+
+        # Linearity from the bisection, with the stepped sweep as a check of it
+        levels, resolution = bisection(converter, calibration)
+        result = from_levels(levels)
         inputs, codes, step = sweep(converter, calibration)
         write_sweep(folder / "sweep.txt", inputs, codes)
-        result = linearity(*read_sweep(folder / "sweep.txt"), step, SWEEP_LOW, SWEEP_HIGH)
+        record = transition_levels(*read_sweep(folder / "sweep.txt"), step, SWEEP_LOW, SWEEP_HIGH)
+        record_difference = check_record(record, levels, step, resolution, SWEEP_HIGH)
     except (SimulationError, MeasurementError, model.CalibrationStuck, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -74,16 +92,20 @@ def main():
     print(f"g_c = {params.g_c:.5f}")
     print(f"delay_ns = {np.mean(params.delay_values) * 1e9:.3f}")
     print(f"delay_spread_ns = {(max(params.delay_values) - min(params.delay_values)) * 1e9:.3f}")
+    print(f"fit_residual_lsb = {fit_residual:.4f}")
+    print(f"ramp_shape_lsb = {ramp_shape:.4f}")
     print(f"trim = {calibration.trim}")
     print(f"stored = {calibration.stored}")
     print(f"sweep_trim_low = {min(trim for _, trim in errors.values())}")
     print(f"sweep_trim_high = {max(trim for _, trim in errors.values())}")
     print(f"sweep_error_lsb = {worst_error:.2f}")
-    print(f"missing_codes = {len(result.missing)}")
-    print("transition noise: an estimate from .noise, each term as LSB of input at the trip")
+    print("transition noise: an estimate from .noise, each term as LSB of input at the trip, "
+          "IBIAS sunk by the bench's NMOS mirror")
     for name, value in terms.items():
-        print(f"noise_{name}_lsb = {value / ramp_lsb:.4f}")
-    print(f"noise_lsb = {noise.total(terms) / ramp_lsb:.4f}")
+        print(f"noise_{name}_lsb = {value:.4f}")
+    print(f"noise_lsb = {noise.total(terms):.4f}")
+    print(f"missing_codes = {len(result.missing)}")
+    print(f"record_difference_lsb = {record_difference / params.lsb:.4f}")
     print(f"inl_lsb = {result.inl_peak:.4f}")
     print(f"dnl_lsb = {result.dnl_peak:.4f}")
     return 0
