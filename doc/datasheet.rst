@@ -625,22 +625,34 @@ What was run is listed below, with what it covers.
    * - Whole converter
      - The adc bench runs calibration and six conversions with the
        controller co-simulated through d_cosim and Verilator, at every
-       corner, over mismatch, from zero supplies at ss_cold and with VIN
-       high during calibration at ff_hot.
+       corner, over mismatch, from zero supplies at ss_cold and ff_hot with
+       the bias sink rising with VDDA and arriving 10 us after it, and with
+       VIN high during calibration at ff_hot. IBIAS comes from a sink that
+       cannot pull below ground. A log line saying that d_cosim took an
+       event in the past fails the run.
    * - Behavioural model
      - The model bench simulates the ramp source (ramp_dc), the analog top
        (model_top) and three .noise benches at the corner, and computes the
-       full-code INL and DNL, the transition noise and the code error over
-       ramp slopes across one trim step and ramp starts across one period.
-       The agree bench adds the adc bench and compares the codes of 0.30,
-       0.60 and 0.90 V at the transistors' own final trim, and the model's
-       own calibrated trim with the transistors'.
+       full-code INL and DNL from transition levels found by bisection, the
+       residual of its trip-level fit, the transition noise and the code
+       error over ramp slopes across one trim step and ramp starts across
+       one period. The agree bench adds the adc bench and compares the codes
+       of 0.30, 0.60 and 0.90 V at the transistors' own final trim, the
+       model's own calibrated trim with the transistors', and the fractional
+       codes of 0.45 and 0.75 V, which the fit never sees, on the line
+       through each side's own 0.15 and 1.05 V trips.
    * - Controller
      - A cocotb bench on Icarus around the model checks every code and flag
        against the model on input sweeps with both rails, calibration with
        noise at a bracket threshold, a comparator high at count 0, frames
        with no trip, targets 93 and 127 with offsets up to 15 mV, cal during
-       a conversion and reset in every part of a frame. A plain Icarus
+       a conversion, cal pulses of the shortest width, reset in every part
+       of a frame, V015 counts that never agree, a glitch in the
+       stored-count frame, V015 frames reading 0, trips on the last accepted
+       and first refused samples of the window, and KICK. Every good
+       calibration is held to the specification's span and stored count,
+       the sweep's codes to the transfer function of section 5, and every
+       clock edge to results that change only with valid. A plain Icarus
        testbench counts unknown outputs after reset with every input unknown.
    * - Flow
      - The kit's stock OpenROAD flow routes the controller and times it at
