@@ -385,3 +385,62 @@ still catches it in every case.
 and stopped compiling once kick was added, and its summary line first read
 trim 64 and code 0 because it was printed after the new second reset. Both
 were fixed in the testbench.
+
+10 Noise, linearity and agreement of the model
+==============================================
+
+**Frozen charge on X.** X floats from its release, so the frozen error is
+X's charge over its whole capacitance: v(X) less each coupled node times its
+gain into X (the C_s plate, RAMP, the pedestal plate and the comparator's
+tail through the input device's 77 fF gate-source capacitance), taken in
+the last reset period with the plate on VIN through 10 kOhm. The plate
+alone leaves the others in the figure, 66.1 uV against 44.2 uV at tt. The
+term is within 6% of kT over C_s / g_s at every corner (0.117, 0.090 and
+0.145 LSB against 0.112, 0.092 and 0.138 by hand, ``signoff sim
+signoff/pyramp_adc.toml model``, each corner, 2026-12-25, extracted ramp
+source).
+
+**Bias sink noise.** With IBIAS sunk by an NMOS mirror, the bias current's
+noise is as large as the ramp source's own (0.249 against 0.204 LSB at tt,
+same runs). Flicker noise dominates a small mirror: 16 um2 of gate a side
+gave 0.544 LSB over the ramp time at tt and 1024 um2 gave 0.221 (trial
+copies of the ramp noise bench). The bench uses 1024 um2 a side, and the
+term holds for a chip whose sink is no noisier. With it the transition
+noise is 0.392, 0.337 and 0.475 LSB at tt, ss_cold and ff_hot, so the
+stretch goal of 0.4 LSB is missed at ff_hot (0.302, 0.265 and 0.374
+without the bias term).
+
+**Ramp anchors must be measured, not fitted.** V015's recovery still pulls
+RAMP through C_c when the ramp is released, by an amount that bows with the
+input: RAMP at 1040 ns departs from a line by up to 0.05 mV at tt and
+0.26 mV at ss_cold. With the fitted line, the model was 0.143 LSB (tt) and
+0.557 LSB (ss_cold) off the transistors' fractional code at 0.75 V, which
+would fail fraction_agreement. The model now takes the measured ramp start
+at each level of the fit and interpolates between them, and the
+differences are 0.064 and 0.187 LSB (agree bench, tt and ss_cold,
+2026-12-25). The model's INL at ss_cold rose from 0.058 to 0.396 LSB with
+it: the transistors' own endpoint bow at trim 72 is -0.558 LSB at 0.75 V
+there. About 0.075 LSB of the 0.187 comes from interpolating the anchor
+between 0.60 and 0.90 V, where a slow settling after the ramp's release is
+still under way at 1040 ns.
+
+**Comparator kick on RAMP.** After the comparator switches, its kick
+reaches RAMP through C_c. On the 0.90 V frame at tt the 0.9 and 1.0 V
+crossings came 1.04 and 1.77 ns later than the model's integral, so the
+check of RAMP's capacitance uses the 1.05 V frame from 0.2 to 0.9 V, below
+its trip.
+
+**No capacitance against voltage on RAMP.** RAMP's crossings depart from
+the model's integral of C / I by at most 0.067 LSB (ss_cold), all of it in
+the first segment after 0.2 V, and the capacitance of each 0.1 V segment
+is flat within 0.002% above 0.5 V at every corner. The departure is a
+settling after the release, not a capacitance against voltage, so the
+model keeps one C_RAMP.
+
+**Counters lost across analyses.** Vectors made by ``let`` belong to the
+current plot, so a counter set before a ``noise`` or ``tran`` was gone after
+it: the first sampler noise bench stopped with "&j: no such variable" and
+model_top with 'RHS "unset" invalid'. Counters are now shell variables, and
+model_top's sentinel is set before the first analysis. ``.noise`` also
+needs an AC value on its input source, and trip times are printed with
+``print`` to 1 ps because ``echo`` keeps six digits (0.1 ns at 10 us).
