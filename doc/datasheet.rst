@@ -44,7 +44,7 @@ and the digital controller ``pyramp_ctrl`` drives it.
               +-----------------------+-----------+------------------+
                              ref_divider (VREF to V015 and VB)
 
-      COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6
+      COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6 KICK
                            --> code[9:0] valid cal_done cal_fail over under
 
 The blocks are listed in the following table.
@@ -57,8 +57,9 @@ The blocks are listed in the following table.
      - Contents
    * - ramp_source
      - PMOS bias diode, base array of 190 units and a 7-bit binary trim of
-       unit legs, regulated cascode with its boost amplifier, ramp reset
-       switch, comparator bias leg. Drawn in Magic.
+       unit legs, start-up kick on the bias node, regulated cascode with its
+       boost amplifier, ramp reset switch, comparator bias leg. Drawn in
+       Magic.
    * - sampler
      - Transmission-gate mux (VIN, V015, VREF) onto C_s (1 pF), ramp coupling
        C_c (1 pF), pedestal C_ped (0.25 pF), X reset gate with dummies.

@@ -25,7 +25,7 @@ The analog top `pyramp_adc` holds the four leaf blocks below and the ramp capaci
   +------------+--------------+                            |
                                    (from ramp_source) -----+
 
-  COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6
+  COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6 KICK
                        --> code[9:0] valid cal_done cal_fail over under
 ```
 
@@ -115,11 +115,13 @@ The analog top and the controller have the pins below.
 | SEL_IN, SEL_LO, SEL_HI | pyramp_adc | in | input select (VIN, V015, VREF) |
 | RST_X, RST_RAMP, PED | pyramp_adc | in | X reset, ramp reset, pedestal |
 | TRIM0 .. TRIM6 | pyramp_adc | in | ramp current trim, (190 + code) / 254 of the bias |
+| KICK | pyramp_adc | in | start-up kick, pulls IBIAS down while high so that the bias bank returns from above |
 | COMP | pyramp_adc | out | comparator, high when X is above VB |
 | clk, rst_n, cal | pyramp_ctrl | in | 100 MHz count clock, reset, calibration request |
 | code[9:0], valid | pyramp_ctrl | out | result and its one-period strobe |
 | cal_done, cal_fail | pyramp_ctrl | out | calibration state |
 | over, under | pyramp_ctrl | out | input above or below the range |
+| kick | pyramp_ctrl | out | start-up kick, high during reset and the first 200 periods of every calibration wait |
 
 ## 5 Files
 
