@@ -43,7 +43,7 @@ rvin     vin_src  vin      10k
 * Converter
 * ------------------------------------------------------------------------------
 xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
-+        trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp pyramp_adc
++        trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 comp pyramp_adc
 
 * At the operating point the controller's outputs are all low: its reset
 * acts at the first clock edge. RAMP, X and the C_s bottom plate then have no

@@ -43,7 +43,7 @@ vtrim5   trim5    0  0
 vtrim6   trim6    0  {vdd}
 
 xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
-+        trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp pyramp_adc
++        trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 comp pyramp_adc
 ccomp    comp     0  5f
 
 .option reltol=1e-4

@@ -44,7 +44,7 @@ rtrim6  vdda     trim6  1k
 * Analog top
 * ------------------------------------------------------------------------------
 xadc    vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
-+       trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp pyramp_adc
++       trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 comp pyramp_adc
 ccomp   comp     0  5f
 
 * ------------------------------------------------------------------------------

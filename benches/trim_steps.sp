@@ -30,7 +30,7 @@ rrst    0         rst   1k
 * ------------------------------------------------------------------------------
 * Ramp source, RAMP held at mid-range
 * ------------------------------------------------------------------------------
-xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 rst ramp gb gb
+xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 rst ramp gb gb
 +       ibcmp ramp_source
 vramp   ramp      0  0.5
 xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -2,15 +2,15 @@
 * pyramp_adc.spice  analog top of the converter
 * ------------------------------------------------------------------------------
 .subckt pyramp_adc VDDA VSSA VIN VREF IBIAS SEL_IN SEL_LO SEL_HI RST_X RST_RAMP
-+ PED TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 COMP
++ PED TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 KICK COMP
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 * GB and GC are joined here, so that a testbench can break the boost loop at
 * the block edge.
-xramp   VDDA VSSA IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RST_RAMP RAMP
-+       GATE GATE IBCMP ramp_source
+xramp   VDDA VSSA IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 KICK RST_RAMP
++       RAMP GATE GATE IBCMP ramp_source
 xdiv    VREF VSSA V015 VB ref_divider
 xsamp   VDDA VSSA VIN V015 VREF VB RAMP X SEL_IN SEL_LO SEL_HI RST_X PED sampler
 xcomp   VDDA VSSA X VB IBCMP COMP comparator

@@ -2,7 +2,7 @@
 * ramp_source.spice  trimmed ramp current with regulated cascode
 * ------------------------------------------------------------------------------
 .subckt ramp_source VDDA VSSA IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-+ RST RAMP GB GC IBCMP
++ KICK RST RAMP GB GC IBCMP
 
 * ------------------------------------------------------------------------------
 * Control buffers
@@ -28,6 +28,13 @@ xr1_p   rst_n   RST     VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.
 xr1_n   rst_n   RST     VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xr2_p   rst_g   rst_n   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2_n   rst_g   rst_n   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* The same for KICK. kick_b also supplies the sense leg and the pull-up of
+* the kick gate, so the whole leg is unpowered while KICK is low.
+xk1_p   kick_n  KICK    VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1_n   kick_n  KICK    VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk2_p   kick_b  kick_n  VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk2_n   kick_b  kick_n  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Current mirror
@@ -81,6 +88,32 @@ xncmp   cmp_d   nbias   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=2    m=4  
 
 * 0.2 V at 0.75 uA
 xrref   VDDA    ref     VSSA  sky130_fd_pr__res_high_po_0p35 l=254
+
+* ------------------------------------------------------------------------------
+* Start-up kick
+* ------------------------------------------------------------------------------
+* At power-up the bank's gates follow VDDA, and the 1 uA sink alone needs 50 to
+* 70 us to pull them to the working point. While KICK is high the pull-down
+* drags IBIAS down, and the sense mirror throttles it once the diode carries
+* about 1.4 times the sink current, so the bank returns from just above its
+* working point when KICK falls. From a deeper overshoot the return takes 20 us
+* or more at ff_hot, and from below the working point longer still.
+* 0.5 um long, so that it leaks 0.03 nA off at ff_hot
+xkick   IBIAS   kick_gate kick_source VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 13 kOhm: 34 uA at ss_cold, enough to bring the bank down within the 2 us
+* that KICK stays high after reset. Its top node shows the leg's leakage.
+xrkick  kick_source VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=12
+
+* Sense leg on the bank's gate, powered from kick_b. W/L 112 on 3 units of
+* gate area carries 0.4 of the diode current.
+xksense kick_sense IBIAS kick_b VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 m=7 mult=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* A diode four times wider than a mirror unit keeps the hold between 1.3 and
+* 1.4 times the sink current at every corner. A diode of one unit's width ran
+* from 1.1 at ss_cold to 1.8 at ff_hot.
+xksd    kick_sense kick_sense VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xksm    kick_gate  kick_sense VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=31 mult=31 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 4.6 uA of pull-up on the kick gate at tt, which the mirror must match
+xrup    kick_b  kick_gate VSSA  sky130_fd_pr__res_high_po_0p35 l=254
 
 * ------------------------------------------------------------------------------
 * Comparator bias

@@ -4,7 +4,7 @@
 # Run by make layout, in build/layout:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #         ../../layout/ramp_source.tcl
-# It draws three cells and the top that joins them, and writes
+# It draws four cells and the top that joins them, and writes
 # ramp_source.gds:
 #   ramp_source_array  the diode, the seven trim legs and the bias feed,
 #                      17 x 25 units of 6/6 um in common centroid inside a
@@ -15,7 +15,8 @@
 #                      amplifier with its input quad and compensation, the
 #                      bias sinks, the comparator bias mirror and the reset
 #                      switch with its drivers
-#   ramp_source        the three placed, the channel of metal4 tracks
+#   ramp_source_kick   the start-up kick on IBIAS with its sense mirror
+#   ramp_source        the four placed, the channel of metal4 tracks
 #                      between them, the S spine on metal5 and the ports
 # Every device comes from the kit's generators; this script only places and
 # wires them.
@@ -1142,6 +1143,242 @@ proc draw_ramp_core {} {
 }
 
 # ==============================================================================
+# ramp_source_kick
+# ==============================================================================
+# The start-up kick sits in the free top of the channel, under the IBIAS,
+# VSSA and VDDA tracks, and the KICK track ends at its bottom edge. Three rows
+# of devices (the sense mirror, the pull-down with its buffer NMOS, and the
+# PMOS in their own well) and the two resistors meet on metal3 lanes, each
+# under the channel track of its net where it has one.
+namespace eval ramp_kick {
+    variable lanes {
+        IBIAS     13.5   kick_gate 14.5   kick_sense  15.5   KICK   16.45
+        VSSA      18.0   kick_n    19.5   VDDA        21.5   kick_b 23.35
+        kick_source 24.5
+    }
+    variable reach [dict create]
+}
+
+proc ramp_kick::lane_x {net} {
+    variable lanes
+    return [dict get $lanes $net]
+}
+
+# Metal2 track of a net at y from its terminals to its lane
+proc ramp_kick::track {net y xs} {
+    variable reach
+    set x [lane_x $net]
+    set xs [concat $xs $x]
+    ramp_array::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
+    ramp_array::via2 $x $y
+    dict lappend reach $net $y
+}
+
+# Source or drain column down to a track via, or to a rail at y_to
+proc ramp_kick::column {x y_device y_to {via 1}} {
+    if {$via} {
+        ramp_array::via1 $x $y_to
+    }
+    ramp_array::rect metal1 [expr {$x - 0.115}] [expr {$y_to - 0.1}] [expr {$x + 0.115}] [expr {$y_device + 0.1}]
+}
+
+# Gate pad up to a track via
+proc ramp_kick::gate {x y_pad y_to} {
+    ramp_array::via1 $x $y_to
+    ramp_array::rect metal1 [expr {$x - 0.13}] $y_pad [expr {$x + 0.13}] $y_to
+}
+
+# A generated res_high_po_0p35 of nx segments, as a cell to place
+proc ramp_kick::resistor {l nx} {
+    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    foreach {key value} [list l $l nx $nx guard 0] { dict set params $key $value }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ramp_kick_seed {*}$params
+    select cell ramp_kick_seed
+    set cell [instance list celldef]
+    delete
+    select clear
+    return $cell
+}
+
+proc draw_ramp_kick {} {
+    set ramp_kick::reach [dict create]
+    ramp_array::new_cell ramp_source_kick
+    set mirror [ramp_array::device nfet 0.5 0.5 nf 31]
+    set diode  [ramp_array::device nfet 2 0.5]
+    set pull   [ramp_array::device nfet 1 0.5]
+    set inv_n  [ramp_array::device nfet 0.5 0.15]
+    set inv_p  [ramp_array::device pfet 1 0.15]
+    set sense  [ramp_array::device pfet 16 1 nf 7]
+
+    # --------------------------------------------------------------------------
+    # Rails
+    # --------------------------------------------------------------------------
+    foreach y {0 4.0} {
+        ramp_array::rect metal1 0.3 $y 26.7 [expr {$y + 1.0}]
+        ramp_array::tap_strip p 0.5 26.5 [expr {$y + 0.5}]
+        ramp_array::stack [ramp_kick::lane_x VSSA] [expr {$y + 0.5}]
+    }
+    # The PMOS well has a tap below and above the sense leg, which is too tall
+    # for one tap to keep every diffusion within the latch-up distance.
+    foreach y {52.5 73.0} {
+        ramp_array::rect metal1 0.3 $y 22.2 [expr {$y + 1.0}]
+        ramp_array::tap_strip n 0.5 13.0 [expr {$y + 0.5}]
+        ramp_array::stack [ramp_kick::lane_x VDDA] [expr {$y + 0.5}]
+    }
+    ramp_array::rect nwell 0 52.0 13.8 74.3
+
+    # --------------------------------------------------------------------------
+    # Sense mirror, 31 fingers
+    # --------------------------------------------------------------------------
+    # Even columns on VSSA, odd columns on kick_gate, the gate pads joined on
+    # metal1 above the device
+    set y 2.6
+    ramp_array::place $mirror xksm 13.5 $y
+    set drains {}
+    for {set i 0} {$i < 32} {incr i} {
+        set x [expr {13.5 - 12.245 + 0.79 * $i}]
+        if {$i % 2 == 0} {
+            ramp_kick::column $x [expr {$y - 0.405}] 0.9 0
+        } else {
+            ramp_kick::column $x [expr {$y - 0.405}] 1.55
+            lappend drains $x
+        }
+    }
+    ramp_kick::track kick_gate 1.55 $drains
+    ramp_array::rect metal1 1.42 [expr {$y + 0.255}] 25.58 [expr {$y + 0.485}]
+    set x [ramp_kick::lane_x kick_sense]
+    ramp_array::via1 $x [expr {$y + 0.37}] x
+    ramp_kick::track kick_sense [expr {$y + 0.37}] $x
+
+    # --------------------------------------------------------------------------
+    # Pull-down, sense diode and KICK buffer NMOS
+    # --------------------------------------------------------------------------
+    # Diffusion bottoms at 8.1, drain tracks below, gate tracks above
+    set bottom 8.1
+    ramp_array::place $diode xksd 1.5 [expr {$bottom + 1.155}]
+    ramp_kick::column 1.105 $bottom 4.9 0
+    # Drain joined to the gate pad
+    ramp_array::rect metal1 1.5 [expr {$bottom + 1.9}] 2.01 [expr {$bottom + 2.39}]
+    ramp_kick::gate 1.5 [expr {$bottom + 2.16}] 11.1
+    ramp_kick::track kick_sense 11.1 1.5
+
+    ramp_array::place $pull xkick 3.5 [expr {$bottom + 0.655}]
+    ramp_kick::column 3.105 $bottom 5.6
+    ramp_kick::column 3.895 $bottom 6.2
+    ramp_kick::gate 3.5 [expr {$bottom + 1.16}] 11.7
+    ramp_kick::track kick_source 5.6 3.105
+    ramp_kick::track IBIAS 6.2 3.895
+    ramp_kick::track kick_gate 11.7 3.5
+
+    ramp_array::place $inv_n xk1_n 5.3 [expr {$bottom + 0.405}]
+    ramp_kick::column 5.08 $bottom 4.9 0
+    ramp_kick::column 5.52 $bottom 6.8
+    ramp_kick::gate 5.3 [expr {$bottom + 0.66}] 12.3
+    ramp_array::place $inv_n xk2_n 6.8 [expr {$bottom + 0.405}]
+    ramp_kick::column 6.58 $bottom 4.9 0
+    ramp_kick::column 7.02 $bottom 7.4
+    ramp_kick::gate 6.8 [expr {$bottom + 0.66}] 12.9
+    ramp_kick::track kick_n 6.8 5.52
+    ramp_kick::track kick_b 7.4 7.02
+    ramp_kick::track KICK 12.3 5.3
+    ramp_kick::track kick_n 12.9 6.8
+
+    # --------------------------------------------------------------------------
+    # Resistors
+    # --------------------------------------------------------------------------
+    # The pull-up in eight segments of 31.75 um chained at alternate ends, both
+    # ends at the bottom. The source resistor stands on the VSSA rail.
+    ramp_array::place [ramp_kick::resistor 31.75 8] xrup 4.0 32.5
+    for {set i 0} {$i < 7} {incr i} {
+        set x1 [expr {4.0 - 2.905 + 0.83 * $i - 0.125}]
+        set x2 [expr {$x1 + 0.83 + 0.25}]
+        if {$i % 2 == 0} {
+            ramp_array::rect metal1 $x1 49.3 $x2 50.425
+        } else {
+            ramp_array::rect metal1 $x1 14.575 $x2 15.7
+        }
+    }
+    ramp_array::via1 1.095 16.2
+    ramp_kick::track kick_b 16.2 1.095
+    ramp_array::via1 6.905 15.4
+    ramp_kick::track kick_gate 15.4 6.905
+
+    ramp_array::place [ramp_kick::resistor 12 1] xrkick 9.5 22.6
+    ramp_array::rect metal1 9.375 4.9 9.625 14.6
+    ramp_array::via1 9.5 29.6
+    ramp_kick::track kick_source 29.6 9.5
+    ramp_array::label_net kick_source metal2 20.0 29.45 20.6 29.75
+
+    # --------------------------------------------------------------------------
+    # PMOS: sense leg and KICK buffer
+    # --------------------------------------------------------------------------
+    set bottom 55.8
+    ramp_array::place $inv_p xk1_p 1.0 [expr {$bottom + 0.68}]
+    ramp_kick::column 0.78 $bottom 53.4 0
+    ramp_kick::column 1.22 $bottom 54.1
+    ramp_kick::gate 1.0 [expr {$bottom + 1.205}] 57.9
+    ramp_array::place $inv_p xk2_p 2.5 [expr {$bottom + 0.68}]
+    ramp_kick::column 2.28 $bottom 53.4 0
+    ramp_kick::column 2.72 $bottom 54.7
+    ramp_kick::gate 2.5 [expr {$bottom + 1.205}] 58.5
+
+    # Even columns are the sources on kick_b, odd ones the drains
+    set y [expr {$bottom + 8.18}]
+    ramp_array::place $sense xksense 8.6 $y
+    set sources {2.72}
+    set drains {}
+    for {set i 0} {$i < 8} {incr i} {
+        set x [expr {8.6 - 4.515 + 1.29 * $i}]
+        if {$i % 2 == 0} {
+            ramp_kick::column $x $bottom 54.7
+            lappend sources $x
+        } else {
+            ramp_kick::column $x $bottom 55.3
+            lappend drains $x
+        }
+    }
+    ramp_array::rect metal1 4.25 [expr {$y + 8.025}] 12.95 [expr {$y + 8.255}]
+    ramp_array::via1 12.5 [expr {$y + 8.14}] x
+    ramp_kick::track IBIAS [expr {$y + 8.14}] 12.5
+
+    ramp_kick::track kick_n 54.1 1.22
+    ramp_kick::track kick_b 54.7 $sources
+    ramp_kick::track kick_sense 55.3 $drains
+    ramp_kick::track KICK 57.9 1.0
+    ramp_kick::track kick_n 58.5 2.5
+
+    # --------------------------------------------------------------------------
+    # Lanes and labels
+    # --------------------------------------------------------------------------
+    # KICK comes up from the channel track at the bottom edge, IBIAS drops
+    # from its track at y 40.
+    dict lappend ramp_kick::reach KICK 0.5
+    dict lappend ramp_kick::reach IBIAS 40.0
+    dict for {net ys} $ramp_kick::reach {
+        set x [ramp_kick::lane_x $net]
+        ramp_array::rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+    foreach net {VSSA VDDA} y1 {0.1 52.5} y2 {4.9 74.0} {
+        set x [ramp_kick::lane_x $net]
+        ramp_array::rect metal3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    }
+    foreach {net y} {kick_gate 1.55 kick_sense 11.1 kick_b 7.4 kick_n 6.8 IBIAS 6.2} {
+        set x [expr {[ramp_kick::lane_x $net] - 1.0}]
+        ramp_array::label_net $net metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    }
+
+    ramp_array::paint_vias
+    select top cell
+    puts [format "ramp_source_kick   %.2f x %.2f um" \
+        [expr {[lindex [box values] 2] / 200.0 - [lindex [box values] 0] / 200.0}] \
+        [expr {[lindex [box values] 3] / 200.0 - [lindex [box values] 1] / 200.0}]]
+    select clear
+}
+
+# ==============================================================================
 # Top cell
 # ==============================================================================
 # The array sits on the west side and the core on the east, with the base
@@ -1158,9 +1395,14 @@ namespace eval ramp_top {
     variable tracks {
         TRIM6 {150.0 0.6}   TRIM5 {151.5 0.6}   TRIM4 {153.0 0.6}   TRIM3 {154.5 0.6}
         TRIM2 {156.0 0.6}   TRIM1 {157.5 0.6}   TRIM0 {159.0 0.6}
-        IBIAS {161.0 0.8}   nbias {163.0 0.8}   VSSA  {165.5 2.0}   VDDA  {169.0 2.0}
+        IBIAS {161.0 0.8}   nbias {163.0 0.8}   KICK  {163.95 0.4}
+        VSSA  {165.5 2.0}   VDDA  {169.0 2.0}
     }
     variable spine_x 172.3
+
+    # Start-up kick in the top of the channel
+    variable kick_x 147.5
+    variable kick_y 114.0
 }
 
 proc ramp_top::track_x {net} {
@@ -1232,6 +1474,7 @@ proc draw_ramp_source {} {
     select cell base
     sideways
     select clear
+    ramp_array::place ramp_source_kick kick $ramp_top::kick_x $ramp_top::kick_y
 
     # --------------------------------------------------------------------------
     # Trim inputs and bias
@@ -1258,13 +1501,24 @@ proc draw_ramp_source {} {
     # --------------------------------------------------------------------------
     ramp_top::m3_to_track VSSA $xa 91.4 93.4
     ramp_top::m1_to_track VSSA $xc 13.49 15.49
-    ramp_top::track VSSA 0 93.4
+    ramp_top::track VSSA 0 [expr {$ramp_top::kick_y + 5.5}]
 
     ramp_top::m3_to_track VDDA $xa 110.4 112.4
     ramp_top::m2_to_track VDDA $xc [expr {$yb + 0.7}]
     ramp_array::rect metal2 [ramp_top::track_x VDDA] $yb $xc [expr {$yb + 2.0}]
     ramp_top::m1_to_track VDDA $xc 30.77 32.77
-    ramp_top::track VDDA 0 112.4
+    ramp_top::track VDDA 0 [expr {$ramp_top::kick_y + 53.5}]
+
+    # --------------------------------------------------------------------------
+    # Start-up kick
+    # --------------------------------------------------------------------------
+    # Each track drops onto the lane of its net in the kick cell
+    set xk $ramp_top::kick_x
+    set yk $ramp_top::kick_y
+    ramp_top::track KICK 0 [expr {$yk + 0.8}]
+    foreach {net x y} {KICK 16.45 0.5  VSSA 17.8 2.5  VSSA 18.2 3.5  VDDA 21.5 53.0  IBIAS 13.5 40.0} {
+        ramp_array::via3 [expr {$xk + $x}] [expr {$yk + $y}]
+    }
 
     # --------------------------------------------------------------------------
     # S spine
@@ -1299,6 +1553,8 @@ proc draw_ramp_source {} {
         set x [ramp_top::track_x TRIM$k]
         lappend ports TRIM$k metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
     }
+    set x [ramp_top::track_x KICK]
+    lappend ports KICK metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     lappend ports \
         RST   metal3 [expr {$xc + 89.38}] 0 [expr {$xc + 89.78}] 1.0 \
         RAMP  metal3 [expr {$xc + 6.0}]   0 [expr {$xc + 6.6}]   1.0 \
@@ -1317,6 +1573,7 @@ proc draw_ramp_source {} {
 draw_ramp_array
 draw_ramp_base
 draw_ramp_core
+draw_ramp_kick
 draw_ramp_source
 load ramp_source
 select top cell
