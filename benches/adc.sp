@@ -52,7 +52,7 @@ rvin     vin_src  vin      10k
 * Converter
 * ------------------------------------------------------------------------------
 xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
-+        trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 comp pyramp_adc
++        trim0 trim1 trim2 trim3 trim4 trim5 trim6 kick comp pyramp_adc
 
 * The controller's input on COMP, the flow's buf_4 on the pin and its wire
 ccomp    comp     0        5f

@@ -444,3 +444,61 @@ model_top with 'RHS "unset" invalid'. Counters are now shell variables, and
 model_top's sentinel is set before the first analysis. ``.noise`` also
 needs an AC value on its input source, and trip times are printed with
 ``print`` to 1 ps because ``echo`` keeps six digits (0.1 ns at 10 us).
+
+11 Start-up kick
+================
+
+**Ideal bias source in the start-up bench.** ramp_startup drove IBIAS from
+an ideal 1 uA source, which pulled the pin below ground while VDDA was
+still zero and pre-biased the 603 gates, so the bench read 16 to 18 us.
+With a sink that cannot pull below ground (1 uA times tanh(V_IBIAS /
+50 mV)) and no kick, the extracted ramp source took 61.5 us (tt), 70.7 us
+(ss_cold) and 51.7 us (ff_hot) to settle to 0.1% (plain ngspice copies of
+the bench, 2026-12-25). The bench now uses that sink in both orders, with
+VDDA and 10 us after it, and measures from KICK's release.
+
+**A plain resistor kick misses ff_hot.** At ff_hot the tail time constant
+is 2.9 us (n UT about 60 mV, about 49 pF on the line), and a release from a
+deep overshoot needs about seven of them. Bench kicks of an nfet and an
+ideal resistor on the extracted ramp source gave 20.46 us (with VDDA) and
+20.69 us (late) for 50 kOhm, 19.26 us late for 400 kOhm, which cannot move
+the bank within 2 us when the sink rises with VDDA, and 32.9 us for 1 MOhm,
+which let go below the working point (plain ngspice copies of the bench,
+2026-12-25). The pull-down is now strong (12.9 kOhm of res_high_po at tt)
+and its gate is throttled by a sense of the diode current, so the bank is
+held just above its working point in both orders.
+
+**Sensing through nbias was too slow.** The first sense used the existing
+nbias node, which VDDA's ramp couples up to about 0.6 V and which charges
+from only 0.13 of the diode current. The kick overshot to about eight times
+the sink current at tt when the sink rose with VDDA, and ff_hot settled in
+20.0 us. A dedicated sense pfet on IBIAS (16/1 um, seven devices, about 0.4
+of the diode current) now feeds a small NMOS mirror onto the pull-down's
+gate.
+
+**Hold level against the corner.** With a mirror of equal units, the hold
+ran from 1.1 times the sink current at ss_cold to 1.8 times at ff_hot, and
+ff_hot settled in 18.1 us. A mirror diode four times wider than the mirror
+units holds 1.30 to 1.41 times at every corner, 14 to 20 mV of VSG above the
+working point, and ramp_startup reads 15.5, 14.8 and 16.9 us at tt, ss_cold
+and ff_hot, the late sink deciding each (``signoff sim
+signoff/pyramp_adc.toml ramp_startup``, each corner, 2026-12-25, extracted
+ramp source).
+
+**Kick leg against the well-tap rule.** Magic's DRC found LU.3 at eight
+points, pdiff more than 15 um from an n-tap, because the 16 um sense pfet
+was too tall for the single tap below it. A second VDDA tap sits above the
+sense leg.
+
+**KICK beside S.** KICK's first track ran beside the S spine and added
+6.7 fF to S, about 0.1 degrees of boost_pm at ff_hot. It now runs between
+nbias and VSSA, 0.23 fF to S, and boost_pm reads 65.97, 70.40 and 64.13
+degrees (``signoff run signoff/ramp_source.toml``, 2026-12-25, extracted).
+
+**Leakage read through a stepping node.** The node between the pull-down
+and its resistor steps by about 2 uV a time step, several times the 0.3 uV
+that the real leakage gives at ff_hot, so kick_leak is the node's average
+over the last 20 us, divided by the resistor's value read at the corner in
+the same run. It reads 0.027 nA at ff_hot. The drain junction of the
+pull-down to the substrate is not in that figure; an operating point of the
+same device at 1.35 V and ff_hot puts it at about 0.015 nA more.
