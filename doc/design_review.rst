@@ -376,4 +376,7 @@ maximum ratings (section 3.1), cal's minimum width and the rule that code,
 over and under change only with valid (section 5), and states that the
 controller is timed up to 100 C only, because the kit's libraries stop
 there (section 8). comp_delay and sampler_settle load the comparator with
-15 fF, the top's wire estimate and the controller's input.
+15 fF, the top's wire estimate and the controller's input. The bias
+current's noise enters the transition noise as its own term, with IBIAS
+sunk by an NMOS mirror in the ramp noise bench (datasheet, section 4); with
+it the stretch goal is missed at ff_hot.
