@@ -168,6 +168,7 @@ foreach level 0.15 0.60 0.90 1.05
 
     let x_error = -1
     let cs_error = -1
+    let x_charge = -1
     let x_at = -1e3
     let vb_at = -1e3
     let bottom_at = -1e3
