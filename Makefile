@@ -10,7 +10,7 @@ MERGED   = build/extracted/ramp_source.merged.spice
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ADC_LOG  = build/signoff/pyramp_adc.sim.adc/spec/adc/tt/run.log
 
-.PHONY: all ctrl layout extracted picture adc model logic flow flow-picture datasheet crossings test pytest signoff clean
+.PHONY: all ctrl layout extracted picture adc linearity samples model logic flow flow-picture datasheet crossings test pytest signoff clean
 
 all: ctrl extracted
 
@@ -69,6 +69,23 @@ picture: $(GDS)
 adc: $(CTRL_LIB) $(MERGED) $(PYDEPS)
 	signoff sim signoff/pyramp_adc.toml adc --corner tt
 	@python3 -m pyramp.adc_table $(ADC_LOG)
+
+# ------------------------------------------------------------------------------
+# Longer runs of the whole converter, outside CI
+# ------------------------------------------------------------------------------
+# Each prints its summary whatever the rows say, then returns the verdict.
+# linearity converts sixteen levels at each corner and takes the transistors'
+# endpoint INL from the trip times, samples runs twenty mismatch samples at
+# the slow-cold and fast-hot corners.
+linearity: $(CTRL_LIB) $(MERGED) $(PYDEPS)
+	@signoff sim signoff/pyramp_adc.toml adc --corner tt,ss_cold,ff_hot --samples 0 \
+		--at sequence=1 --out build/linearity; status=$$?; \
+	python3 -m pyramp.adc_linearity build/linearity/spec/adc/* || status=1; exit $$status
+
+samples: $(CTRL_LIB) $(MERGED) $(PYDEPS)
+	@signoff sim signoff/pyramp_adc.toml adc --corner ss_cold,ff_hot --samples 20 \
+		--out build/samples; status=$$?; \
+	python3 -m pyramp.adc_runs build/samples/spec/adc/* || status=1; exit $$status
 
 # ------------------------------------------------------------------------------
 # Model and controller

@@ -15,9 +15,12 @@ adc: whole converter with its controller, calibration and six conversions
 * power_up = 1 raises VDDA from zero in 1 us with the bias sink following it,
 * and power_up = 2 brings the sink 10 us after VDDA, instead of starting from
 * the operating point. Reset is released once the bias is up. vin_cal is the
-* input while calibration runs.
+* input while calibration runs. sequence = 1 converts sixteen levels from
+* 0.15 to 1.05 V in steps of 60 mV instead of the eight below, for the
+* transistors' own linearity from trip times (make linearity).
 .param power_up = 0
 .param vin_cal  = 0.15
+.param sequence = 0
 .param supply_on = {min(power_up, 1)}
 .param sink_at   = {power_up > 1.5 ? 10u : 0}
 .param reset_at  = {power_up > 0.5 ? sink_at + 1.1u : 100n}
@@ -42,6 +45,8 @@ rbias    ibias    0        100meg
 * counter of valid pulses below: 0.30, 0.60, 0.90, 0.90, 0.60, 0.30 V, the
 * supply and ground.
 bvin     vin_src  0  v = v(done) < {vdd/2} ? {vin_cal} :
++                      {sequence} > 0.5 ? 0.15 + 0.06 * (u(v(step0) - {vdd/2}) + 2 * u(v(step1) - {vdd/2})
++                                                      + 4 * u(v(step2) - {vdd/2}) + 8 * u(v(step3) - {vdd/2})) :
 +                      v(step2) < {vdd/2} ? (v(step1) < {vdd/2} ? (v(step0) < {vdd/2} ? 0.30 : 0.60)
 +                                                             : 0.90)
 +                                         : (v(step1) < {vdd/2} ? (v(step0) < {vdd/2} ? 0.60 : 0.30)
@@ -116,7 +121,8 @@ alow     [zero]   [d_low]  logic_in
 astep0   d_one d_valid   d_low d_clear d_step0 d_step0_n step_flop
 astep1   d_one d_step0_n d_low d_clear d_step1 d_step1_n step_flop
 astep2   d_one d_step1_n d_low d_clear d_step2 d_step2_n step_flop
-astep    [d_step0 d_step1 d_step2] [step0 step1 step2] logic_out
+astep3   d_one d_step2_n d_low d_clear d_step3 d_step3_n step_flop
+astep    [d_step0 d_step1 d_step2 d_step3] [step0 step1 step2 step3] logic_out
 
 .option reltol=1e-4
 * KLU solves the extracted ramp source's matrix faster than Sparse (design
@@ -124,17 +130,30 @@ astep    [d_step0 d_step1 d_step2] [step0 step1 step2] logic_out
 * Sparse.
 .option klu
 
+.csparam sequence = {sequence}
+
 .control
 save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x) v(rst_ramp)
-+    v(valid) v(done) v(fail) v(over) v(under)
++    v(comp) v(valid) v(done) v(fail) v(over) v(under)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 +    v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 10n 455u 0 20n
+if sequence gt 0.5
+  tran 10n 530u 0 20n
+else
+  tran 10n 455u 0 20n
+end
 
 let supply = vecmax(v(vdda))
 let half = supply / 2
 let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half) + 128 * (v(code7) gt half) + 256 * (v(code8) gt half) + 512 * (v(code9) gt half)
 let trim = (v(trim0) gt half) + 2 * (v(trim1) gt half) + 4 * (v(trim2) gt half) + 8 * (v(trim3) gt half) + 16 * (v(trim4) gt half) + 32 * (v(trim5) gt half) + 64 * (v(trim6) gt half)
+
+* Record of the frame events, which the post checks against COMP's trips.
+* Twelve digits keep time points that lie under a picosecond apart distinct.
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata adc_events.txt v(comp) v(rst_x) v(rst_ramp) v(valid) v(done) v(over) v(under) code
 
 * ------------------------------------------------------------------------------
 * Calibration
@@ -150,17 +169,25 @@ end
 * ------------------------------------------------------------------------------
 * Conversions
 * ------------------------------------------------------------------------------
-* Inputs of the eight frames after calibration, and the ideal codes
-compose level values 0.30 0.60 0.90 0.90 0.60 0.30 0 0
-let level[6] = supply
+* Inputs of the frames after calibration, and the ideal codes. The first six
+* of the eight standard frames count for the error.
+if sequence gt 0.5
+  compose level values 0.15 0.21 0.27 0.33 0.39 0.45 0.51 0.57 0.63 0.69 0.75 0.81 0.87 0.93 0.99 1.05
+  let judged = 16
+else
+  compose level values 0.30 0.60 0.90 0.90 0.60 0.30 0 0
+  let level[6] = supply
+  let judged = 6
+end
+let frames = length(level)
 let vref_volts = v(vref_src)[0]
 let ideal = 1023 * (level - vref_volts / 7) / (6 * vref_volts / 7)
-let codes = vector(8) * 0 - 1
-let ends = vector(8) * 0 - 1
+let codes = vector(frames) * 0 - 1
+let ends = vector(frames) * 0 - 1
 
 if $failed = 0
   let k = 0
-  while k lt 8
+  while k lt frames
     let t_end = -1
     let index = k + 1
     meas tran t_end when v(valid) = $&half rise=$&index
@@ -181,79 +208,94 @@ end
 if $failed = 0
   let worst = 0
   let k = 0
-  while k lt 6
+  while k lt judged
     let error = abs(codes[k] - ideal[k])
     if error gt worst
       let worst = error
     end
     let k = k + 1
   end
-  let code_030_up = codes[0]
-  let code_060_up = codes[1]
-  let code_090_up = codes[2]
-  let code_090_down = codes[3]
-  let code_060_down = codes[4]
-  let code_030_down = codes[5]
-  let code_vdda = codes[6]
-  let code_ground = codes[7]
-  echo "code_030_up = $&code_030_up"
-  echo "code_060_up = $&code_060_up"
-  echo "code_090_up = $&code_090_up"
-  echo "code_090_down = $&code_090_down"
-  echo "code_060_down = $&code_060_down"
-  echo "code_030_down = $&code_030_down"
-  echo "code_vdda = $&code_vdda"
-  echo "code_ground = $&code_ground"
-  let ideal_030 = ideal[0]
-  let ideal_060 = ideal[1]
-  let ideal_090 = ideal[2]
-  echo "ideal_030 = $&ideal_030"
-  echo "ideal_060 = $&ideal_060"
-  echo "ideal_090 = $&ideal_090"
   echo "error_lsb = $&worst"
+end
 
-  * Rails: full scale with over, then zero with under
-  let t_over = ends[6] + 100n
-  let t_under = ends[7] + 100n
-  let over_flag = -1
-  let under_flag = -1
-  meas tran over_flag find v(over) at=$&t_over
-  meas tran under_flag find v(under) at=$&t_under
-  let rail_errors = (code_vdda ne 1023) + (over_flag lt half) + (code_ground ne 0) + (under_flag lt half)
-  echo "rail_errors = $&rail_errors"
+* The standard frames by name, the rails, the supply and the ramp residue
+if $failed = 0
+  if sequence gt 0.5
+    let k = 0
+    while k lt frames
+      let value = codes[k]
+      let index = k + 1
+      echo "sweep_code_$&index = $&value"
+      let k = k + 1
+    end
+  else
+    let code_030_up = codes[0]
+    let code_060_up = codes[1]
+    let code_090_up = codes[2]
+    let code_090_down = codes[3]
+    let code_060_down = codes[4]
+    let code_030_down = codes[5]
+    let code_vdda = codes[6]
+    let code_ground = codes[7]
+    echo "code_030_up = $&code_030_up"
+    echo "code_060_up = $&code_060_up"
+    echo "code_090_up = $&code_090_up"
+    echo "code_090_down = $&code_090_down"
+    echo "code_060_down = $&code_060_down"
+    echo "code_030_down = $&code_030_down"
+    echo "code_vdda = $&code_vdda"
+    echo "code_ground = $&code_ground"
+    let ideal_030 = ideal[0]
+    let ideal_060 = ideal[1]
+    let ideal_090 = ideal[2]
+    echo "ideal_030 = $&ideal_030"
+    echo "ideal_060 = $&ideal_060"
+    echo "ideal_090 = $&ideal_090"
 
-  * Supply and reference over the first 0.60 V frame
-  let t_start = ends[1] - 12u
-  let t_stop = ends[1]
-  let idd = 0
-  let iref = 0
-  let vpin = 0
-  meas tran idd avg i(vdda) from=$&t_start to=$&t_stop
-  meas tran iref avg i(vref) from=$&t_start to=$&t_stop
-  meas tran vpin avg v(vref) from=$&t_start to=$&t_stop
-  let idd_ua = -1e6 * idd
-  let vref_ua = -1e6 * iref
-  echo "idd_ua = $&idd_ua"
-  echo "vref_ua = $&vref_ua"
-  echo "vref_pin_v = $&vpin"
+    * Rails: full scale with over, then zero with under
+    let t_over = ends[6] + 100n
+    let t_under = ends[7] + 100n
+    let over_flag = -1
+    let under_flag = -1
+    meas tran over_flag find v(over) at=$&t_over
+    meas tran under_flag find v(under) at=$&t_under
+    let rail_errors = (code_vdda ne 1023) + (over_flag lt half) + (code_ground ne 0) + (under_flag lt half)
+    echo "rail_errors = $&rail_errors"
 
-  * Ramp left by the reset after the frame with no trip (VDDA), against the
-  * frame after a trip (0.60 V). Valid rises at period 0, and the ramp is read
-  * at period 79.5, half a period before X is released. Up to then only the
-  * reset acts on the ramp, so what is left of the last frame is largest there.
-  * From period 81 the input gate and the pedestal kick the ramp through C_c
-  * by amounts that follow the new input (0 V against 0.90 V here), not the
-  * last frame.
-  let t_free = ends[6] + 795n
-  let t_tripped = ends[1] + 795n
-  let ramp_free = 0
-  let ramp_tripped = 0
-  meas tran ramp_free find v(xadc.ramp) at=$&t_free
-  meas tran ramp_tripped find v(xadc.ramp) at=$&t_tripped
-  let ramp_residue_uv = 1e6 * abs(ramp_free - ramp_tripped)
-  echo "ramp_residue_uv = $&ramp_residue_uv"
+    * Supply and reference over the first 0.60 V frame
+    let t_start = ends[1] - 12u
+    let t_stop = ends[1]
+    let idd = 0
+    let iref = 0
+    let vpin = 0
+    meas tran idd avg i(vdda) from=$&t_start to=$&t_stop
+    meas tran iref avg i(vref) from=$&t_start to=$&t_stop
+    meas tran vpin avg v(vref) from=$&t_start to=$&t_stop
+    let idd_ua = -1e6 * idd
+    let vref_ua = -1e6 * iref
+    echo "idd_ua = $&idd_ua"
+    echo "vref_ua = $&vref_ua"
+    echo "vref_pin_v = $&vpin"
 
-  let t_last = ends[7] + 100n
+    * Ramp left by the reset after the frame with no trip (VDDA), against the
+    * frame after a trip (0.60 V). Valid rises at period 0, and the ramp is read
+    * at period 79.5, half a period before X is released. Up to then only the
+    * reset acts on the ramp, so what is left of the last frame is largest there.
+    * From period 81 the input gate and the pedestal kick the ramp through C_c
+    * by amounts that follow the new input (0 V against 0.90 V here), not the
+    * last frame.
+    let t_free = ends[6] + 795n
+    let t_tripped = ends[1] + 795n
+    let ramp_free = 0
+    let ramp_tripped = 0
+    meas tran ramp_free find v(xadc.ramp) at=$&t_free
+    meas tran ramp_tripped find v(xadc.ramp) at=$&t_tripped
+    let ramp_residue_uv = 1e6 * abs(ramp_free - ramp_tripped)
+    echo "ramp_residue_uv = $&ramp_residue_uv"
+  end
+
+  let last = frames - 1
+  let t_last = ends[last] + 100n
   let final_trim = 0
   meas tran final_trim find trim at=$&t_last
   let final_trim = floor(final_trim + 0.5)
