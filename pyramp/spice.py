@@ -73,19 +73,23 @@ def run(corner, source, folder, minutes=30):
     deck = folder / "run.sp"
     deck.write_text(corner.deck(source))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    # Standard error goes to a file of its own. ngspice buffers standard
+    # output, so a note on standard error can land in the middle of a figure.
     log = folder / "run.log"
+    notes = folder / "run.err"
     try:
-        with open(log, "w") as output:
+        with open(log, "w") as output, open(notes, "w") as errors:
             process = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                     stderr=subprocess.STDOUT, timeout=minutes * 60)
+                                     stderr=errors, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{source}: no result in {minutes} minutes") from None
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{source}: ngspice exited with {process.returncode}, see {log}")
-    errors = [line for line in text.splitlines() if ERROR.match(line)]
-    if errors:
-        raise SimulationError(f"{source}: {errors[0].strip()} (see {log})")
+    for path in (log, notes):
+        errors = [line for line in path.read_text(errors="replace").splitlines() if ERROR.match(line)]
+        if errors:
+            raise SimulationError(f"{source}: {errors[0].strip()} (see {path})")
     return figures(text)
 
 
