@@ -60,7 +60,9 @@ set failed = 0
 * the comparator output crossing mid-supply. Until V015 has settled it pulls
 * X and, through C_c, RAMP. The model is fitted to 0.15, 0.30, 0.60, 0.90 and
 * 1.05 V only, and the trip times of 0.45 and 0.75 V test it.
-let anchor_delay = 1040n - 840n
+let release = 840n
+let anchor_delay = 1040n - release
+echo "release = $&release"
 echo "anchor_delay = $&anchor_delay"
 let absent = -99
 let index = 0
@@ -145,7 +147,72 @@ foreach level 0.15 0.30 0.45 0.60 0.75 0.90 1.05
       end
     end
   end
+
+  * RAMP from the anchor on the 0.30 V frame, whose X stays near VB, and
+  * RAMP and X on the 1.05 V frame, whose X starts 0.4 V below it. Samples
+  * are 50 ns apart to 1 us after the release and 250 ns apart to 12 us;
+  * those after the frame's trip are printed too and left out by the model.
+  let sampled = 0
+  if $level = 0.30
+    let sampled = 1
+  end
+  if $level = 1.05
+    let sampled = 1
+  end
+  if sampled = 1
+    let nanoseconds = 200
+    while nanoseconds le 12000
+      let at_time = release + nanoseconds*1n
+      let ramp_sample = absent
+      let x_sample = absent
+      let vb_sample = absent
+      meas tran ramp_sample find v(xadc.ramp) at=$&at_time
+      meas tran x_sample find v(xadc.x) at=$&at_time
+      meas tran vb_sample find v(xadc.vb) at=$&at_time
+      if (ramp_sample gt absent)*(x_sample gt absent)*(vb_sample gt absent) = 0
+        echo "error: RAMP or X was not sampled at $&nanoseconds ns on the $level V frame"
+        set failed = 1
+      end
+      if $level = 0.30
+        let ramp_030_$&nanoseconds = ramp_sample
+        print ramp_030_$&nanoseconds
+      else
+        let ramp_105_$&nanoseconds = ramp_sample
+        let x_105_$&nanoseconds = x_sample - vb_sample
+        print ramp_105_$&nanoseconds
+        print x_105_$&nanoseconds
+      end
+      if nanoseconds lt 1000
+        let nanoseconds = nanoseconds + 50
+      else
+        let nanoseconds = nanoseconds + 250
+      end
+    end
+  end
   let index = index + 1
+end
+
+* ------------------------------------------------------------------------------
+* Anchors between the levels
+* ------------------------------------------------------------------------------
+* RAMP at the anchor bows with the input, because V015's recovery from the
+* charge of C_s is not linear in it. Short frames every 50 mV between the
+* levels above, the check levels left out, give the model its anchors.
+foreach millivolts 200 250 350 400 500 550 650 700 800 850 950 1000
+  let volts = $millivolts/1000
+  alterparam vin_level = $&volts
+  alterparam ped_on = 1
+  reset
+  tran 1n 1050n 0 2n
+  let ramp_start = absent
+  meas tran ramp_start find v(xadc.ramp) at=1040n
+  if ramp_start gt absent
+    let anchor_$millivolts = ramp_start
+    print anchor_$millivolts
+  else
+    echo "error: RAMP was not measured at the anchor of the $millivolts mV frame"
+    set failed = 1
+  end
 end
 
 * ------------------------------------------------------------------------------

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # blocks.py  model parameters from the block benches at one corner
 # ------------------------------------------------------------------------------
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,16 @@ KINDS        = ("level", "x_start", "ramp_start", "ramp_cross", "delay", "trip")
 
 # RAMP's crossing times on the 1.05 V frame, all below its trip
 RAMP_MILLIVOLTS = tuple(range(200, 901, 100))
+
+# Short frames that give the anchor between the levels, the check levels left out
+ANCHOR_MILLIVOLTS = (200, 250, 350, 400, 500, 550, 650, 700, 800, 850, 950, 1000)
+
+# RAMP on the 0.30 V frame, and RAMP and X less VB on the 1.05 V frame, at
+# these times after the ramp's release. Samples closer than SAMPLE_MARGIN to
+# the frame's crossing of VB are left out, because the comparator kicks RAMP.
+SAMPLE_NS      = tuple(range(200, 1000, 50)) + tuple(range(1000, 12001, 250))
+SAMPLE_MARGIN  = 100e-9
+SAMPLES_NEEDED = 10
 
 
 @dataclass
@@ -59,8 +70,14 @@ def read_top(values):
     """model_top figures, refused unless every level is there in the order of TOP_LEVELS."""
     names = [f"{kind}_{index}" for index in range(len(TOP_LEVELS)) for kind in KINDS]
     ramp_names = [f"ramp_at_{millivolts}" for millivolts in RAMP_MILLIVOLTS]
-    need(values, *names, *ramp_names, "anchor_delay", "ramp_time_030_060", "v015", "vref_pin",
-         "x_start_no_pedestal", source="model_top")
+    anchor_names = [f"anchor_{millivolts}" for millivolts in ANCHOR_MILLIVOLTS]
+    sample_names = [f"{name}_{nanoseconds}" for name in ("ramp_030", "ramp_105", "x_105")
+                    for nanoseconds in SAMPLE_NS]
+    need(values, *names, *ramp_names, *anchor_names, *sample_names, "release", "anchor_delay",
+         "ramp_time_030_060", "v015", "vref_pin", "x_start_no_pedestal", source="model_top")
+    unread = [name for name in anchor_names + sample_names if not math.isfinite(values[name])]
+    if unread:
+        raise SimulationError(f"model_top: {unread[0]} is {values[unread[0]]}")
     columns = {kind: np.array([values[f"{kind}_{index}"] for index in range(len(TOP_LEVELS))])
                for kind in KINDS}
     if not np.allclose(columns["level"], TOP_LEVELS, atol=1e-9, rtol=0):
@@ -113,10 +130,68 @@ def fit(top, volts, amps, source=""):
     inside = (volts >= 0.3 - 1e-9) & (volts <= 0.6 + 1e-9)
     c_ramp = top.figures["ramp_time_030_060"] / (0.3 * np.mean(1 / trim72[inside]))
 
-    return Parameters(vref=top.figures["vref_pin"], v015=v015, ramp_trims=ramp_dc.TRIMS, ramp_volts=volts,
-                      ramp_amps=amps, c_ramp=float(c_ramp), g_s=float(g_s), g_p=float(g_p), g_c=g_c,
-                      levels=tuple(levels), ramp_anchor=tuple(anchors), t_anchor=top.figures["anchor_delay"],
-                      delay_values=tuple(top.at("delay", FIT_LEVELS)), e_x=float(e_x), source=source)
+    # Anchors of the fit levels and of the short frames between them
+    anchor_levels = FIT_LEVELS + tuple(millivolts / 1000 for millivolts in ANCHOR_MILLIVOLTS)
+    anchor_values = tuple(anchors) + tuple(top.figures[f"anchor_{millivolts}"] for millivolts in ANCHOR_MILLIVOLTS)
+    order = np.argsort(anchor_levels)
+
+    params = Parameters(vref=top.figures["vref_pin"], v015=v015, ramp_trims=ramp_dc.TRIMS, ramp_volts=volts,
+                        ramp_amps=amps, c_ramp=float(c_ramp), g_s=float(g_s), g_p=float(g_p), g_c=g_c,
+                        levels=tuple(levels), anchor_levels=tuple(np.array(anchor_levels)[order]),
+                        ramp_anchor=tuple(np.array(anchor_values)[order]), t_anchor=top.figures["anchor_delay"],
+                        delay_values=tuple(top.at("delay", FIT_LEVELS)), e_x=float(e_x), source=source)
+
+    ramp = Ramp(params, TOP_TRIM)
+    lost_times, lost_values = lost_time(top, ramp)
+    x_depths, x_lag = lag_of_x(top, ramp, lost_times, lost_values)
+    return replace(params, lost_times=tuple(lost_times), lost_values=tuple(lost_values),
+                   x_depths=tuple(x_depths), x_lag=tuple(x_lag))
+
+
+# ------------------------------------------------------------------------------
+# Departures of the ramp from the integral of C / I
+# ------------------------------------------------------------------------------
+def samples(top, name, level):
+    """Times after the release and values of one sampled frame, up to its crossing of VB."""
+    seconds = np.array(SAMPLE_NS) * 1e-9
+    values = np.array([top.figures[f"{name}_{nanoseconds}"] for nanoseconds in SAMPLE_NS])
+    crossing = (top.at("trip", [level]) - top.at("delay", [level]))[0] - top.figures["release"]
+    kept = seconds < crossing - SAMPLE_MARGIN
+    if abs(seconds[0] - top.figures["anchor_delay"]) > 1e-12:
+        raise SimulationError(f"model_top: the first {name} sample is not at the anchor")
+    if np.count_nonzero(kept) < SAMPLES_NEEDED:
+        raise SimulationError(f"model_top: {np.count_nonzero(kept)} {name} samples before the crossing, "
+                              f"not {SAMPLES_NEEDED}")
+    return seconds[kept], values[kept]
+
+
+def time_lost(ramp, seconds, volts):
+    """Time by which RAMP trails the integral of C / I from its first sample."""
+    if np.any(np.diff(volts) <= 0):
+        raise SimulationError("model_top: RAMP does not rise from one sample to the next")
+    return seconds - seconds[0] - (ramp.time_at(volts) - ramp.time_at(volts[0]))
+
+
+def lost_time(top, ramp):
+    """Time lost after the release on the 0.30 V frame, whose X stays within 0.1 V of VB."""
+    seconds, volts = samples(top, "ramp_030", 0.30)
+    return seconds, time_lost(ramp, seconds, volts)
+
+
+def lag_of_x(top, ramp, lost_times, lost_values):
+    """RAMP volts lost to X's capacitance as X climbs to VB, against X's depth below VB.
+
+    On the 1.05 V frame RAMP trails by the common lost time and by the charge
+    that X takes on its way up. The depth at the last sample counts as no lag.
+    """
+    seconds, volts = samples(top, "ramp_105", 1.05)
+    _, x_less_vb = samples(top, "x_105", 1.05)
+    depths = -x_less_vb
+    if np.any(np.diff(depths) >= 0):
+        raise SimulationError("model_top: X does not rise towards VB from one sample to the next")
+    extra = time_lost(ramp, seconds, volts) - np.interp(seconds, lost_times, lost_values)
+    lag = (extra[-1] - extra) / np.interp(volts[0], ramp.volts, ramp.seconds_per_volt)
+    return depths[::-1], lag[::-1]
 
 
 # ------------------------------------------------------------------------------

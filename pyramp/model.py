@@ -38,6 +38,8 @@ LAST_HALF     = 2 * (FRAME_LAST - 2 - RAMP_START) + 1
 UNITS_BASE    = 190
 UNITS_DIODE   = 254
 
+LOST_PASSES   = 4
+
 LOW, HIGH, INPUT = "V015", "VREF", "VIN"
 
 
@@ -52,8 +54,15 @@ class Parameters:
     against the RAMP voltage at each code of ramp_trims. The ramp is followed
     from an anchor t_anchor after its release, once V015 has recovered from
     the charge of C_s (which pulls X and, through C_c, RAMP until then), with
-    RAMP at the anchor and the comparator delay given at the input levels of
-    levels.
+    RAMP at the anchor given at the inputs of anchor_levels and the comparator
+    delay at the inputs of levels.
+
+    Two departures from the integral of C / I follow the anchor. The ramp
+    runs slow for some microseconds after its release at every input, and
+    lost_values is the time that it has lost by each time since release of
+    lost_times. X's own capacitance rises as X goes below VB, so the ramp
+    must also carry the extra charge that X takes as it climbs back, x_lag
+    in volts of RAMP against X's depth below VB at the anchor (x_depths).
     """
     vref: float
     v015: float
@@ -65,9 +74,14 @@ class Parameters:
     g_p: float
     g_c: float
     levels: tuple
+    anchor_levels: tuple
     ramp_anchor: tuple
     delay_values: tuple
     t_anchor: float = 200e-9
+    lost_times: tuple = (0.0,)
+    lost_values: tuple = (0.0,)
+    x_depths: tuple = (0.0,)
+    x_lag: tuple = (0.0,)
     e_x: float = 0.0
     v_os: float = 0.0
     t_release: float = 0.1e-9
@@ -76,6 +90,15 @@ class Parameters:
 
     def at_level(self, values, level):
         return np.interp(level, self.levels, values)
+
+    def anchor_at(self, level):
+        return np.interp(level, self.anchor_levels, self.ramp_anchor)
+
+    def lost_at(self, since_release):
+        return np.interp(since_release, self.lost_times, self.lost_values)
+
+    def lag_at(self, depth):
+        return np.interp(depth, self.x_depths, self.x_lag)
 
     @property
     def lsb(self):
@@ -89,7 +112,7 @@ class Parameters:
         amps = np.array([np.full_like(volts, 1e-6 * (UNITS_BASE + trim) / UNITS_DIODE) for trim in trims])
         levels = (0.15, 1.05)
         return cls(vref=vref, v015=vref / 7, ramp_trims=trims, ramp_volts=volts, ramp_amps=amps,
-                   c_ramp=c_ramp, g_s=0.43, g_p=0.43 / 4, g_c=0.43, levels=levels,
+                   c_ramp=c_ramp, g_s=0.43, g_p=0.43 / 4, g_c=0.43, levels=levels, anchor_levels=levels,
                    ramp_anchor=(0.0, 0.0), delay_values=(45e-9, 45e-9), t_anchor=0.0,
                    source="design values")
 
@@ -184,10 +207,20 @@ class Converter:
         targets = np.array([self.trip_level(level) for level in levels])
         if draws is not None:
             targets = targets + np.asarray(draws, dtype=float)
-        anchors = p.at_level(p.ramp_anchor, levels)
+        anchors = p.anchor_at(levels)
         ramp = self.ramp(trim)
-        times = (p.t_release + p.t_anchor + ramp.time_at(targets) - ramp.time_at(anchors)
-                 + p.at_level(p.delay_values, levels))
+
+        # X's extra charge, carried as a start below the anchor
+        starts = anchors - p.lag_at(p.g_c * (targets - anchors))
+
+        # The lost time is a function of the time since release, which it
+        # moves by less than 1%, so a few passes settle it
+        lossless = p.t_anchor + ramp.time_at(targets) - ramp.time_at(starts)
+        since_release = lossless
+        for _ in range(LOST_PASSES):
+            since_release = lossless + p.lost_at(since_release)
+        times = p.t_release + since_release + p.at_level(p.delay_values, levels)
+
         # A trip level at or below the anchor means X is above VB from the start
         return np.where(targets <= anchors, -math.inf, times)
 

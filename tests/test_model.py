@@ -38,6 +38,27 @@ def test_higher_input_trips_later():
     assert late - early == pytest.approx(0.6 * 10e-12 / 1e-6, rel=1e-6)
 
 
+def test_lost_time_delays_the_trip():
+    # 2 ns lost by 1 us after the release. The 0.1725 V trip comes 0.6 us after
+    # it without the loss, and s = 0.6 us + 2 ns (s - 0.2 us) / 0.8 us.
+    params = replace(DESIGN, lost_times=(0.2e-6, 1e-6), lost_values=(0.0, 2e-9))
+    plain = model.Converter(DESIGN).trip_times([0.1725, 0.9], 64)
+    lossy = model.Converter(params).trip_times([0.1725, 0.9], 64)
+    assert plain[0] - DESIGN.delay_values[0] - DESIGN.t_release == pytest.approx(0.6e-6, rel=1e-9)
+    assert lossy - plain == pytest.approx([(0.6e-6 - 0.5e-9) / 0.9975 - 0.6e-6, 2e-9], rel=1e-6)
+
+
+@pytest.mark.parametrize("trim, amps", [(64, 1e-6), (127, 317e-6 / 254)])
+def test_x_lag_delays_the_trip_by_its_charge(trim, amps):
+    # 1 mV of RAMP for X deeper than 0.1 V below VB and in proportion above,
+    # through 10 pF. The 0.9 V input starts 0.3386 V below VB and the 0.15 V
+    # input 0.0161 V.
+    params = replace(DESIGN, x_depths=(0.0, 0.1, 1.0), x_lag=(0.0, 1e-3, 1e-3))
+    plain = model.Converter(DESIGN).trip_times([0.15, 0.9], trim)
+    lagged = model.Converter(params).trip_times([0.15, 0.9], trim)
+    assert lagged - plain == pytest.approx(np.array([0.16125e-3, 1e-3]) * 10e-12 / amps, rel=1e-9)
+
+
 # ------------------------------------------------------------------------------
 # Counts
 # ------------------------------------------------------------------------------
