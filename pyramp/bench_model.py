@@ -94,6 +94,8 @@ def main():
     print(f"delay_spread_ns = {(max(params.delay_values) - min(params.delay_values)) * 1e9:.3f}")
     print(f"fit_residual_lsb = {fit_residual:.4f}")
     print(f"ramp_shape_lsb = {ramp_shape:.4f}")
+    print(f"lost_ns = {params.lost_values[-1] * 1e9:.3f}")
+    print(f"x_lag_uv = {params.x_lag[-1] * 1e6:.2f}")
     print(f"trim = {calibration.trim}")
     print(f"stored = {calibration.stored}")
     print(f"sweep_trim_low = {min(trim for _, trim in errors.values())}")
