@@ -195,9 +195,10 @@ end
 * ------------------------------------------------------------------------------
 * Anchors between the levels
 * ------------------------------------------------------------------------------
-* RAMP at the anchor bows with the input, because V015's recovery from the
-* charge of C_s is not linear in it. Short frames every 50 mV between the
-* levels above, the check levels left out, give the model its anchors.
+* RAMP at the anchor bows with the input, because the kick of C_s's charge
+* on V015 and its recovery are not linear in it. Short frames every 50 mV
+* between the levels above, the check levels left out, give the model its
+* anchors.
 foreach millivolts 200 250 350 400 500 550 650 700 800 850 950 1000
   let volts = $millivolts/1000
   alterparam vin_level = $&volts
