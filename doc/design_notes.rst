@@ -445,6 +445,39 @@ model_top's sentinel is set before the first analysis. ``.noise`` also
 needs an AC value on its input source, and trip times are printed with
 ``print`` to 1 ps because ``echo`` keeps six digits (0.1 ns at 10 us).
 
+**Ramp bow after the release.** After its anchor the ramp departs from the
+integral of C / I in two ways. At every input it runs up to 0.4% slow for
+about a microsecond after its release, and by 2 us it has lost 1.7 ns
+(ss_cold) to 2.0 ns (ff_hot). On the high inputs a further deficit follows X
+rather than time: at equal X the 0.90 V and 1.05 V frames show the same
+deficit, because the capacitance on X grows by about 40 fF as X goes 0.4 V
+below VB, and the charge that X takes back on its way up delays the 1.05 V
+trip by 2.8 ns at ss_cold. The device that carries it was not traced; the
+comparator's input device is the likely one. The model now carries a lost
+time against the time since release, measured on the 0.30 V frame of
+model_top (X stays within 0.1 V of VB), and a lag in volts of RAMP against
+X's depth below VB, measured on the 1.05 V frame less that lost time. Its
+anchors come from short frames every 50 mV with the check levels left out,
+because the anchor bows by 66 uV between 0.60 and 0.90 V at ss_cold.
+fraction_agreement then reads 0.010, 0.007 and 0.015 LSB at tt, ss_cold and
+ff_hot, against 0.064, 0.186 and 0.039 before, and the model's INL reads
+0.154, 0.546 and 0.071 LSB, within 0.04 LSB of the transistors' endpoint
+INL (``signoff sim signoff/pyramp_adc.toml agree`` and ``model``, each
+corner, 2026-12-26, extracted ramp source). Before it was built, three
+other forms were tried by refitting the recorded model_top figures. A lost
+time taken from the 1.05 V frame alone and applied to every trip would read
+0.113, 0.261 and 0.069 LSB, the same with anchors every 50 mV 0.103, 0.195
+and 0.061, and the dense anchors alone 0.054, 0.121 and 0.047: most of the
+1.05 V frame's late deficit is X's lag, not time since the release. With
+the bow carried, the model's INL at ss_cold misses the stretch goal of
+0.5 LSB, and its calibration at ss_cold lands on trim 110 against the
+transistors' 109 (a tie within 0.3 half periods), the limit of model_trim.
+
+**Figure split by a note.** ngspice buffers its standard output, so a note
+on standard error could land inside a printed figure, and once model_top
+printed about 200 samples a gmin-stepping note cut one. The command benches
+now keep standard error in ``run.err`` and check both files for error lines.
+
 11 Start-up kick
 ================
 
@@ -502,3 +535,36 @@ over the last 20 us, divided by the resistor's value read at the corner in
 the same run. It reads 0.027 nA at ff_hot. The drain junction of the
 pull-down to the substrate is not in that figure; an operating point of the
 same device at 1.35 V and ff_hot puts it at about 0.015 nA more.
+
+12 Events of the co-simulation
+==============================
+
+**Lost controller events went unchecked.** Each adc run prints "XSPICE time
+is behind vtime" 27 to 66 times (``signoff sim signoff/pyramp_adc.toml adc``
+at tt, ss_cold and ff_hot with the power-up and VIN-high cases, 2026-12-26):
+ngspice rejected a step after d_cosim had run the controller through it,
+and Verilator cannot step back. No row read the frames' timing, so an event
+lost in such a step, or moved to another time, could change a code without
+an error line. The adc bench now writes a record of COMP, RST_X, RST_RAMP,
+valid, cal_done, over, under and the code (``adc_events.txt``), and
+``pyramp/adc_events.py`` checks the stored-count frame and every whole
+conversion frame after it. Each frame must last 1200 periods within 1 ns
+(RST_X's rises), release the ramp at period 84 on the clock, and end in
+exactly one valid of one period that rises with the next frame. Its code
+and flags must be those that the controller's transfer (the model's
+transcription of the judge) makes of the half counts read off COMP in the
+analog domain, at the instants at which the controller samples it, against
+the stored count read the same way from the stored-count frame. A trip
+within 0.5 ns of a sample instant may be counted on either side of it,
+because the bridge sees COMP's edge at the first time point past
+mid-supply. The count of frames that break any of these is frame_errors,
+held at 0 at every corner, over the mismatch set, in the power-up cases
+and with VIN high during calibration. The trips of those runs lie 0.09 ns
+or more from a sample instant.
+
+**The check fires on a lost valid.** A copy of the nominal tt deck in which
+an AND gate kept the fourth conversion frame's valid pulse from the
+analog side (341.08 us) read frame_errors = 1, the frame at 329.08 us
+with "0 valid pulses", while every other frame passed (plain ngspice run of
+the copy and ``python3 -m pyramp.adc_events`` on its record, 2026-12-26).
+The bench's own codes then moved by one frame, and error_lsb read 852.5.
