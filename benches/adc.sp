@@ -66,7 +66,7 @@ ccomp    comp     0        5f
 * acts at the first clock edge. RAMP, X and the C_s bottom plate then have no
 * DC path, and the ramp source saturates against a floating RAMP, an
 * operating point that KLU missed in one mismatch sample. The operating point
-* starts them where the reset puts them 5 ns later: the ramp discharged, X at
+* starts them where the reset puts them 11 ns later: the ramp discharged, X at
 * VB (6/7 of VREF) and C_s at V015 (1/7 of VREF), or at zero from zero
 * supplies.
 .ic v(xadc.ramp)=0 v(xadc.x)={(1 - supply_on)*6*vref/7}
@@ -75,7 +75,15 @@ ccomp    comp     0        5f
 * ------------------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------------------
-.model ctrl d_cosim simulation="$ROOT/build/ctrl/pyramp_ctrl.so"
+* The outputs are delayed by one clock period plus 1 ns, and the step is held
+* to one period. d_cosim cannot step the controller back, and it cuts any step
+* that ends more than its delay after an output edge. ngspice could then reject
+* the cut step and fall back past clock edges that the controller had already
+* taken, which clocked it twice. Within the delay no step is cut, and the
+* controls keep the phase that a 1 ns delay gives them. A longer step could
+* hold two rising edges, and d_cosim would then post only the later outputs.
+.param cosim_delay = 11n
+.model ctrl d_cosim simulation="$ROOT/build/ctrl/pyramp_ctrl.so" delay={cosim_delay}
 
 actrl    [d_clk d_rst_n d_cal d_comp]
 +        [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped d_kick
@@ -131,6 +139,7 @@ astep    [d_step0 d_step1 d_step2 d_step3] [step0 step1 step2 step3] logic_out
 .option klu
 
 .csparam sequence = {sequence}
+.csparam output_lag = {cosim_delay + 100p}
 
 .control
 save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x) v(rst_ramp)
@@ -138,9 +147,9 @@ save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 +    v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 if sequence gt 0.5
-  tran 10n 530u 0 20n
+  tran 10n 530u 0 10n
 else
-  tran 10n 455u 0 20n
+  tran 10n 455u 0 10n
 end
 
 let supply = vecmax(v(vdda))
@@ -148,7 +157,10 @@ let half = supply / 2
 let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half) + 128 * (v(code7) gt half) + 256 * (v(code8) gt half) + 512 * (v(code9) gt half)
 let trim = (v(trim0) gt half) + 2 * (v(trim1) gt half) + 4 * (v(trim2) gt half) + 8 * (v(trim3) gt half) + 16 * (v(trim4) gt half) + 32 * (v(trim5) gt half) + 64 * (v(trim6) gt half)
 
-* Record of the frame events, which the post checks against COMP's trips.
+* Record of the frame events, which the post checks against COMP's trips,
+* and the time from a clock edge to a control's mid-supply crossing
+let output_lag_ns = 1e9 * output_lag
+echo "output_lag_ns = $&output_lag_ns"
 * Twelve digits keep time points that lie under a picosecond apart distinct.
 set wr_singlescale
 set wr_vecnames

@@ -103,18 +103,69 @@ measure that other lines use as a run that cannot measure, and judged no row
 of the bench. The falls are now counted on the vector first, and a fall that
 is then not found is an error.
 
-**d_cosim ahead of the analog time.** Each adc run prints "XSPICE time is
-behind vtime" 18 to 95 times (``signoff run signoff/pyramp_adc.toml``, the
-nominal runs and the ten mismatch samples): d_cosim cannot step the
-controller back, and after a rejected analog step the controller stands at a
-clock edge up to 16 ns past the accepted analog time. Every such time read
-from the logs is a whole clock period. An input edge that fell inside such a
-gap would be handed to the controller after the clock edge it missed, and
-d_cosim then prints "simulated event is in the past"; no run printed it, so
-no comparator or clock edge was taken out of order. Output delays are counted
-from the controller's own time, so the control edges fall where the
-controller put them. The message is left as it is; a run that prints the
-second one is to be read as suspect.
+**d_cosim ahead of the analog time.** With the controller's outputs 1 ns
+after the clock edge and a 20 ns step limit, every adc run printed "XSPICE
+time is behind vtime" 28 to 88 times. d_cosim runs the controller on a step
+that ngspice has accepted. When an output changes at a clock edge more than
+the output delay before the end of that step, d_cosim cuts the step back to
+just past the edge, and ngspice solves the shorter step again at first order.
+Its truncation error can reject that step, and the step finally accepted then
+ends behind the edge that the controller has taken. Each logged controller
+time is an edge at which an output changes: periods 82 and 84 (pedestal
+and ramp release), the edge that takes a trip and period 0 (5, 8, 14 and 1
+of the 28 lines of the tt run). Where the step fell back past the falling
+edge before it (5 to 16 ns in the logs), the next steps hand the controller
+its clock edges again, and it takes a rising edge twice. No message says so,
+because each replayed edge is later than the controller's own time.
+
+With the inputs after calibration set to 0.20, 0.45, 0.75, 1.00, 1.05 and
+0.15 V, the nominal ff_hot run and 13 of 20 mismatch samples at ff_hot began
+their first conversion frame one or two periods early. In samples 12 and 14 a
+frame end was taken twice in every frame after the 1.05 V frame, so each frame
+lasted 1199 periods, valid never rose again and the run ended without its
+last results.
+
+The testbench now delays the outputs by 11 ns and limits the step to 10 ns.
+A step then ends within the delay of any clock edge it holds, so d_cosim never
+cuts a step, and no step holds two rising edges. The second condition is
+needed because d_cosim posts only one edge per output in a step. With the
+11 ns delay and the 20 ns limit, the calibration at tt did not finish. The
+controls keep the phase against the clock that the 1 ns delay gave them, so
+the codes are unchanged, and after a trip the ramp is reset one period later.
+A 2.5 ns delay, which moves the controls off the clock edges, still left 10
+and 11 lines and a first frame one to three periods early, and a 1 ns delay
+with the 10 ns limit left 80 lines at tt. The counts before and after the
+change are given in the table below (``signoff sim`` of the adc bench,
+2026-12-26, extracted ramp source, three runs at a time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Lines, 1 ns and 20 ns
+     - Lines, 11 ns and 10 ns
+     - Results, 11 ns and 10 ns
+   * - tt, nominal, power-up and vin_cal
+     - 28 to 34
+     - 0
+     - codes 170, 511, 852, 852, 511, 170, 1023, 0 and trim 72, as before
+   * - ss_cold and ff_hot, nominal
+     - 44 and 68
+     - 0
+     - codes and trims as before (109 and 38)
+   * - ss_cold and ff_hot, power-up and vin_cal
+     - 39 to 45 and 60 to 66
+     - 0
+     - the codes of the nominal run
+   * - ff_hot, 0.20 to 1.05 V, nominal, power-up, vin_cal and 20 samples
+     - 34 to 88, samples 12 and 14 broken
+     - 0
+     - every frame on its period, worst error 0.2 to 2.8 LSB
+
+The tt run takes 71 s against 55 s before (two runs side by side). Setting
+``xtrtol=7`` in place of the trtol of 1 that ngspice forces with XSPICE
+devices brought it back to 54 s with the same codes, but moved the VB residue
+from 3.8 to 14.2 uV, so the tolerance is left alone.
 
 6 Ramp source layout and extraction
 ===================================

@@ -11,6 +11,7 @@ import numpy as np
 
 from pyramp import model
 from pyramp.measure import MeasurementError, read_record
+from pyramp.spice import figures
 
 RECORD = "adc_events.txt"
 COLUMNS = ("time", "v(comp)", "v(rst_x)", "v(rst_ramp)", "v(valid)", "v(done)", "v(over)", "v(under)", "code")
@@ -22,10 +23,9 @@ FRAME         = (model.FRAME_LAST + 1) * model.PERIOD
 RELEASE_AFTER = model.RAMP_START * model.PERIOD
 FIRST_HALF    = 2 * model.ARM_COUNT
 
-# Every control edge reaches the analog side d_cosim's 1 ns output delay and
-# half a 200 ps bridge edge after its clock edge, so a release crossing lies
-# 1.1 ns after the count-0 edge.
-OUTPUT_LAG    = 1.1e-9
+# The testbench prints output_lag_ns, the time from a clock edge to a control
+# output's mid-supply crossing (d_cosim's output delay and half a bridge edge)
+LAG_FIGURE    = "output_lag_ns"
 GRID          = model.HALF_PERIOD
 
 # Tolerances
@@ -158,21 +158,21 @@ class FrameCheck:
                 f"analog {expected}: {state}")
 
 
-def release_of(waves, start, stop, check):
+def release_of(waves, start, stop, lag, check):
     """Count-0 edge of the frame from RST_RAMP's one fall inside it."""
     falls = between(crossings(waves.time, waves.rst_ramp, waves.level, rising=False), start, stop)
     if len(falls) != 1:
         check.faults.append(f"{len(falls)} ramp releases")
         return math.nan
-    count_zero = float(falls[0]) - OUTPUT_LAG
-    if abs(count_zero - (start - OUTPUT_LAG) - RELEASE_AFTER) > TIMING:
-        check.faults.append(f"ramp released {(count_zero - start + OUTPUT_LAG) * 1e9:.3f} ns into the frame")
+    count_zero = float(falls[0]) - lag
+    if abs(count_zero - (start - lag) - RELEASE_AFTER) > TIMING:
+        check.faults.append(f"ramp released {(count_zero - start + lag) * 1e9:.3f} ns into the frame")
     elif abs(count_zero - GRID * round(count_zero / GRID)) > ON_GRID:
         check.faults.append(f"ramp released {count_zero * 1e9:.3f} ns, off the clock")
     return count_zero
 
 
-def check_frames(waves):
+def check_frames(waves, lag):
     """The stored-count frame and every whole conversion frame after calibration.
 
     Each conversion frame must last 1200 periods, end in exactly one valid of
@@ -204,7 +204,7 @@ def check_frames(waves):
         checks.append(check)
         if abs(stop - start - FRAME) > TIMING:
             check.faults.append(f"lasted {(stop - start) / model.PERIOD:.3f} periods")
-        check.count_zero = release_of(waves, start, stop, check)
+        check.count_zero = release_of(waves, start, stop, lag, check)
         if math.isnan(check.count_zero):
             continue
         check.trip = trip_time(waves, check.count_zero)
@@ -247,13 +247,26 @@ def check_frames(waves):
 # ------------------------------------------------------------------------------
 # Post
 # ------------------------------------------------------------------------------
+def output_lag(log):
+    """Seconds from a clock edge to a control's crossing, as the testbench prints it."""
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such log")
+    values = figures(log.read_text(errors="replace"))
+    if LAG_FIGURE not in values:
+        raise MeasurementError(f"{log}: no figure {LAG_FIGURE}")
+    lag = values[LAG_FIGURE] * 1e-9
+    if not 0 < lag < model.PERIOD + GRID:
+        raise MeasurementError(f"{log}: {LAG_FIGURE} = {values[LAG_FIGURE]} is outside 0 to 15 ns")
+    return lag
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("adc_events: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        checks = check_frames(read_waves(Path(folder) / RECORD))
+        checks = check_frames(read_waves(Path(folder) / RECORD), output_lag(Path(folder) / "run.log"))
         conversions = sum(check.kind == "conversion" for check in checks)
         if conversions < 8:
             raise MeasurementError(f"only {conversions} whole conversion frames after calibration")

@@ -98,7 +98,7 @@ def faults(checks):
 
 
 def test_clean_run_has_no_frame_error():
-    checks = check_frames(waves(TRIPS, CODES))
+    checks = check_frames(lag=LAG + EDGE / 2, waves=waves(TRIPS, CODES))
     assert [check.kind for check in checks] == ["stored count"] + ["conversion"] * 8
     assert faults(checks) == []
     assert [check.expected for check in checks[1:]] == [(code,) for code in CODES]
@@ -106,20 +106,20 @@ def test_clean_run_has_no_frame_error():
 
 
 def test_lost_valid_is_one_error():
-    bad = faults(check_frames(waves(TRIPS, CODES, drop_valid=(3,))))
+    bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(TRIPS, CODES, drop_valid=(3,))))
     assert len(bad) == 1
     assert bad[0].faults == ["0 valid pulses"]
 
 
 def test_code_one_off_the_analog_count_is_an_error():
-    bad = faults(check_frames(waves(TRIPS, CODES, code_slip=(1,))))
+    bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(TRIPS, CODES, code_slip=(1,))))
     assert len(bad) == 1
     assert bad[0].code == 512 and bad[0].expected == (511,)
 
 
 def test_frames_of_1199_periods_are_errors():
     lengths = [1200, 1200, 1200, 1199, 1199, 1199, 1200, 1200, 1200]
-    bad = faults(check_frames(waves(TRIPS, CODES, lengths=lengths)))
+    bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(TRIPS, CODES, lengths=lengths)))
     assert any("lasted 1199.000 periods" in fault for check in bad for fault in check.faults)
     assert len(bad) >= 3
 
@@ -127,7 +127,7 @@ def test_frames_of_1199_periods_are_errors():
 def test_trip_one_period_late_against_the_same_code_is_an_error():
     late = list(TRIPS)
     late[2] += PERIOD
-    bad = faults(check_frames(waves(late, CODES)))
+    bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(late, CODES)))
     assert [check.code for check in bad] == [852]
     assert bad[0].expected == (853,)
 
@@ -137,14 +137,14 @@ def test_trip_at_a_sample_instant_may_take_either_count():
     # and 437 are both taken: half 440 or 441, code 170 or 171.
     near = list(TRIPS)
     near[0] = 2179.9e-9
-    checks = check_frames(waves(near, [171] + CODES[1:]))
+    checks = check_frames(lag=LAG + EDGE / 2, waves=waves(near, [171] + CODES[1:]))
     assert checks[1].expected == (170, 171)
     assert faults(checks) == []
 
 
 def test_stored_count_frame_moves_every_code():
     # The stored count rises by one period: every in-range code is one high
-    checks = check_frames(waves(TRIPS, [code - 1 if code < 1023 else code for code in CODES]))
+    checks = check_frames(lag=LAG + EDGE / 2, waves=waves(TRIPS, [code - 1 if code < 1023 else code for code in CODES]))
     assert len(faults(checks)) == 7
 
 
@@ -152,7 +152,7 @@ def test_run_without_calibration_is_refused():
     record = waves(TRIPS, CODES)
     record.done[:] = 0.0
     with pytest.raises(MeasurementError):
-        check_frames(record)
+        check_frames(record, LAG + EDGE / 2)
 
 
 def write_record(path, record, drop=None, garble=False):
@@ -169,7 +169,7 @@ def write_record(path, record, drop=None, garble=False):
 
 def test_record_round_trip(tmp_path):
     write_record(tmp_path / "record.txt", waves(TRIPS, CODES))
-    assert faults(check_frames(read_waves(tmp_path / "record.txt"))) == []
+    assert faults(check_frames(read_waves(tmp_path / "record.txt"), LAG + EDGE / 2)) == []
 
 
 def test_record_without_a_column_is_refused(tmp_path):
@@ -186,11 +186,27 @@ def test_garbled_record_is_refused(tmp_path):
 
 def test_post_prints_the_errors(tmp_path):
     write_record(tmp_path / adc_events.RECORD, waves(TRIPS, CODES, drop_valid=(0, 5)))
+    (tmp_path / "run.log").write_text("Circuit: adc\noutput_lag_ns = 1.1\n")
     result = subprocess.run([sys.executable, "-m", "pyramp.adc_events"], cwd=ROOT, capture_output=True,
                             text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0
     assert "frame_errors = 2" in result.stdout.splitlines()
     assert "frames_checked = 9" in result.stdout.splitlines()
+
+
+def test_record_read_with_the_wrong_lag_fails_every_frame():
+    # A lag half a sample off puts every release between the clock's edges
+    checks = check_frames(lag=LAG + EDGE / 2 + PERIOD / 4, waves=waves(TRIPS, CODES))
+    assert len(faults(checks)) == len(checks)
+
+
+def test_post_without_lag_fails(tmp_path):
+    write_record(tmp_path / adc_events.RECORD, waves(TRIPS, CODES))
+    (tmp_path / "run.log").write_text("Circuit: adc\n")
+    result = subprocess.run([sys.executable, "-m", "pyramp.adc_events"], cwd=ROOT, capture_output=True,
+                            text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "output_lag_ns" in result.stderr
 
 
 def test_post_without_record_fails(tmp_path):
