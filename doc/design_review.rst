@@ -380,3 +380,52 @@ there (section 8). comp_delay and sampler_settle load the comparator with
 current's noise enters the transition noise as its own term, with IBIAS
 sunk by an NMOS mirror in the ramp noise bench (datasheet, section 4); with
 it the stretch goal is missed at ff_hot.
+
+5 Review of the landed start-up kick, calibration checks and figures
+====================================================================
+
+The landed converter was run against cases that no bench held: other
+power-up orders, calibration disturbances in a behavioural bench, the main
+job on a fresh clone, and twenty mismatch samples of the whole converter at
+ss_cold and ff_hot with other inputs. The findings below are taken in this
+work; W1 to W4 (start-up order, main job, the X-charge row's gain, a glitch
+in one calibration frame) and W7 (the ramp's release) stand for later work
+with their own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W5
+     - Every adc run printed 28 to 88 lines "XSPICE time is behind vtime",
+       and at ff_hot with inputs of 0.20 to 1.05 V two of twenty mismatch
+       samples broke after the 1.05 V frame: every later frame lasted 1199
+       periods and valid never rose. No row read the frames' timing.
+     - failure silent
+     - The adc bench checks its own events on every run (frame length,
+       one valid of one period, each code against COMP's trip counted in
+       the analog domain). The controller's outputs come 11 ns after the
+       clock edge with a 10 ns step limit, so d_cosim never cuts a step and
+       no edge is replayed; no run prints a line behind.
+     - Rows ``frame_errors``, ``frame_errors_mismatch``,
+       ``frame_errors_power_up`` and ``frame_errors_vin_cal`` (adc bench,
+       post pyramp/adc_events.py); the check fired on a copy that lost a
+       valid (design notes, section 12); ``make samples`` (twenty samples
+       at ss_cold and ff_hot, doc/crossings.rst).
+   * - W6
+     - The model's INL at ss_cold was 0.395 LSB against the transistors'
+       endpoint INL of 0.584 LSB from trip times, because the model
+       interpolated the ramp's start between five fit levels while the
+       release still settles; fraction_agreement's 0.25 LSB let a 0.19 LSB
+       difference pass.
+     - costs margin
+     - The model carries the ramp's lost time after its release and X's
+       lag as it climbs to VB, with anchors every 50 mV, each measured in
+       model_top; fraction_agreement is held to 0.1 LSB.
+     - Row ``fraction_agreement`` at every corner; ``make linearity``
+       (sixteen levels at each corner, design notes, section 12).

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pyramp.adc_events import RECORD, check_frames, read_waves
+from pyramp.adc_events import RECORD, check_frames, output_lag, read_waves
 from pyramp.blocks import fractional_codes
 from pyramp.measure import MeasurementError
 
@@ -31,7 +31,7 @@ def endpoint_inl(levels, trips):
 
 def run_trips(folder):
     """Trip times of the conversion frames of one run, the first len(LEVELS) of them."""
-    checks = check_frames(read_waves(Path(folder) / RECORD))
+    checks = check_frames(read_waves(Path(folder) / RECORD), output_lag(Path(folder) / "run.log"))
     conversions = [check for check in checks if check.kind == "conversion"]
     if len(conversions) < len(LEVELS):
         raise MeasurementError(f"{folder}: {len(conversions)} conversion frames for {len(LEVELS)} levels")
