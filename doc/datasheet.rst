@@ -517,6 +517,36 @@ The INL and DNL figures come from transition levels found by bisection on
 the noiseless model to 1/1000 LSB; the model's stepped sweep in 1/16 LSB is
 kept as a check of its record and must agree with them within its step.
 
+The transistors' own linearity is measured outside CI by ``make
+linearity``: the adc bench converts sixteen levels from 0.15 to 1.05 V in
+steps of 60 mV after calibration, and each level's time from the ramp's
+release to the comparator's trip is placed on the line through the 0.15 V
+and 1.05 V frames of the same run. The table below gives that endpoint INL
+beside the model's full-code INL. The transistors' figures come from ``make
+linearity`` at commit a95e54a (2026-12-26, extracted ramp source, schematic
+sampler, divider and comparator), and the model's from ``signoff sim
+signoff/pyramp_adc.toml model`` at each corner with the model of the same
+commit (2026-12-26). Both peak near 0.75 V, where the ramp's slow start after
+its release and the charge that X takes back as it climbs to VB are largest
+against the line through the ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Endpoint INL (LSB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistors, trip times at sixteen levels
+     - 0.160
+     - 0.569
+     - 0.070
+   * - Model, full-code transition levels
+     - 0.154
+     - 0.546
+     - 0.071
+
 The transition noise is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. Each term
 below is the rms error of the trip, in LSB of input, from the model bench of
@@ -747,7 +777,15 @@ What was run is listed below, with what it covers.
        the bias sink rising with VDDA and arriving 10 us after it, and with
        VIN high during calibration at ff_hot. IBIAS comes from a sink that
        cannot pull below ground. A log line saying that d_cosim took an
-       event in the past fails the run.
+       event in the past fails the run. Every run checks its own frames from
+       the stored count on: each lasts 1200 periods, gives one valid of one
+       period, and gives the code that the controller's transfer makes of
+       the comparator's trip read in the analog domain (frame_errors).
+   * - Longer runs
+     - Outside CI, ``make linearity`` measures the transistors' endpoint
+       INL from trip times at sixteen levels at each corner (section 4),
+       and ``make samples`` runs the adc bench over twenty mismatch samples
+       at ss_cold and ff_hot.
    * - Behavioural model
      - The model bench simulates the ramp source (ramp_dc), the analog top
        (model_top) and three .noise benches at the corner, and computes the
@@ -786,6 +824,7 @@ The following were not verified. The sampler, the divider and the comparator
 are not drawn, and the top's wiring is an estimate. Transition noise is an
 estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient; no transient run carries noise. The
-full-code linearity comes from the model, not from a transistor sweep. The
+full-code linearity comes from the model; the transistors' linearity is
+measured at sixteen levels outside CI, not over every code. The
 controller is verified at RTL and through the flow's own timing; no
 gate-level simulation was run.

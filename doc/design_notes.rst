@@ -619,3 +619,54 @@ analog side (341.08 us) read frame_errors = 1, the frame at 329.08 us
 with "0 valid pulses", while every other frame passed (plain ngspice run of
 the copy and ``python3 -m pyramp.adc_events`` on its record, 2026-12-26).
 The bench's own codes then moved by one frame, and error_lsb read 852.5.
+
+**A break at tt, caught.** While the bench was being changed, a deck that
+differed from the landed one only in writing d_cosim's own default output
+delay (1 ns) into its model line and printing two more lines ran the
+nominal tt case with 37 lines behind, and one frame (the ground frame that
+began at 365.08 us) lasted 1199 periods. frame_errors read 1 and the codes
+were right (``signoff sim signoff/pyramp_adc.toml adc --corner tt``,
+2026-12-26). With the 11 ns output delay and the 10 ns step limit no run
+has printed a line behind since.
+
+**The transistors' own linearity.** ``make linearity`` converts sixteen
+levels from 0.15 to 1.05 V at each corner and places each level's trip time
+on the line through the 0.15 V and 1.05 V frames of the same run. At commit
+a95e54a (2026-12-26, extracted ramp source) the endpoint INL reads as in the
+table below, with the same figures within 0.002 LSB in the power-up and
+VIN-high cases of each corner. Every run had frame_errors = 0 and no line
+behind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Corner
+     - INL at 0.15, 0.21 .. 1.05 V (LSB)
+   * - tt
+     - 0, +0.026, -0.007, -0.037, -0.064, -0.090, -0.113, -0.133, -0.146,
+       -0.155, -0.160, -0.152, -0.136, -0.109, -0.065, 0
+   * - ss_cold
+     - 0, -0.022, -0.097, -0.177, -0.251, -0.324, -0.393, -0.457, -0.511,
+       -0.550, -0.569, -0.556, -0.499, -0.391, -0.225, 0
+   * - ff_hot
+     - 0, +0.050, +0.027, +0.003, -0.018, -0.035, -0.048, -0.058, -0.065,
+       -0.069, -0.070, -0.066, -0.058, -0.045, -0.026, 0
+
+The model's full-code INL at the same corners is 0.154, 0.546 and 0.071 LSB,
+within 0.025 LSB of these.
+
+**Twenty mismatch samples.** ``make samples`` ran the adc bench over twenty
+mismatch samples at ss_cold and ff_hot, with the nominal, power-up and
+VIN-high cases of both corners (48 runs, commit a95e54a, 2026-12-26,
+extracted ramp source). No run broke: every one calibrated with cal_fail
+low, had frame_errors = 0 and printed no line behind and no event in the
+past. The worst errors of 0.30, 0.60 and 0.90 V were 0.5 to 1.5 LSB at
+ss_cold (trims 108 to 112) and 0.5 to 2.5 LSB at ff_hot (trims 37 to 40,
+samples 4 and 7 at 2.5 LSB). The target returned signoff's failure all the
+same, because the three second-range rows, which no bench prints yet, read
+"not measured". With no line behind in any run of these records, of the
+sign-off or of ``make linearity``, the steps behind are now held at 0 by
+rows of their own (cosim_behind and its mismatch, power-up and VIN-high
+forms), beside frame_errors.
+

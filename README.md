@@ -100,13 +100,13 @@ The main job runs the whole converter at the typical corner: calibration, then 0
 
     make adc
 
-`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt, its ten mismatch samples and the calibration cases (from zero supplies with the bias sink in both orders, and with VIN at 1.05 V) at tt too, side by side where cores are free; the table comes from the nominal run. On the extracted ramp source, with its parallel units merged, one run of the converter at tt takes 29 s on one ngspice thread with KLU (a copy of the nominal tt deck of the sign-off run named in section 2, run alone on this project's 8-core build machine, 2026-12-25). On Magic's netlist, unit by unit, an earlier form of the same deck took 658 s (design notes, section 6).
+`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt, its ten mismatch samples and the calibration cases (from zero supplies with the bias sink in both orders, and with VIN at 1.05 V) at tt too, side by side where cores are free; the table comes from the nominal run. On the extracted ramp source, with its parallel units merged, one run of the converter at tt takes 54 s on one ngspice thread with KLU (a copy of the nominal tt deck at commit a95e54a, run alone on this project's 8-core build machine, 2026-12-26). The deck holds its step to one clock period so that the co-simulated controller never has a step taken back (design notes, section 5); with a 20 ns step an earlier form of it took 29 s, and on Magic's netlist, unit by unit, 658 s (design notes, section 6).
 
 The tests run the unit tests of the measurements and of the model, and then `signoff run`, whole, on each configuration in signoff/: the drawn ramp source (signoff/ramp_source.toml) and the converter (signoff/pyramp_adc.toml), which holds the block benches, the whole converter, the behavioural model and its agreement with the transistors, the controller bench and the controller's run through the stock OpenROAD flow.
 
     make test
 
-Other targets: `make layout` draws the ramp source into build/layout/ with Magic, `make extracted` extracts it and merges its parallel units, `make picture` plots the layout into doc/ramp_source_layout.png, `make model` runs the model bench at every corner, `make logic` runs the controller bench and the reset test, `make datasheet` writes the plots and result tables of doc/datasheet.rst and of this file from the last `make test`, and `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst), outside CI.
+Other targets: `make layout` draws the ramp source into build/layout/ with Magic, `make extracted` extracts it and merges its parallel units, `make picture` plots the layout into doc/ramp_source_layout.png, `make model` runs the model bench at every corner, `make logic` runs the controller bench and the reset test, `make datasheet` writes the plots and result tables of doc/datasheet.rst and of this file from the last `make test`, and `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst), outside CI. Two longer runs of the whole converter are outside CI too: `make linearity` converts sixteen levels from 0.15 to 1.05 V at each corner and prints the transistors' endpoint INL from the trip times, and `make samples` runs the adc bench over twenty mismatch samples at ss_cold and ff_hot and prints a line for each run, failures too (design notes, section 12).
 
 Both main commands need ngspice 45 with XSPICE, Verilator (the controller is built from source with `ngspice vlnggen`), Icarus Verilog 13, Magic, Netgen and KLayout with the SKY130 kit under $PDK_ROOT, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3, and `signoff`, the project's sign-off command; they install the Python packages in requirements.txt (pytest, NumPy, Matplotlib, cocotb) themselves. `signoff run` judges every row of the specification at the typical, slow-cold and fast-hot corners and on a fixed-seed mismatch set, with DRC and LVS of the drawn block. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands in signoff/pending, which lists each unmet figure and each part not built yet with its reason. `.ci/run` installs what the tests use and runs `make test`.
 
@@ -144,7 +144,7 @@ The analog top and the controller have the pins below.
 | benches/ | ngspice testbenches, the model's block and .noise benches, and the controller bench (benches/logic/) |
 | layout/ | Magic script that draws the ramp source, and the script that plots it |
 | flow/ | configuration, constraints and script of the controller's run through the stock OpenROAD flow, and the plot of the routed block |
-| pyramp/ | behavioural model, linearity and noise measurements, the command benches of the model and of the agreement, the datasheet generator, the adc summary table and the merge of parallel units |
+| pyramp/ | behavioural model, linearity and noise measurements, the command benches of the model and of the agreement, the adc bench's event check, its trip-time linearity and run summaries, the datasheet generator, the adc summary table and the merge of parallel units |
 | crossings/ | configuration of the block benches at the crossings of the ranges, outside CI |
 | signoff/ | sign-off configuration, its locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, crossings and plots |
