@@ -621,8 +621,8 @@ the copy and ``python3 -m pyramp.adc_events`` on its record, 2026-12-26).
 The bench's own codes then moved by one frame, and error_lsb read 852.5.
 
 **A break at tt, caught.** While the bench was being changed, a deck that
-differed from the landed one only in writing d_cosim's own default output
-delay (1 ns) into its model line and printing two more lines ran the
+differed from the one before only in writing d_cosim's own default output
+delay (1 ns) into its model line as a parameter and printing the output lag ran the
 nominal tt case with 37 lines behind, and one frame (the ground frame that
 began at 365.08 us) lasted 1199 periods. frame_errors read 1 and the codes
 were right (``signoff sim signoff/pyramp_adc.toml adc --corner tt``,
