@@ -123,10 +123,10 @@ def frame_choices(waves, count_zero):
     return list(frames.values())
 
 
-def trip_time(waves, count_zero):
+def trip_time(comp_rises, count_zero):
     """Seconds from the count-0 edge to COMP's first rise inside the count window, or nan."""
     window = (model.LAST_HALF - model.LATENCY_HALF) * model.HALF_PERIOD
-    rises = between(crossings(waves.time, waves.comp, waves.level), count_zero, count_zero + window)
+    rises = between(comp_rises, count_zero, count_zero + window)
     return float(rises[0] - count_zero) if len(rises) else math.nan
 
 
@@ -158,9 +158,9 @@ class FrameCheck:
                 f"analog {expected}: {state}")
 
 
-def release_of(waves, start, stop, lag, check):
+def release_of(ramp_falls, start, stop, lag, check):
     """Count-0 edge of the frame from RST_RAMP's one fall inside it."""
-    falls = between(crossings(waves.time, waves.rst_ramp, waves.level, rising=False), start, stop)
+    falls = between(ramp_falls, start, stop)
     if len(falls) != 1:
         check.faults.append(f"{len(falls)} ramp releases")
         return math.nan
@@ -187,6 +187,8 @@ def check_frames(waves, lag):
     starts = crossings(waves.time, waves.rst_x, level)
     valid_rises = crossings(waves.time, waves.valid, level)
     valid_falls = crossings(waves.time, waves.valid, level, rising=False)
+    ramp_falls = crossings(waves.time, waves.rst_ramp, level, rising=False)
+    comp_rises = crossings(waves.time, waves.comp, level)
     t_done = float(done[0])
 
     # The stored-count frame is the one that ends as cal_done rises
@@ -204,10 +206,10 @@ def check_frames(waves, lag):
         checks.append(check)
         if abs(stop - start - FRAME) > TIMING:
             check.faults.append(f"lasted {(stop - start) / model.PERIOD:.3f} periods")
-        check.count_zero = release_of(waves, start, stop, lag, check)
+        check.count_zero = release_of(ramp_falls, start, stop, lag, check)
         if math.isnan(check.count_zero):
             continue
-        check.trip = trip_time(waves, check.count_zero)
+        check.trip = trip_time(comp_rises, check.count_zero)
         choices = frame_choices(waves, check.count_zero)
         if index == 0:
             stored_choices = [(frame.half + 1) >> 1 for frame in choices if not (frame.notrip or frame.zero)]
