@@ -83,14 +83,14 @@ def run(corner, source, folder, minutes=30):
                                      stderr=errors, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{source}: no result in {minutes} minutes") from None
-    text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"{source}: ngspice exited with {process.returncode}, see {log}")
-    for path in (log, notes):
-        errors = [line for line in path.read_text(errors="replace").splitlines() if ERROR.match(line)]
-        if errors:
-            raise SimulationError(f"{source}: {errors[0].strip()} (see {path})")
-    return figures(text)
+    texts = {path: path.read_text(errors="replace") for path in (log, notes)}
+    for path, text in texts.items():
+        failures = [line for line in text.splitlines() if ERROR.match(line)]
+        if failures:
+            raise SimulationError(f"{source}: {failures[0].strip()} (see {path})")
+    return figures(texts[log])
 
 
 def figures(text):
