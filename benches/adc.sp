@@ -7,6 +7,7 @@ adc: whole converter with its controller, calibration and six conversions
 .include cells/boost_amp.spice
 .include cells/sampler.spice
 .include cells/ref_divider.spice
+.include cells/rail_divider.spice
 .include cells/comparator.spice
 
 * ------------------------------------------------------------------------------
@@ -17,10 +18,19 @@ adc: whole converter with its controller, calibration and six conversions
 * the operating point. Reset is released once the bias is up. vin_cal is the
 * input while calibration runs. sequence = 1 converts sixteen levels from
 * 0.15 to 1.05 V in steps of 60 mV instead of the eight below, for the
-* transistors' own linearity from trip times (make linearity).
+* transistors' own linearity from trip times (make linearity). fine = 0
+* calibrates the coarse trim alone.
 .param power_up = 0
 .param vin_cal  = 0.15
 .param sequence = 0
+.param fine     = 1
+
+* Length of the run. With fine high the three fine bits take fine_pairs V015
+* and VREF pairs each in place of the four bracket frames, and the rail adds
+* five frames of 14.2 us. fine_pairs must follow FINE_PAIRS of the controller.
+.param fine_pairs  = 8
+.param fine_frames = {fine > 0.5 ? 6*fine_pairs - 4 : 0}
+.param run_stop    = {sequence > 0.5 ? 530u + 12u*fine_frames : 527u + 12u*fine_frames}
 .param supply_on = {min(power_up, 1)}
 .param sink_at   = {power_up > 1.5 ? 10u : 0}
 .param reset_at  = {power_up > 0.5 ? sink_at + 1.1u : 100n}
@@ -53,11 +63,24 @@ bvin     vin_src  0  v = v(done) < {vdd/2} ? {vin_cal} :
 +                                                             : (v(step0) < {vdd/2} ? {vdd} : 0))
 rvin     vin_src  vin      10k
 
+* The rail on VIN33 through its source resistance, 3.3 V until the rail frames.
+* hv asks for the rail from the frame before, because the controller samples
+* it at period 0 and the counter steps 11 ns later. Frames 8 to 12 convert
+* 1.0, 2.0 and 3.0 V, a rail above 3.5 V and one below 0.5 V.
+bstep    steps    0  v = u(v(step0) - {vdd/2}) + 2 * u(v(step1) - {vdd/2})
++                      + 4 * u(v(step2) - {vdd/2}) + 8 * u(v(step3) - {vdd/2})
+bvin33   vin33_src 0 v = {sequence} > 0.5 ? 3.3 :
++                      v(steps) < 7.5 ? 3.3 : v(steps) < 8.5 ? 1.0 : v(steps) < 9.5 ? 2.0 :
++                      v(steps) < 10.5 ? 3.0 : v(steps) < 11.5 ? 3.6 : 0.3
+rvin33   vin33_src vin33   100
+bhv      hv       0  v = {sequence} < 0.5 && v(steps) > 6.5 && v(steps) < 11.5 ? {vdd} : 0
+vfine    fine_in  0  {fine * vdd}
+
 * ------------------------------------------------------------------------------
 * Converter
 * ------------------------------------------------------------------------------
-xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
-+        trim0 trim1 trim2 trim3 trim4 trim5 trim6 kick comp pyramp_adc
+xadc     vdda 0 vin vin33 vref ibias sel_in sel_lo sel_hi sel_hv rst_x rst_ramp ped
++        trim0 trim1 trim2 trim3 trim4 trim5 trim6 ftrim0 ftrim1 ftrim2 kick comp pyramp_adc
 
 * The controller's input on COMP, the flow's buf_4 on the pin and its wire
 ccomp    comp     0        5f
@@ -85,11 +108,11 @@ ccomp    comp     0        5f
 .param cosim_delay = 11n
 .model ctrl d_cosim simulation="$ROOT/build/ctrl/pyramp_ctrl.so" delay={cosim_delay}
 
-actrl    [d_clk d_rst_n d_cal d_comp]
-+        [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped d_kick
-+         d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
+actrl    [d_clk d_rst_n d_cal d_hv d_fine d_comp]
++        [d_sel_in d_sel_lo d_sel_hi d_sel_hv d_rst_x d_rst_ramp d_ped d_kick
++         d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ftrim2 d_ftrim1 d_ftrim0
 +         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+         d_valid d_done d_fail d_over d_under d_kind1 d_kind0] ctrl
++         d_code_hv d_valid d_done d_fail d_over d_under d_kind2 d_kind1 d_kind0] ctrl
 
 * 100 MHz count clock, kept digital
 vzero    zero     0        0
@@ -99,22 +122,22 @@ aclock   zero     d_clk    clock
 
 vrst_n   rst_n    0        pwl(0 0 {reset_at} 0 {reset_at + 0.2n} {vdd})
 vcal     cal      0        0
-ain      [rst_n cal comp] [d_rst_n d_cal d_comp] logic_in
+ain      [rst_n cal hv fine_in comp] [d_rst_n d_cal d_hv d_fine d_comp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Controls into the converter, 200 ps edges
-aout     [d_sel_in d_sel_lo d_sel_hi d_rst_x d_rst_ramp d_ped d_kick
-+         d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_trim6]
-+        [sel_in sel_lo sel_hi rst_x rst_ramp ped kick
-+         trim0 trim1 trim2 trim3 trim4 trim5 trim6] logic_out
+aout     [d_sel_in d_sel_lo d_sel_hi d_sel_hv d_rst_x d_rst_ramp d_ped d_kick
++         d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_trim6 d_ftrim0 d_ftrim1 d_ftrim2]
++        [sel_in sel_lo sel_hi sel_hv rst_x rst_ramp ped kick
++         trim0 trim1 trim2 trim3 trim4 trim5 trim6 ftrim0 ftrim1 ftrim2] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 +        input_load=1e-15 t_rise=200p t_fall=200p
 
 * Results, read by the measurements below
 aresult  [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
-+         d_valid d_done d_fail d_over d_under]
++         d_code_hv d_valid d_done d_fail d_over d_under]
 +        [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+         valid done fail over under] logic_out
++         code_hv valid done fail over under] logic_out
 
 * ------------------------------------------------------------------------------
 * Input stepper
@@ -140,22 +163,22 @@ astep    [d_step0 d_step1 d_step2 d_step3] [step0 step1 step2 step3] logic_out
 
 .csparam sequence = {sequence}
 .csparam output_lag = {cosim_delay + 100p}
+.csparam run_stop = {run_stop}
 
 .control
 save v(vdda) v(vref_src) i(vdda) i(vref) v(vref) v(xadc.vb) v(xadc.ramp) v(rst_x) v(rst_ramp)
 +    v(comp) v(valid) v(done) v(fail) v(over) v(under)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-+    v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-if sequence gt 0.5
-  tran 10n 530u 0 10n
-else
-  tran 10n 455u 0 10n
-end
++    v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(ftrim0) v(ftrim1) v(ftrim2)
++    v(sel_hv) v(code_hv) v(hv) v(vin33_src)
+let stop = run_stop
+tran 10n $&stop 0 10n
 
 let supply = vecmax(v(vdda))
 let half = supply / 2
 let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half) + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half) + 128 * (v(code7) gt half) + 256 * (v(code8) gt half) + 512 * (v(code9) gt half)
 let trim = (v(trim0) gt half) + 2 * (v(trim1) gt half) + 4 * (v(trim2) gt half) + 8 * (v(trim3) gt half) + 16 * (v(trim4) gt half) + 32 * (v(trim5) gt half) + 64 * (v(trim6) gt half)
+let ftrim = (v(ftrim0) gt half) + 2 * (v(ftrim1) gt half) + 4 * (v(ftrim2) gt half)
 
 * Record of the frame events, which the post checks against COMP's trips,
 * and the time from a clock edge to a control's mid-supply crossing
@@ -166,6 +189,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata adc_events.txt v(comp) v(rst_x) v(rst_ramp) v(valid) v(done) v(over) v(under) code
++ v(sel_hv) v(code_hv) v(hv)
 
 * ------------------------------------------------------------------------------
 * Calibration
@@ -182,12 +206,13 @@ end
 * Conversions
 * ------------------------------------------------------------------------------
 * Inputs of the frames after calibration, and the ideal codes. The first six
-* of the eight standard frames count for the error.
+* of the standard frames count for the error, then the rail's three. The
+* rail's levels are given at the tap, 3/10 of the rail.
 if sequence gt 0.5
   compose level values 0.15 0.21 0.27 0.33 0.39 0.45 0.51 0.57 0.63 0.69 0.75 0.81 0.87 0.93 0.99 1.05
   let judged = 16
 else
-  compose level values 0.30 0.60 0.90 0.90 0.60 0.30 0 0
+  compose level values 0.30 0.60 0.90 0.90 0.60 0.30 0 0 0.30 0.60 0.90 1.08 0.09
   let level[6] = supply
   let judged = 6
 end
@@ -274,6 +299,37 @@ if $failed = 0
     let rail_errors = (code_vdda ne 1023) + (over_flag lt half) + (code_ground ne 0) + (under_flag lt half)
     echo "rail_errors = $&rail_errors"
 
+    * The rail: 1.0, 2.0 and 3.0 V for the error, then 3.6 V with over and
+    * 0.3 V with under
+    let worst_hv = 0
+    let k = 8
+    while k lt 11
+      let error = abs(codes[k] - ideal[k])
+      if error gt worst_hv
+        let worst_hv = error
+      end
+      let k = k + 1
+    end
+    echo "error_hv_lsb = $&worst_hv"
+    let code_hv_1v0 = codes[8]
+    let code_hv_2v0 = codes[9]
+    let code_hv_3v0 = codes[10]
+    let code_hv_high = codes[11]
+    let code_hv_low = codes[12]
+    echo "code_hv_1v0 = $&code_hv_1v0"
+    echo "code_hv_2v0 = $&code_hv_2v0"
+    echo "code_hv_3v0 = $&code_hv_3v0"
+    echo "code_hv_high = $&code_hv_high"
+    echo "code_hv_low = $&code_hv_low"
+    let t_over = ends[11] + 100n
+    let t_under = ends[12] + 100n
+    let over_flag = -1
+    let under_flag = -1
+    meas tran over_flag find v(over) at=$&t_over
+    meas tran under_flag find v(under) at=$&t_under
+    let hv_rail_errors = (code_hv_high ne 1023) + (over_flag lt half) + (code_hv_low ne 0) + (under_flag lt half)
+    echo "hv_rail_errors = $&hv_rail_errors"
+
     * Supply and reference over the first 0.60 V frame
     let t_start = ends[1] - 12u
     let t_stop = ends[1]
@@ -312,6 +368,10 @@ if $failed = 0
   meas tran final_trim find trim at=$&t_last
   let final_trim = floor(final_trim + 0.5)
   echo "trim = $&final_trim"
+  let final_ftrim = 0
+  meas tran final_ftrim find ftrim at=$&t_last
+  let final_ftrim = floor(final_ftrim + 0.5)
+  echo "ftrim = $&final_ftrim"
   let fail_flag = 0
   meas tran fail_flag find v(fail) at=$&t_last
   let cal_fail = fail_flag gt half

@@ -7,6 +7,7 @@ model_top: X gains, ramp capacitance and comparator delay of the analog top
 .include cells/boost_amp.spice
 .include cells/sampler.spice
 .include cells/ref_divider.spice
+.include cells/rail_divider.spice
 .include cells/comparator.spice
 
 .param vin_level = 0.30
@@ -22,6 +23,7 @@ ibias    ibias    0        {ibias}
 rbias    ibias    0        100meg
 vin      vin_src  0        {vin_level}
 rvin     vin_src  vin      10k
+vin33    vin33    0        3.3
 
 * ------------------------------------------------------------------------------
 * One frame, 10 ns periods and 200 ps edges
@@ -42,8 +44,8 @@ vtrim4   trim4    0  0
 vtrim5   trim5    0  0
 vtrim6   trim6    0  {vdd}
 
-xadc     vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
-+        trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 comp pyramp_adc
+xadc     vdda 0 vin vin33 vref ibias sel_in sel_lo sel_hi 0 rst_x rst_ramp ped
++        trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 comp pyramp_adc
 ccomp    comp     0  5f
 
 .option reltol=1e-4

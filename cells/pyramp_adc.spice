@@ -1,18 +1,20 @@
 * ------------------------------------------------------------------------------
 * pyramp_adc.spice  analog top of the converter
 * ------------------------------------------------------------------------------
-.subckt pyramp_adc VDDA VSSA VIN VREF IBIAS SEL_IN SEL_LO SEL_HI RST_X RST_RAMP
-+ PED TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 KICK COMP
+.subckt pyramp_adc VDDA VSSA VIN VIN33 VREF IBIAS SEL_IN SEL_LO SEL_HI SEL_HV RST_X
++ RST_RAMP PED TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 FTRIM0 FTRIM1 FTRIM2 KICK COMP
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 * GB and GC are joined here, so that a testbench can break the boost loop at
 * the block edge.
-xramp   VDDA VSSA IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 KICK RST_RAMP
-+       RAMP GATE GATE IBCMP ramp_source
+xramp   VDDA VSSA IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 FTRIM0 FTRIM1 FTRIM2
++       KICK RST_RAMP RAMP GATE GATE IBCMP ramp_source
 xdiv    VREF VSSA V015 VB ref_divider
-xsamp   VDDA VSSA VIN V015 VREF VB RAMP X SEL_IN SEL_LO SEL_HI RST_X PED sampler
+xrail   VIN33 VSSA V33T rail_divider
+xsamp   VDDA VSSA VIN V015 VREF V33T VB RAMP X SEL_IN SEL_LO SEL_HI SEL_HV RST_X PED
++       sampler
 xcomp   VDDA VSSA X VB IBCMP COMP comparator
 
 * ------------------------------------------------------------------------------
@@ -43,6 +45,8 @@ cw_gate GATE   VSSA  10f
 cw_ibc  IBCMP  VSSA  20f
 cw_comp COMP   VSSA  10f
 cw_vin  VIN    VSSA  25f
+cw_rail VIN33  VSSA  25f
+cw_v33t V33T   VSSA  15f
 cw_vref VREF   VSSA  40f
 
 .ends pyramp_adc

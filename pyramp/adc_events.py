@@ -14,13 +14,16 @@ from pyramp.measure import MeasurementError, read_record
 from pyramp.spice import figures
 
 RECORD = "adc_events.txt"
-COLUMNS = ("time", "v(comp)", "v(rst_x)", "v(rst_ramp)", "v(valid)", "v(done)", "v(over)", "v(under)", "code")
+COLUMNS = ("time", "v(comp)", "v(rst_x)", "v(rst_ramp)", "v(valid)", "v(done)", "v(over)", "v(under)", "code",
+           "v(sel_hv)", "v(code_hv)", "v(hv)")
 
 # ------------------------------------------------------------------------------
 # Frame timing
 # ------------------------------------------------------------------------------
 FRAME         = (model.FRAME_LAST + 1) * model.PERIOD
 RELEASE_AFTER = model.RAMP_START * model.PERIOD
+X_AFTER       = model.X_RELEASE * model.PERIOD
+RAIL_LEAD     = model.RAIL_LEAD * model.PERIOD
 FIRST_HALF    = 2 * model.ARM_COUNT
 
 # The testbench prints output_lag_ns, the time from a clock edge to a control
@@ -53,6 +56,9 @@ class Waves:
     over: np.ndarray
     under: np.ndarray
     code: np.ndarray
+    sel_hv: np.ndarray
+    code_hv: np.ndarray
+    hv: np.ndarray
 
     @property
     def level(self):
@@ -158,14 +164,14 @@ class FrameCheck:
                 f"analog {expected}: {state}")
 
 
-def release_of(ramp_falls, start, stop, lag, check):
+def release_of(ramp_falls, start, stop, lag, lead, check):
     """Count-0 edge of the frame from RST_RAMP's one fall inside it."""
     falls = between(ramp_falls, start, stop)
     if len(falls) != 1:
         check.faults.append(f"{len(falls)} ramp releases")
         return math.nan
     count_zero = float(falls[0]) - lag
-    if abs(count_zero - (start - lag) - RELEASE_AFTER) > TIMING:
+    if abs(count_zero - (start - lag) - RELEASE_AFTER - lead) > TIMING:
         check.faults.append(f"ramp released {(count_zero - start + lag) * 1e9:.3f} ns into the frame")
     elif abs(count_zero - GRID * round(count_zero / GRID)) > ON_GRID:
         check.faults.append(f"ramp released {count_zero * 1e9:.3f} ns, off the clock")
@@ -175,10 +181,12 @@ def release_of(ramp_falls, start, stop, lag, check):
 def check_frames(waves, lag):
     """The stored-count frame and every whole conversion frame after calibration.
 
-    Each conversion frame must last 1200 periods, end in exactly one valid of
-    one period that rises with the next frame, and give the code that the
-    controller's transfer makes of COMP's trip against the stored-count
-    frame's, both read in the analog domain.
+    Each conversion frame must last 1200 periods, or 1420 for the rail, end
+    in exactly one valid of one period that rises with the next frame, and
+    give the code that the controller's transfer makes of COMP's trip against
+    the stored-count frame's, both read in the analog domain. A frame samples
+    the rail exactly when hv was high before it began, releases X and the
+    ramp 220 periods later than a VIN frame, and flags its code with code_hv.
     """
     level = waves.level
     done = crossings(waves.time, waves.done, level)
@@ -188,6 +196,7 @@ def check_frames(waves, lag):
     valid_rises = crossings(waves.time, waves.valid, level)
     valid_falls = crossings(waves.time, waves.valid, level, rising=False)
     ramp_falls = crossings(waves.time, waves.rst_ramp, level, rising=False)
+    x_falls = crossings(waves.time, waves.rst_x, level, rising=False)
     comp_rises = crossings(waves.time, waves.comp, level)
     t_done = float(done[0])
 
@@ -202,11 +211,21 @@ def check_frames(waves, lag):
     for index, (start, stop) in enumerate(zip(edges, edges[1:])):
         if stop + 2 * VALID_WIDTH > waves.time[-1]:
             break
-        check = FrameCheck(start=start, kind="stored count" if index == 0 else "conversion")
+        rail = float(np.interp(start + X_AFTER / 2, waves.time, waves.sel_hv)) > level
+        requested = float(np.interp(start - X_AFTER, waves.time, waves.hv)) > level
+        kind = "stored count" if index == 0 else "rail" if rail else "conversion"
+        check = FrameCheck(start=start, kind=kind)
         checks.append(check)
-        if abs(stop - start - FRAME) > TIMING:
+        lead = RAIL_LEAD if rail else 0.0
+        if index and rail != requested:
+            check.faults.append("rail " + ("sampled without hv" if rail else "not sampled with hv"))
+        if abs(stop - start - FRAME - lead) > TIMING:
             check.faults.append(f"lasted {(stop - start) / model.PERIOD:.3f} periods")
-        check.count_zero = release_of(ramp_falls, start, stop, lag, check)
+        releases = between(x_falls, start, stop)
+        if len(releases) != 1 or abs(releases[0] - start - X_AFTER - lead) > TIMING:
+            check.faults.append("X not released once at period "
+                                f"{model.X_RELEASE + (model.RAIL_LEAD if rail else 0)}")
+        check.count_zero = release_of(ramp_falls, start, stop, lag, lead, check)
         if math.isnan(check.count_zero):
             continue
         check.trip = trip_time(comp_rises, check.count_zero)
@@ -235,6 +254,8 @@ def check_frames(waves, lag):
         check.code = int(round(float(np.interp(middle, waves.time, waves.code))))
         over = float(np.interp(middle, waves.time, waves.over)) > level
         under = float(np.interp(middle, waves.time, waves.under)) > level
+        if (float(np.interp(middle, waves.time, waves.code_hv)) > level) != rail:
+            check.faults.append("code_hv differs from the frame's input")
         results = {(result.code, result.over, result.under)
                    for frame in choices for stored in stored_choices
                    for result in [model.judge(frame, 0, stored)]}
@@ -269,7 +290,7 @@ def main():
         return 2
     try:
         checks = check_frames(read_waves(Path(folder) / RECORD), output_lag(Path(folder) / "run.log"))
-        conversions = sum(check.kind == "conversion" for check in checks)
+        conversions = sum(check.kind != "stored count" for check in checks)
         if conversions < 8:
             raise MeasurementError(f"only {conversions} whole conversion frames after calibration")
     except MeasurementError as error:

@@ -20,6 +20,7 @@ FRAME  = 1200 * PERIOD
 EDGE   = 0.2e-9
 LAG    = 1.0e-9
 START  = 281e-6
+RAIL_LEAD = 220
 
 # Stored-count trip 474.0 ns after count 0: sample 95, half 99, stored 50.
 # 2178.6 ns: sample 436, half 440, code (440 - 99) // 2 = 170.
@@ -43,24 +44,33 @@ class Signal:
         return np.interp(times, time, value)
 
 
-def waves(trips, codes, lengths=None, drop_valid=(), code_slip=()):
+def waves(trips, codes, lengths=None, drop_valid=(), code_slip=(), rails=(), requests=None, flag_slip=()):
     """A record of the stored-count frame and one conversion frame a trip.
 
     trips are seconds from count 0 (None for no trip), codes the digital
-    codes that the valid pulses carry, lengths the frames' periods.
+    codes that the valid pulses carry, lengths the frames' periods. rails
+    lists the conversions that sample the rail, and requests those for which
+    hv is high before the frame (rails unless given).
     """
-    lengths = lengths or [1200] * (len(trips) + 1)
+    requests = rails if requests is None else requests
+    leads = [0] + [RAIL_LEAD if index in rails else 0 for index in range(len(trips))]
+    lengths = lengths or [1200 + lead for lead in leads]
     rst_x, rst_ramp, comp = Signal(), Signal(True), Signal()
     valid, done, over, under = Signal(), Signal(), Signal(), Signal()
+    sel_hv, code_hv, hv = Signal(), Signal(), Signal()
     code_points = [(0.0, 0.0)]
     start = START
     for index, trip in enumerate([STORED_TRIP, *trips]):
         edge = start + LAG
+        lead = leads[index] * PERIOD
         rst_x.set(edge, True)
         rst_ramp.set(edge, True)
+        sel_hv.set(edge, bool(lead))
+        hv.set(start + 20e-9, index in requests)
         comp.set(start + 100e-9, False)
-        rst_x.set(edge + 80 * PERIOD, False)
-        count_zero = start + 84 * PERIOD
+        rst_x.set(edge + 80 * PERIOD + lead, False)
+        sel_hv.set(edge + 81 * PERIOD + lead, False)
+        count_zero = start + 84 * PERIOD + lead
         rst_ramp.set(count_zero + LAG, False)
         if trip is not None:
             comp.set(count_zero + trip - EDGE / 2, True)
@@ -78,15 +88,17 @@ def waves(trips, codes, lengths=None, drop_valid=(), code_slip=()):
         code = codes[index - 1] + (1 if index - 1 in code_slip else 0)
         code_points += [(end, code_points[-1][1]), (end + EDGE, code)]
         over.set(end, code == 1023)
+        code_hv.set(end, (index - 1 in rails) != (index - 1 in flag_slip))
     rst_x.set(start + LAG, True)
+    signals = (rst_x, rst_ramp, comp, valid, done, over, under, sel_hv, code_hv, hv)
     times = np.union1d(np.linspace(0.0, start + 2e-6, 2000),
-                       [time for signal in (rst_x, rst_ramp, comp, valid, done, over, under)
-                        for time, _ in signal.points])
+                       [time for signal in signals for time, _ in signal.points])
     code_time, code_value = zip(*code_points)
     return Waves(time=times, comp=comp.sample(times), rst_x=rst_x.sample(times),
                  rst_ramp=rst_ramp.sample(times), valid=valid.sample(times), done=done.sample(times),
                  over=over.sample(times), under=under.sample(times),
-                 code=np.interp(times, code_time, code_value))
+                 code=np.interp(times, code_time, code_value), sel_hv=sel_hv.sample(times),
+                 code_hv=code_hv.sample(times), hv=hv.sample(times))
 
 
 TRIPS = [2178.6e-9, 5588.2e-9, 8999.1e-9, 8999.3e-9, 5588.4e-9, 2178.7e-9, None, 2178.6e-9]
@@ -157,7 +169,8 @@ def test_run_without_calibration_is_refused():
 
 def write_record(path, record, drop=None, garble=False):
     names = [name for name in adc_events.COLUMNS if name != drop]
-    attributes = ["time", "comp", "rst_x", "rst_ramp", "valid", "done", "over", "under", "code"]
+    attributes = ["time", "comp", "rst_x", "rst_ramp", "valid", "done", "over", "under", "code",
+                  "sel_hv", "code_hv", "hv"]
     columns = [getattr(record, attribute) for name, attribute in zip(adc_events.COLUMNS, attributes)
                if name != drop]
     lines = [" ".join(names)]
@@ -214,3 +227,37 @@ def test_post_without_record_fails(tmp_path):
                             text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert "frame_errors" not in result.stdout
+
+
+# Three rail frames after the VIN frames: 1.0, 2.0 and 3.0 V give 0.30,
+# 0.60 and 0.90 V at the tap and the VIN frames' codes.
+RAIL_TRIPS = TRIPS + [2178.6e-9, 5588.2e-9, 8999.1e-9]
+RAIL_CODES = CODES + [170, 511, 852]
+RAILS = (8, 9, 10)
+
+
+def test_rail_frames_take_1420_periods_and_flag_code_hv():
+    checks = check_frames(lag=LAG + EDGE / 2, waves=waves(RAIL_TRIPS, RAIL_CODES, rails=RAILS))
+    assert [check.kind for check in checks[-3:]] == ["rail"] * 3
+    assert faults(checks) == []
+    assert [check.expected for check in checks[-3:]] == [(170,), (511,), (852,)]
+
+
+def test_rail_frame_of_1200_periods_is_an_error():
+    lengths = [1200] * 9 + [1420, 1200, 1420]
+    bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(RAIL_TRIPS, RAIL_CODES, rails=RAILS,
+                                                             lengths=lengths)))
+    assert any("lasted 1200.000 periods" in fault for check in bad for fault in check.faults)
+
+
+def test_rail_sampled_without_hv_is_an_error():
+    bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(RAIL_TRIPS, RAIL_CODES, rails=RAILS,
+                                                             requests=(8, 10))))
+    assert [check.faults for check in bad] == [["rail sampled without hv"]]
+
+
+def test_wrong_code_hv_is_an_error():
+    bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(RAIL_TRIPS, RAIL_CODES, rails=RAILS,
+                                                             flag_slip=(2, 9))))
+    assert len(bad) == 2
+    assert all(check.faults == ["code_hv differs from the frame's input"] for check in bad)
