@@ -125,7 +125,7 @@ datasheet: $(PYDEPS)
 # Crossings
 # ------------------------------------------------------------------------------
 # The block benches once at each crossing of the ranges, outside CI
-CROSSING_BENCHES = ramp_dc boost_loop ramp_startup comp_delay sampler_settle ref_match
+CROSSING_BENCHES = ramp_dc boost_loop ramp_startup comp_delay sampler_settle ref_match rail_match
 
 crossings: $(MERGED) $(PYDEPS)
 	@for bench in $(CROSSING_BENCHES); do \

@@ -29,6 +29,7 @@ vsel_in sel_in   0  pwl(0 {vdd} 810n {vdd} 810.2n 0)
 vsel_lo sel_lo   0  pwl(0 0     820n 0     820.2n {vdd})
 vped    ped      0  pwl(0 0     820n 0     820.2n {vdd})
 vsel_hi sel_hi   0  0
+vsel_hv sel_hv   0  0
 vrst_rp rst_ramp 0  pwl(0 {vdd} 840n {vdd} 840.2n 0)
 
 * ------------------------------------------------------------------------------
@@ -54,7 +55,10 @@ xcramp4 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 * Blocks
 * ------------------------------------------------------------------------------
 xdiv    vref 0 v015 vb ref_divider
-xs      vdda 0 vin v015 vref vb ramp x sel_in sel_lo sel_hi rst_x ped sampler
+* No rail on this bench: VIN33 is taken as grounded on an unused input, so
+* V33T sits on VSSA
+xs      vdda 0 vin v015 vref 0 vb ramp x sel_in sel_lo sel_hi sel_hv rst_x ped
++       sampler
 xc      vdda 0 x vb ib out comparator
 * The top's 10 fF wire estimate on COMP and 5 fF for the controller's input,
 * the flow's buf_4 on the pin (2.4 fF in the kit's Liberty) and its wire

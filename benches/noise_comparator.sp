@@ -27,6 +27,7 @@ vrst_x  rst_x    0  0
 vsel_in sel_in   0  0
 vsel_lo sel_lo   0  {vdd}
 vsel_hi sel_hi   0  0
+vsel_hv sel_hv   0  0
 vped    ped      0  {vdd}
 rrst    0        rst_ramp  1k
 
@@ -50,7 +51,10 @@ vramp   ramp     0  dc 0.5 ac 1
 * Blocks and the top's wire loads
 * ------------------------------------------------------------------------------
 xdiv    vref 0 v015 vb ref_divider
-xs      vdda 0 vin v015 vref vb ramp x sel_in sel_lo sel_hi rst_x ped sampler
+* No rail on this bench: VIN33 is taken as grounded on an unused input, so
+* V33T sits on VSSA
+xs      vdda 0 vin v015 vref 0 vb ramp x sel_in sel_lo sel_hi sel_hv rst_x ped
++       sampler
 xc      vdda 0 x vb ib out comparator
 cout    out   0  5f
 cw_x    x     0  15f

@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
 * sampler.spice  input mux, X capacitor network and X reset
 * ------------------------------------------------------------------------------
-.subckt sampler VDDA VSSA VIN V015 VREF VB RAMP X SEL_IN SEL_LO SEL_HI RST_X PED
+.subckt sampler VDDA VSSA VIN V015 VREF V33T VB RAMP X SEL_IN SEL_LO SEL_HI SEL_HV
++ RST_X PED
 
 * ------------------------------------------------------------------------------
 * Control buffers
@@ -19,6 +20,11 @@ xlop_n  gate_lo       gate_lo_n     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=
 
 xhin_p  gate_hi_n     SEL_HI        VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhin_n  gate_hi_n     SEL_HI        VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+xhvn_p  gate_hv_n     SEL_HV        VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhvn_n  gate_hv_n     SEL_HV        VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhvp_p  gate_hv       gate_hv_n     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhvp_n  gate_hv       gate_hv_n     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * The last two stages drive the reset dummies, which must close after the
 * reset gate has opened
@@ -52,6 +58,12 @@ xlo_n   V015  gate_lo    bottom  VSSA  sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad
 
 * VREF is high enough for a PMOS alone (6 kOhm at 1.62 V and -40 C)
 xhi_p   VREF  gate_hi_n  bottom  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The rail tap spans the same 0.15 to 1.05 V as VIN, so its leg is the VIN
+* pair. With VDDA down and the rail up, the tap feeds the PMOS well through
+* the divider's 79 kOhm.
+xhv_n   V33T  gate_hv    bottom  VSSA  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhv_p   V33T  gate_hv_n  bottom  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * X capacitor network
