@@ -38,8 +38,8 @@ rrst    rst_src   rst 1k
 * Ramp source with the loop broken at the cascode gate
 * ------------------------------------------------------------------------------
 * GC is a gate, so the series source sees no loading on either side and
-* T = -v(gb)/v(gc)
-xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 rst ramp gb gc
+* T = -v(gb)/v(gc). FTRIM0..2 and KICK are held low.
+xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 rst ramp gb gc
 +       ibcmp ramp_source
 vinj    gc        gb  dc 0 ac 1
 

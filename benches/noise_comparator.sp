@@ -42,7 +42,7 @@ rtrim3  vdda     trim3  1k
 rtrim4  0        trim4  1k
 rtrim5  0        trim5  1k
 rtrim6  vdda     trim6  1k
-xramp   vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 rst_ramp ramp
+xramp   vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 rst_ramp ramp
 +       gate gate ib ramp_source
 vramp   ramp     0  dc 0.5 ac 1
 

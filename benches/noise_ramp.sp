@@ -39,8 +39,9 @@ rrst    0         rst    1k
 * ------------------------------------------------------------------------------
 * RAMP is forced, so C_ramp is left out. The cascode's output resistance is
 * far above the impedance of C_ramp at every frequency that counts, so the
-* short-circuit current is the current that charges C_ramp.
-xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 rst ramp gb gb
+* short-circuit current is the current that charges C_ramp. FTRIM0..2 and
+* KICK are held low.
+xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 rst ramp gb gb
 +       ibcmp ramp_source
 vramp   ramp      0  dc 0.5 ac 1
 xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

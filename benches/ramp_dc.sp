@@ -38,8 +38,9 @@ rrst    rst_src   rst 1k
 * Ramp source and its loads
 * ------------------------------------------------------------------------------
 * GB and GC are joined as in the top cell. RAMP is forced, so C_ramp, which
-* would only add its C dV/dt to the measured current, is left out.
-xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 rst ramp gb gb
+* would only add its C dV/dt to the measured current, is left out. FTRIM0..2
+* and KICK are held low.
+xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 rst ramp gb gb
 +       ibcmp ramp_source
 vramp   ramp      0  pwl(0 0 1 1)
 xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

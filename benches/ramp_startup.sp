@@ -48,7 +48,8 @@ rtrim6  vdda      trim6 1k
 * ------------------------------------------------------------------------------
 * Ramp source and its loads
 * ------------------------------------------------------------------------------
-xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 kick rst ramp gb gb
+* FTRIM0..2 are held low.
+xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 kick rst ramp gb gb
 +       ibcmp ramp_source
 * The hold source drives RAMP through 1 kOhm against C_ramp. Straight onto
 * the cascode drain, its current rings between time steps by 0.2%. It stays

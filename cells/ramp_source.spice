@@ -2,7 +2,7 @@
 * ramp_source.spice  trimmed ramp current with regulated cascode
 * ------------------------------------------------------------------------------
 .subckt ramp_source VDDA VSSA IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
-+ KICK RST RAMP GB GC IBCMP
++ FTRIM0 FTRIM1 FTRIM2 KICK RST RAMP GB GC IBCMP
 
 * ------------------------------------------------------------------------------
 * Control buffers
@@ -22,6 +22,12 @@ xt5_p   trim_n5 TRIM5   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.
 xt5_n   trim_n5 TRIM5   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xt6_p   trim_n6 TRIM6   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt6_n   trim_n6 TRIM6   VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xf0_p   ftrim_n0 FTRIM0 VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf0_n   ftrim_n0 FTRIM0 VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xf1_p   ftrim_n1 FTRIM1 VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1_n   ftrim_n1 FTRIM1 VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xf2_p   ftrim_n2 FTRIM2 VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf2_n   ftrim_n2 FTRIM2 VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Two inverters, so that a high RST closes the reset switch
 xr1_p   rst_n   RST     VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,7 +47,7 @@ xk2_n   kick_b  kick_n  VSSA  VSSA  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.
 * ------------------------------------------------------------------------------
 * Unit 6/6 um, 3.9 nA in weak inversion, so that it saturates well inside the
 * 0.2 V across it. Its 36 um2 holds the unit sigma near 1.9% at tt. A larger
-* unit would slow the bias node past the start-up limit, because its 603
+* unit would slow the bias node past the start-up limit, because its 617
 * units hang on the gate of a 1 uA diode.
 xdiode  IBIAS   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=254 mult=254 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbase   s       IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=190 mult=190 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -55,6 +61,26 @@ xleg4   leg4    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=16 
 xleg5   leg5    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=32 mult=32 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xleg6   leg6    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=64 mult=64 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* Fine trim legs, series stacks of 8, 4 and 2 units on one gate and one well,
+* meant to carry 1/8, 1/4 and 1/2 of a unit as a device N times as long
+* would. The kit's models give more, 0.18, 0.34 and 0.60 of a unit at tt
+* (trim_steps, extracted). Each unit is its own instance, so that each draws
+* its own mismatch.
+xfine0_0 fine0_1 IBIAS   VDDA    VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine0_1 fine0_2 IBIAS   fine0_1 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine0_2 fine0_3 IBIAS   fine0_2 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine0_3 fine0_4 IBIAS   fine0_3 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine0_4 fine0_5 IBIAS   fine0_4 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine0_5 fine0_6 IBIAS   fine0_5 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine0_6 fine0_7 IBIAS   fine0_6 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine0_7 fine0   IBIAS   fine0_7 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine1_0 fine1_1 IBIAS   VDDA    VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine1_1 fine1_2 IBIAS   fine1_1 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine1_2 fine1_3 IBIAS   fine1_2 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine1_3 fine1   IBIAS   fine1_3 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine2_0 fine2_1 IBIAS   VDDA    VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfine2_1 fine2   IBIAS   fine2_1 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * Long switches, so that an open one leaks little of its leg into S
 xsw0    s       trim_n0 leg0  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsw1    s       trim_n1 leg1  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,6 +89,11 @@ xsw3    s       trim_n3 leg3  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.
 xsw4    s       trim_n4 leg4  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsw5    s       trim_n5 leg5  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsw6    s       trim_n6 leg6  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Fine leg switches, drawn as the binary ones
+xfsw0   s       ftrim_n0 fine0 VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfsw1   s       ftrim_n1 fine1 VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfsw2   s       ftrim_n2 fine2 VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Regulated cascode

@@ -8,8 +8,9 @@
 # ramp_source.gds:
 #   ramp_source_array  the diode, the seven trim legs and the bias feed,
 #                      17 x 25 units of 6/6 um in common centroid inside a
-#                      ring of dummies, and the trim switches with their
-#                      inverters
+#                      ring of dummies, the three fine legs in the ring's
+#                      west column with dummies outside them, and the trim
+#                      switches with their inverters
 #   ramp_source_base   the 190 base units as one compact block
 #   ramp_source_core   the cascode in its own well tied to S, the boost
 #                      amplifier with its input quad and compensation, the
@@ -217,9 +218,11 @@ proc ramp_array::track_y {index} {
 }
 
 # Places the units of a grid with a dummy ring and connects each one locally.
-# The array named by netvar maps "c,r" to a drain net or to dummy. Sources,
-# diodes and dummies are strapped on metal1, gate and drain vias land on the
-# row tracks. Returns, per row and net, the x of every gate or drain via.
+# The array named by netvar maps "c,r" to a drain net, to dummy or to stack.
+# Sources, diodes and dummies are strapped on metal1, gate and drain vias land
+# on the row tracks. A stack unit gets its gate via alone, and the caller
+# wires its source and drain. Returns, per row and net, the x of every gate
+# or drain via.
 proc ramp_array::draw_units {cell cols rows x0 y0 netvar trackvar} {
     variable pitch_x
     variable pitch_y
@@ -235,6 +238,11 @@ proc ramp_array::draw_units {cell cols rows x0 y0 netvar trackvar} {
             set y [expr {$y0 + $r * $pitch_y}]
             place $cell unit_${r}_${c} $x $y
             set drain $net($c,$r)
+            if {$drain eq "stack"} {
+                via1 $x [expr {$y + $gate_y}] x
+                dict lappend hits "$r IBIAS" $x
+                continue
+            }
 
             # Sources down to the row's tap strip
             rect metal1 [expr {$x - 3.26}] [expr {$y - 3.62}] [expr {$x - 3.03}] [expr {$y - 3.18}]
@@ -297,15 +305,13 @@ proc ramp_array::gate_tracks {hits rows y0 x_ibias} {
     }
 }
 
-proc ramp_array::centroids {netvar cols rows} {
+proc ramp_array::centroids {netvar half_c half_r} {
     upvar $netvar net
-    set half_c [expr {($cols - 1) / 2.0}]
-    set half_r [expr {($rows - 1) / 2.0}]
     set names {}
     foreach key [array names net] {
         lassign [split $key ,] c r
         set name $net($key)
-        if {$name eq "dummy"} {
+        if {$name in {dummy stack}} {
             continue
         }
         if {$name ni $names} {
@@ -444,12 +450,13 @@ proc draw_ramp_array {} {
     set px $ramp_array::pitch_x
     set py $ramp_array::pitch_y
 
-    # Grid of 17 x 25 units inside one ring of dummies
-    set cols 19
+    # Grid of 17 x 25 units inside one ring of dummies. The ring's west column
+    # holds the fine legs, and one more column of dummies lies outside it.
+    set cols 20
     set rows 27
-    set x0 3.6
+    set x0 -3.4
     set y0 5.7
-    set cc [expr {($cols - 1) / 2}]
+    set cc [expr {($cols + 1) / 2}]
     set rc [expr {($rows - 1) / 2}]
     set yc [expr {$y0 + $rc * $py}]
 
@@ -471,17 +478,30 @@ proc draw_ramp_array {} {
         lappend order leg$k [expr {1 << ($k - 1)}]
     }
     lappend order nbias 16 IBIAS 127
-    set pairs [ramp_array::mirror_pairs [expr {$cols - 2}] [expr {$rows - 2}]]
+    set pairs [ramp_array::mirror_pairs [expr {$cols - 3}] [expr {$rows - 2}]]
     set next 0
     foreach {name count} $order {
         for {set n 0} {$n < $count} {incr n} {
             lassign [lindex $pairs $next] c1 r1 c2 r2
-            set net([expr {$c1 + 1}],[expr {$r1 + 1}]) $name
-            set net([expr {$c2 + 1}],[expr {$r2 + 1}]) $name
+            set net([expr {$c1 + 2}],[expr {$r1 + 1}]) $name
+            set net([expr {$c2 + 2}],[expr {$r2 + 1}]) $name
             incr next
         }
     }
-    ramp_array::centroids net $cols $rows
+    ramp_array::centroids net $cc $rc
+
+    # Fine legs, each a list of rows from the VDDA end. Every stack ends on
+    # the west side of its last unit, next to the link of its switch.
+    set fine_rows {
+        0 {19 18 17 16 15 14 13 12}
+        1 {8 9 10 11}
+        2 {6 7}
+    }
+    foreach {leg rows_of_leg} $fine_rows {
+        foreach r $rows_of_leg {
+            set net(1,$r) stack
+        }
+    }
 
     # Track of each drain net within a row. The first track stays empty to
     # keep the legs off the gate track, and legs of neighbouring rings are
@@ -507,7 +527,7 @@ proc draw_ramp_array {} {
 
     # Taps and well
     ramp_array::tap_rows $rows $x0 $y0 [expr {$x_array - 0.11}] $x_vdda1 $x_vdda2
-    ramp_array::rect nwell 0 [expr {$y0 - 4.3}] [expr {$xs + 2.8}] [expr {$y0 + ($rows - 1) * $py + 3.5}]
+    ramp_array::rect nwell [expr {$x0 - 3.6}] [expr {$y0 - 4.3}] [expr {$xs + 2.8}] [expr {$y0 + ($rows - 1) * $py + 3.5}]
 
     # Gate tracks to the IBIAS bus
     ramp_array::gate_tracks $hits $rows $y0 $x_ibias
@@ -525,18 +545,61 @@ proc draw_ramp_array {} {
         ramp_array::rect metal3 [expr {$xs - 0.9}] [expr {$y_link - 0.2}] [expr {$xs - 0.2}] [expr {$y_link + 0.2}]
         ramp_array::label_net leg$k metal4 [expr {$xs - 1.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.8}] [expr {$y_link + 0.2}]
     }
+
+    # Fine legs. Neighbouring units of a stack join on metal3 hops, on the
+    # east and west columns in turn. The last unit's west column reaches a
+    # metal3 riser over the outer dummies and the link of its switch.
+    set x_fine [expr {$x0 + $px}]
+    set y_hop  [ramp_array::track_y 5]
+    foreach {leg rows_of_leg} $fine_rows {
+        set y_link [expr {$yc + (3 - 7 - $leg) * 2.0 - 0.58}]
+
+        # First source down to the tap strip
+        set y [expr {$y0 + [lindex $rows_of_leg 0] * $py}]
+        ramp_array::rect metal1 [expr {$x_fine - 3.26}] [expr {$y - 3.62}] [expr {$x_fine - 3.03}] [expr {$y - 3.18}]
+
+        # Hops between neighbouring units
+        for {set i 0} {$i < [llength $rows_of_leg] - 1} {incr i} {
+            set side [expr {$i % 2 == 0 ? 1 : -1}]
+            set x [expr {$x_fine + $side * $ramp_array::drn_x}]
+            set y1 [expr {$y0 + [lindex $rows_of_leg $i] * $py + $y_hop}]
+            set y2 [expr {$y0 + [lindex $rows_of_leg [expr {$i + 1}]] * $py + $y_hop}]
+            ramp_array::stack $x $y1
+            ramp_array::stack $x $y2
+            ramp_array::rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+        }
+
+        # Riser and link to the switch
+        set x [expr {$x_fine - $ramp_array::drn_x}]
+        set x_riser [expr {$x - 1.4 - $leg}]
+        set y [expr {$y0 + [lindex $rows_of_leg end] * $py + $y_hop}]
+        ramp_array::via1 $x $y
+        ramp_array::rect metal2 [expr {$x_riser - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+        ramp_array::hop $x_riser $y $y_link link
+        ramp_array::rect metal4 [expr {$x_riser - 0.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.195}] [expr {$y_link + 0.2}]
+        ramp_array::via3 [expr {$xs - 0.395}] $y_link
+        ramp_array::rect metal3 [expr {$xs - 0.9}] [expr {$y_link - 0.2}] [expr {$xs - 0.2}] [expr {$y_link + 0.2}]
+        ramp_array::label_net fine$leg metal4 [expr {$xs - 1.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.8}] [expr {$y_link + 0.2}]
+    }
+
     set y_nbias [expr {$yc + 7.42}]
     set roots [ramp_array::collect_tree $hits nbias $track(nbias) $rows $rc $y0 2.4 $y_nbias]
     ramp_array::rect metal4 [expr {[tcl::mathfunc::min {*}$roots] - 0.2}] [expr {$y_nbias - 0.2}] \
         [expr {$x_nbias + 0.2}] [expr {$y_nbias + 0.2}]
     ramp_array::via3 $x_nbias $y_nbias
 
-    # Trim switches and inverters, one slice per bit
-    for {set k 0} {$k < 7} {incr k} {
+    # Trim switches and inverters, one slice per bit, the fine bits below
+    for {set k 0} {$k < 10} {incr k} {
         set y [expr {$yc + (3 - $k) * 2.0 - 0.40}]
-        ramp_array::place $switch xsw$k $xs $y
-        ramp_array::place $inv_p xt${k}_p [expr {$xs + 1.3}] [expr {$y + 0.15}]
-        ramp_array::place $inv_n xt${k}_n [expr {$xs + 4.3}] [expr {$y + 0.42}]
+        if {$k < 7} {
+            lassign [list xsw$k xt$k trim_n$k TRIM$k] switch_name inverter gate_net pin
+        } else {
+            set j [expr {$k - 7}]
+            lassign [list xfsw$j xf$j ftrim_n$j FTRIM$j] switch_name inverter gate_net pin
+        }
+        ramp_array::place $switch $switch_name $xs $y
+        ramp_array::place $inv_p ${inverter}_p [expr {$xs + 1.3}] [expr {$y + 0.15}]
+        ramp_array::place $inv_n ${inverter}_n [expr {$xs + 4.3}] [expr {$y + 0.42}]
 
         # Leg in, S out
         ramp_array::rect metal1 [expr {$xs - 0.525}] [expr {$y - 0.34}] [expr {$xs - 0.265}] [expr {$y - 0.02}]
@@ -550,7 +613,7 @@ proc draw_ramp_array {} {
         ramp_array::rect metal2 [expr {$xs + 0.92}] [expr {$y - 0.45}] [expr {$xs + 4.65}] [expr {$y - 0.15}]
         ramp_array::rect metal2 [expr {$xs + 4.39}] [expr {$y - 0.45}] [expr {$xs + 4.65}] [expr {$y + 0.425}]
         ramp_array::via1 [expr {$xs + 4.52}] [expr {$y + 0.265}]
-        ramp_array::label_net trim_n$k metal2 [expr {$xs + 2.8}] [expr {$y - 0.45}] [expr {$xs + 3.2}] [expr {$y - 0.15}]
+        ramp_array::label_net $gate_net metal2 [expr {$xs + 2.8}] [expr {$y - 0.45}] [expr {$xs + 3.2}] [expr {$y - 0.15}]
 
         # TRIM input to both gates and out to the east edge
         ramp_array::rect metal1 [expr {$xs + 1.14}] [expr {$y + 0.66}] [expr {$xs + 1.46}] [expr {$y + 0.92}]
@@ -558,20 +621,20 @@ proc draw_ramp_array {} {
         ramp_array::via1 [expr {$xs + 1.3}] [expr {$y + 0.79}] x
         ramp_array::via1 [expr {$xs + 4.3}] [expr {$y + 0.79}] x
         ramp_array::rect metal2 [expr {$xs + 1.14}] [expr {$y + 0.64}] $x_east [expr {$y + 0.94}]
-        ramp_array::label_pin TRIM$k metal2 [expr {$x_east - 0.6}] [expr {$y + 0.64}] $x_east [expr {$y + 0.94}]
+        ramp_array::label_pin $pin metal2 [expr {$x_east - 0.6}] [expr {$y + 0.64}] $x_east [expr {$y + 0.94}]
 
         # Supplies from the tap columns
         ramp_array::rect metal1 [expr {$xs + 1.405}] [expr {$y - 0.53}] [expr {$xs + 2.22}] [expr {$y - 0.20}]
         ramp_array::rect metal1 [expr {$xs + 3.37}] [expr {$y + 0.015}] [expr {$xs + 4.195}] [expr {$y + 0.515}]
     }
-    set y_low  [expr {$yc - 6.98}]
+    set y_low  [expr {$yc - 12.98}]
     set y_high [expr {$yc + 6.80}]
     ramp_array::tap_column n [expr {$xs + 2.22}] $y_low $y_high
     ramp_array::tap_column p [expr {$xs + 3.37}] $y_low $y_high
     ramp_array::rect metal1 [expr {$xs + 2.09}] [expr {$y_high - 0.5}] [expr {$xs + 2.35}] [expr {$yc + 9.7}]
-    ramp_array::rect metal1 [expr {$xs + 3.24}] [expr {$yc - 9.7}] [expr {$xs + 3.50}] [expr {$y_low + 0.5}]
+    ramp_array::rect metal1 [expr {$xs + 3.24}] [expr {$yc - 15.7}] [expr {$xs + 3.50}] [expr {$y_low + 0.5}]
     ramp_array::stack [expr {$xs + 2.22}] [expr {$yc + 9.5}]
-    ramp_array::stack [expr {$xs + 3.37}] [expr {$yc - 9.5}]
+    ramp_array::stack [expr {$xs + 3.37}] [expr {$yc - 15.5}]
 
     # Buses and pins
     ramp_array::rect metal3 [expr {$x_array + 0.6}] [expr {$y0 + $py + 2.4}] [expr {$x_array + 2.1}] $y_top
@@ -589,10 +652,10 @@ proc draw_ramp_array {} {
     ramp_array::rect metal3 [expr {$x_array + 4.3}] [expr {$yc + 8.5}] $x_east [expr {$yc + 10.5}]
     ramp_array::label_pin VDDA metal3 [expr {$x_east - 2.0}] [expr {$yc + 8.5}] $x_east [expr {$yc + 10.5}]
 
-    ramp_array::rect metal3 [expr {$xs + 2.9}] [expr {$yc - 10.5}] $x_east [expr {$yc - 8.5}]
-    ramp_array::label_pin VSSA metal3 [expr {$x_east - 2.0}] [expr {$yc - 10.5}] $x_east [expr {$yc - 8.5}]
+    ramp_array::rect metal3 [expr {$xs + 2.9}] [expr {$yc - 16.5}] $x_east [expr {$yc - 14.5}]
+    ramp_array::label_pin VSSA metal3 [expr {$x_east - 2.0}] [expr {$yc - 16.5}] $x_east [expr {$yc - 14.5}]
 
-    ramp_array::rect metal3 [expr {$xs + 0.225}] [expr {$yc - 6.88}] [expr {$xs + 1.325}] [expr {$yc + 5.72}]
+    ramp_array::rect metal3 [expr {$xs + 0.225}] [expr {$yc - 12.88}] [expr {$xs + 1.325}] [expr {$yc + 5.72}]
     ramp_array::rect metal3 [expr {$xs + 0.225}] $yc $x_east [expr {$yc + 1.2}]
     ramp_array::label_pin S metal3 [expr {$x_east - 1.2}] $yc $x_east [expr {$yc + 1.2}]
 
@@ -1393,6 +1456,7 @@ namespace eval ramp_top {
 
     # Track centres and widths in the channel
     variable tracks {
+        FTRIM2 {147.4 0.4}  FTRIM1 {148.3 0.4}  FTRIM0 {149.1 0.4}
         TRIM6 {150.0 0.6}   TRIM5 {151.5 0.6}   TRIM4 {153.0 0.6}   TRIM3 {154.5 0.6}
         TRIM2 {156.0 0.6}   TRIM1 {157.5 0.6}   TRIM0 {159.0 0.6}
         IBIAS {161.0 0.8}   nbias {163.0 0.8}   KICK  {163.95 0.4}
@@ -1479,10 +1543,12 @@ proc draw_ramp_source {} {
     # --------------------------------------------------------------------------
     # Trim inputs and bias
     # --------------------------------------------------------------------------
-    for {set k 0} {$k < 7} {incr k} {
+    set k 0
+    foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 FTRIM0 FTRIM1 FTRIM2} {
         set y [expr {108.14 - 2 * $k + 0.15}]
-        ramp_top::m2_to_track TRIM$k $xa $y
-        ramp_top::track TRIM$k 0 [expr {$y + 0.2}]
+        ramp_top::m2_to_track $net $xa $y
+        ramp_top::track $net 0 [expr {$y + 0.2}]
+        incr k
     }
 
     ramp_top::m2_to_track IBIAS $xa 202.3
@@ -1499,7 +1565,7 @@ proc draw_ramp_source {} {
     # --------------------------------------------------------------------------
     # Supplies
     # --------------------------------------------------------------------------
-    ramp_top::m3_to_track VSSA $xa 91.4 93.4
+    ramp_top::m3_to_track VSSA $xa 85.4 87.4
     ramp_top::m1_to_track VSSA $xc 13.49 15.49
     ramp_top::track VSSA 0 [expr {$ramp_top::kick_y + 5.5}]
 
@@ -1552,6 +1618,10 @@ proc draw_ramp_source {} {
     for {set k 0} {$k < 7} {incr k} {
         set x [ramp_top::track_x TRIM$k]
         lappend ports TRIM$k metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        set x [ramp_top::track_x FTRIM$k]
+        lappend ports FTRIM$k metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     }
     set x [ramp_top::track_x KICK]
     lappend ports KICK metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0

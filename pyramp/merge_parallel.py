@@ -2,7 +2,7 @@
 # merge_parallel.py  parallel units of an extracted netlist written as one device
 # ------------------------------------------------------------------------------
 # Magic's extraction writes each unit transistor of the ramp source as its own
-# device: 879 of them, most of them units of the mirror array in parallel.
+# device: 949 of them, most of them units of the mirror array in parallel.
 # ngspice then spends minutes on a converter run that takes seconds on the
 # schematic. This script writes a netlist in which the MOSFETs that share all
 # four nets, model, w and l are one device with m = mult = N, as the schematic
@@ -14,6 +14,8 @@
 #     N times each is the group's total junction area and perimeter;
 #   - mult = N scales the kit's mismatch draw by 1/sqrt(N), the spread of the
 #     sum of N independent draws;
+#   - units in series, as in the fine trim stacks, stay one device each,
+#     because no two of them share both drain and source;
 #   - every other line (capacitors, resistors, MIM capacitors, the wiring
 #     capacitances) is copied unchanged.
 #

@@ -59,6 +59,27 @@ def test_other_cards_copied():
     assert cards[-1] == ".ends"
 
 
+def test_series_stack_kept():
+    unit = "sky130_fd_pr__pfet_01v8 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=6"
+    stack = [f"X0 FINE_1 IBIAS VDDA VDDA {unit}",
+             f"X1 FINE_2 IBIAS FINE_1 VDDA {unit}",
+             f"X2 FINE_2 IBIAS FINE_3 VDDA {unit}",
+             f"X3 FINE IBIAS FINE_3 VDDA {unit}"]
+    cards, before, after = merge(stack)
+    assert (before, after) == (4, 4)
+    assert not any("m=" in card for card in cards)
+
+
+def test_parallel_pair_in_stack_merged():
+    unit = "sky130_fd_pr__pfet_01v8 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=6"
+    stack = [f"X0 FINE_1 IBIAS VDDA VDDA {unit}",
+             f"X1 FINE IBIAS FINE_1 VDDA {unit}",
+             f"X2 FINE_1 IBIAS FINE VDDA {unit}"]
+    cards, before, after = merge(stack)
+    assert (before, after) == (3, 2)
+    assert params_of(cards[1])["m"] == "2"
+
+
 def test_already_multiplied_refused():
     with pytest.raises(NetlistError):
         merge(["X0 A G B B sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1 m=2"])
