@@ -46,10 +46,13 @@ xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * ------------------------------------------------------------------------------
 * The unit is the mean coarse step over the 20 codes, taken at fine code 0.
 * Each coarse step is printed in units, and the worst departure from one unit
-* follows. The fine codes run from 0 to 7 at every code up to 81. The eighth
-* fine step runs from fine code 7 to one unit above fine code 0, so that the
-* spread of the coarse steps stays out of it. A fine leg's current is the
-* change as it is switched on alone, the mean over codes 62 to 81.
+* follows. The fine codes run from 0 to 7 at every code up to 81, and the
+* step out of fine code 7 lands on the next coarse code at fine code 0, so
+* that a gap left by a large coarse step shows in the largest fine step. The
+* smallest fine step takes only the seven steps within a coarse code, where
+* a step backwards would stall a search over the fine code. A fine leg's
+* current is the change as it is switched on alone, the mean over codes 62
+* to 81.
 .control
 save i(vramp) v(vdda)
 op
@@ -117,11 +120,24 @@ echo "step_error_units = $&worst"
 let leg0 = 0
 let leg1 = 0
 let leg2 = 0
-let fine_worst = 0
+let largest = -1e3
+let smallest = 1e3
 let steps = 0
 let position = 0
 foreach current $fine_currents
   let fine = position - 8 * floor(position / 8)
+  if position gt 0
+    let step = ($current - $previous) / unit
+    if step gt largest
+      let largest = step
+    end
+    if fine gt 0
+      if step lt smallest
+        let smallest = step
+      end
+    end
+    let steps = steps + 1
+  end
   if fine = 0
     set base = "$current"
   end
@@ -134,20 +150,6 @@ foreach current $fine_currents
   if fine = 4
     let leg2 = leg2 + ($current - $base) / unit
   end
-  if fine gt 0
-    let step = ($current - $previous) / unit
-    if abs(step - 0.125) gt fine_worst
-      let fine_worst = abs(step - 0.125)
-    end
-    let steps = steps + 1
-  end
-  if fine = 7
-    let step = 1 - ($current - $base) / unit
-    if abs(step - 0.125) gt fine_worst
-      let fine_worst = abs(step - 0.125)
-    end
-    let steps = steps + 1
-  end
   set previous = "$current"
   let position = position + 1
 end
@@ -158,7 +160,10 @@ if steps = 160
   echo "fine_leg0_units = $&leg0"
   echo "fine_leg1_units = $&leg1"
   echo "fine_leg2_units = $&leg2"
-  echo "fine_step_error_units = $&fine_worst"
+  echo "fine_step_largest_units = $&largest"
+  echo "fine_step_smallest_units = $&smallest"
+else
+  echo "error: $&steps fine steps taken, 160 expected"
 end
 .endc
 .end

@@ -61,25 +61,20 @@ xleg4   leg4    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=16 
 xleg5   leg5    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=32 mult=32 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xleg6   leg6    IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    m=64 mult=64 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Fine trim legs, series stacks of 8, 4 and 2 units on one gate and one well,
-* meant to carry 1/8, 1/4 and 1/2 of a unit as a device N times as long
-* would. The kit's models give more, 0.18, 0.34 and 0.60 of a unit at tt
-* (trim_steps, extracted). Each unit is its own instance, so that each draws
-* its own mismatch.
-xfine0_0 fine0_1 IBIAS   VDDA    VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine0_1 fine0_2 IBIAS   fine0_1 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine0_2 fine0_3 IBIAS   fine0_2 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine0_3 fine0_4 IBIAS   fine0_3 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine0_4 fine0_5 IBIAS   fine0_4 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine0_5 fine0_6 IBIAS   fine0_5 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine0_6 fine0_7 IBIAS   fine0_6 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine0_7 fine0   IBIAS   fine0_7 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine1_0 fine1_1 IBIAS   VDDA    VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine1_1 fine1_2 IBIAS   fine1_1 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine1_2 fine1_3 IBIAS   fine1_2 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine1_3 fine1   IBIAS   fine1_3 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine2_0 fine2_1 IBIAS   VDDA    VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfine2_1 fine2   IBIAS   fine2_1 VDDA  sky130_fd_pr__pfet_01v8  w=6    l=6    ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Fine trim legs of about 0.2, 0.4 and 0.8 unit, single devices because the
+* inner nodes of a series stack float while the kick drags IBIAS down and
+* creep back over tens of microseconds, coupling into IBIAS. The 1.4 units
+* they span overlap the next coarse code, so that a coarse step of up to
+* 1.6 units (the carry from 63 to 64 under mismatch) leaves no gap wider
+* than a fine step.
+* 2/20 um for the smallest leg, because the model has no bin beyond l=20 and
+* narrower devices stop scaling with W. It gives 0.19 to 0.20 unit at every
+* corner, where 1/20 runs from 0.17 to 0.23.
+xfine0  fine0   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=2    l=20   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Twice leg 0, full width so that the ratio holds over the corners
+xfine1  fine1   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=15   ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Four times leg 0
+xfine2  fine2   IBIAS   VDDA  VDDA  sky130_fd_pr__pfet_01v8  w=6    l=7.5  ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Long switches, so that an open one leaks little of its leg into S
 xsw0    s       trim_n0 leg0  VDDA  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -8,9 +8,8 @@
 # ramp_source.gds:
 #   ramp_source_array  the diode, the seven trim legs and the bias feed,
 #                      17 x 25 units of 6/6 um in common centroid inside a
-#                      ring of dummies, the three fine legs in the ring's
-#                      west column with dummies outside them, and the trim
-#                      switches with their inverters
+#                      ring of dummies, the three fine legs west of the
+#                      ring, and the trim switches with their inverters
 #   ramp_source_base   the 190 base units as one compact block
 #   ramp_source_core   the cascode in its own well tied to S, the boost
 #                      amplifier with its input quad and compensation, the
@@ -175,9 +174,9 @@ proc ramp_array::new_cell {name} {
     load $name
 }
 
-proc ramp_array::place {cell name x y} {
+proc ramp_array::place {cell name x y args} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}$args child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
 }
@@ -218,11 +217,9 @@ proc ramp_array::track_y {index} {
 }
 
 # Places the units of a grid with a dummy ring and connects each one locally.
-# The array named by netvar maps "c,r" to a drain net, to dummy or to stack.
-# Sources, diodes and dummies are strapped on metal1, gate and drain vias land
-# on the row tracks. A stack unit gets its gate via alone, and the caller
-# wires its source and drain. Returns, per row and net, the x of every gate
-# or drain via.
+# The array named by netvar maps "c,r" to a drain net or to dummy. Sources,
+# diodes and dummies are strapped on metal1, gate and drain vias land on the
+# row tracks. Returns, per row and net, the x of every gate or drain via.
 proc ramp_array::draw_units {cell cols rows x0 y0 netvar trackvar} {
     variable pitch_x
     variable pitch_y
@@ -238,11 +235,6 @@ proc ramp_array::draw_units {cell cols rows x0 y0 netvar trackvar} {
             set y [expr {$y0 + $r * $pitch_y}]
             place $cell unit_${r}_${c} $x $y
             set drain $net($c,$r)
-            if {$drain eq "stack"} {
-                via1 $x [expr {$y + $gate_y}] x
-                dict lappend hits "$r IBIAS" $x
-                continue
-            }
 
             # Sources down to the row's tap strip
             rect metal1 [expr {$x - 3.26}] [expr {$y - 3.62}] [expr {$x - 3.03}] [expr {$y - 3.18}]
@@ -305,13 +297,15 @@ proc ramp_array::gate_tracks {hits rows y0 x_ibias} {
     }
 }
 
-proc ramp_array::centroids {netvar half_c half_r} {
+proc ramp_array::centroids {netvar cols rows} {
     upvar $netvar net
+    set half_c [expr {($cols - 1) / 2.0}]
+    set half_r [expr {($rows - 1) / 2.0}]
     set names {}
     foreach key [array names net] {
         lassign [split $key ,] c r
         set name $net($key)
-        if {$name in {dummy stack}} {
+        if {$name eq "dummy"} {
             continue
         }
         if {$name ni $names} {
@@ -450,13 +444,12 @@ proc draw_ramp_array {} {
     set px $ramp_array::pitch_x
     set py $ramp_array::pitch_y
 
-    # Grid of 17 x 25 units inside one ring of dummies. The ring's west column
-    # holds the fine legs, and one more column of dummies lies outside it.
-    set cols 20
+    # Grid of 17 x 25 units inside one ring of dummies
+    set cols 19
     set rows 27
-    set x0 -3.4
+    set x0 3.6
     set y0 5.7
-    set cc [expr {($cols + 1) / 2}]
+    set cc [expr {($cols - 1) / 2}]
     set rc [expr {($rows - 1) / 2}]
     set yc [expr {$y0 + $rc * $py}]
 
@@ -478,30 +471,17 @@ proc draw_ramp_array {} {
         lappend order leg$k [expr {1 << ($k - 1)}]
     }
     lappend order nbias 16 IBIAS 127
-    set pairs [ramp_array::mirror_pairs [expr {$cols - 3}] [expr {$rows - 2}]]
+    set pairs [ramp_array::mirror_pairs [expr {$cols - 2}] [expr {$rows - 2}]]
     set next 0
     foreach {name count} $order {
         for {set n 0} {$n < $count} {incr n} {
             lassign [lindex $pairs $next] c1 r1 c2 r2
-            set net([expr {$c1 + 2}],[expr {$r1 + 1}]) $name
-            set net([expr {$c2 + 2}],[expr {$r2 + 1}]) $name
+            set net([expr {$c1 + 1}],[expr {$r1 + 1}]) $name
+            set net([expr {$c2 + 1}],[expr {$r2 + 1}]) $name
             incr next
         }
     }
-    ramp_array::centroids net $cc $rc
-
-    # Fine legs, each a list of rows from the VDDA end. Every stack ends on
-    # the west side of its last unit, next to the link of its switch.
-    set fine_rows {
-        0 {19 18 17 16 15 14 13 12}
-        1 {8 9 10 11}
-        2 {6 7}
-    }
-    foreach {leg rows_of_leg} $fine_rows {
-        foreach r $rows_of_leg {
-            set net(1,$r) stack
-        }
-    }
+    ramp_array::centroids net $cols $rows
 
     # Track of each drain net within a row. The first track stays empty to
     # keep the legs off the gate track, and legs of neighbouring rings are
@@ -525,6 +505,55 @@ proc draw_ramp_array {} {
     # Units
     set hits [ramp_array::draw_units $unit $cols $rows $x0 $y0 net track]
 
+    # Fine legs west of the ring, each one device turned by 90 degrees, so
+    # that its channel runs along y and its gate contact faces the ring. Each
+    # row gives the leg, w and l, the tap strip that takes its source and
+    # the side of the device it lies on, the row whose gate track reaches
+    # the gate, and the x of the drain's riser.
+    set fine_legs {
+        0  2  20   8  below   9  -1.6
+        2  6  7.5  11 below   11 -4.4
+        1  6  15   15 above   13 -3.0
+    }
+    # Turned, the generator's device has its diffusion 0.18 um west of its
+    # origin and the centre of its gate contact w/2 + 0.14 um east of it.
+    # The three gate contacts share one x, 1.16 um west of the tap strips.
+    set x_gate [expr {$x0 - 4.46}]
+    set y_ends {}
+    foreach {leg w l tap_row tap_side gate_row x_riser} $fine_legs {
+        set cell [ramp_array::device pfet $w $l]
+        set y_tap [expr {$y0 + $tap_row * $py + $ramp_array::tap_y}]
+        set sign  [expr {$tap_side eq "below" ? 1 : -1}]
+        set x [expr {$x_gate - 0.14 - $w / 2.0}]
+        set y [expr {$y_tap + $sign * (0.5 + $l / 2.0)}]
+        ramp_array::place $cell xfine$leg $x $y 90
+        set x_left  [expr {$x - $w / 2.0 - 0.18}]
+        set x_right [expr {$x + $w / 2.0 - 0.18}]
+        lappend y_ends [expr {$y - $l / 2.0}] [expr {$y + $l / 2.0}]
+
+        # Gate onto the row's IBIAS track
+        ramp_array::via1 $x_gate [expr {$y0 + $gate_row * $py + $ramp_array::gate_y}]
+        dict lappend hits "$gate_row IBIAS" $x_gate
+
+        # Source out past the gate contact's end, then along the tap strip
+        set y_source [expr {$y - $sign * ($l / 2.0 + 0.145)}]
+        set y_strap [expr {$y_tap - $sign * 0.13}]
+        ramp_array::rect metal1 $x_left [expr {min($y_source, $y_strap)}] $x_right [expr {max($y_source, $y_strap)}]
+        ramp_array::rect metal1 $x_left [expr {$y_tap - 0.13}] [expr {$x0 - 3.1}] [expr {$y_tap + 0.13}]
+
+        # Drain up the riser to the link of its switch
+        set y_drain [expr {$y + $sign * ($l / 2.0 + 0.145)}]
+        set y_link  [expr {$yc + (3 - 7 - $leg) * 2.0 - 0.58}]
+        ramp_array::via1 $x_riser $y_drain x
+        ramp_array::hop $x_riser $y_drain $y_link link
+        ramp_array::rect metal4 [expr {$x_riser - 0.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.195}] [expr {$y_link + 0.2}]
+        ramp_array::via3 [expr {$xs - 0.395}] $y_link
+        ramp_array::rect metal3 [expr {$xs - 0.9}] [expr {$y_link - 0.2}] [expr {$xs - 0.2}] [expr {$y_link + 0.2}]
+        ramp_array::label_net fine$leg metal4 [expr {$xs - 1.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.8}] [expr {$y_link + 0.2}]
+    }
+    ramp_array::rect nwell [expr {$x0 - 11.6}] [expr {[tcl::mathfunc::min {*}$y_ends] - 1.0}] \
+        [expr {$x0 - 3.5}] [expr {[tcl::mathfunc::max {*}$y_ends] + 1.0}]
+
     # Taps and well
     ramp_array::tap_rows $rows $x0 $y0 [expr {$x_array - 0.11}] $x_vdda1 $x_vdda2
     ramp_array::rect nwell [expr {$x0 - 3.6}] [expr {$y0 - 4.3}] [expr {$xs + 2.8}] [expr {$y0 + ($rows - 1) * $py + 3.5}]
@@ -544,42 +573,6 @@ proc draw_ramp_array {} {
         ramp_array::via3 [expr {$xs - 0.395}] $y_link
         ramp_array::rect metal3 [expr {$xs - 0.9}] [expr {$y_link - 0.2}] [expr {$xs - 0.2}] [expr {$y_link + 0.2}]
         ramp_array::label_net leg$k metal4 [expr {$xs - 1.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.8}] [expr {$y_link + 0.2}]
-    }
-
-    # Fine legs. Neighbouring units of a stack join on metal3 hops, on the
-    # east and west columns in turn. The last unit's west column reaches a
-    # metal3 riser over the outer dummies and the link of its switch.
-    set x_fine [expr {$x0 + $px}]
-    set y_hop  [ramp_array::track_y 5]
-    foreach {leg rows_of_leg} $fine_rows {
-        set y_link [expr {$yc + (3 - 7 - $leg) * 2.0 - 0.58}]
-
-        # First source down to the tap strip
-        set y [expr {$y0 + [lindex $rows_of_leg 0] * $py}]
-        ramp_array::rect metal1 [expr {$x_fine - 3.26}] [expr {$y - 3.62}] [expr {$x_fine - 3.03}] [expr {$y - 3.18}]
-
-        # Hops between neighbouring units
-        for {set i 0} {$i < [llength $rows_of_leg] - 1} {incr i} {
-            set side [expr {$i % 2 == 0 ? 1 : -1}]
-            set x [expr {$x_fine + $side * $ramp_array::drn_x}]
-            set y1 [expr {$y0 + [lindex $rows_of_leg $i] * $py + $y_hop}]
-            set y2 [expr {$y0 + [lindex $rows_of_leg [expr {$i + 1}]] * $py + $y_hop}]
-            ramp_array::stack $x $y1
-            ramp_array::stack $x $y2
-            ramp_array::rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-        }
-
-        # Riser and link to the switch
-        set x [expr {$x_fine - $ramp_array::drn_x}]
-        set x_riser [expr {$x - 1.4 - $leg}]
-        set y [expr {$y0 + [lindex $rows_of_leg end] * $py + $y_hop}]
-        ramp_array::via1 $x $y
-        ramp_array::rect metal2 [expr {$x_riser - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-        ramp_array::hop $x_riser $y $y_link link
-        ramp_array::rect metal4 [expr {$x_riser - 0.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.195}] [expr {$y_link + 0.2}]
-        ramp_array::via3 [expr {$xs - 0.395}] $y_link
-        ramp_array::rect metal3 [expr {$xs - 0.9}] [expr {$y_link - 0.2}] [expr {$xs - 0.2}] [expr {$y_link + 0.2}]
-        ramp_array::label_net fine$leg metal4 [expr {$xs - 1.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.8}] [expr {$y_link + 0.2}]
     }
 
     set y_nbias [expr {$yc + 7.42}]
