@@ -8,8 +8,8 @@
 # ramp_source.gds:
 #   ramp_source_array  the diode, the seven trim legs and the bias feed,
 #                      17 x 25 units of 6/6 um in common centroid inside a
-#                      ring of dummies, and the trim switches with their
-#                      inverters
+#                      ring of dummies, the three fine legs west of the
+#                      ring, and the trim switches with their inverters
 #   ramp_source_base   the 190 base units as one compact block
 #   ramp_source_core   the cascode in its own well tied to S, the boost
 #                      amplifier with its input quad and compensation, the
@@ -174,9 +174,9 @@ proc ramp_array::new_cell {name} {
     load $name
 }
 
-proc ramp_array::place {cell name x y} {
+proc ramp_array::place {cell name x y args} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}$args child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
 }
@@ -505,9 +505,58 @@ proc draw_ramp_array {} {
     # Units
     set hits [ramp_array::draw_units $unit $cols $rows $x0 $y0 net track]
 
+    # Fine legs west of the ring, each one device turned by 90 degrees, so
+    # that its channel runs along y and its gate contact faces the ring. Each
+    # row gives the leg, w and l, the tap strip that takes its source and
+    # the side of the device it lies on, the row whose gate track reaches
+    # the gate, and the x of the drain's riser.
+    set fine_legs {
+        0  2  20   8  below   9  -1.6
+        2  6  7.5  11 below   11 -4.4
+        1  6  15   15 above   13 -3.0
+    }
+    # Turned, the generator's device has its diffusion 0.18 um west of its
+    # origin and the centre of its gate contact w/2 + 0.14 um east of it.
+    # The three gate contacts share one x, 1.16 um west of the tap strips.
+    set x_gate [expr {$x0 - 4.46}]
+    set y_ends {}
+    foreach {leg w l tap_row tap_side gate_row x_riser} $fine_legs {
+        set cell [ramp_array::device pfet $w $l]
+        set y_tap [expr {$y0 + $tap_row * $py + $ramp_array::tap_y}]
+        set sign  [expr {$tap_side eq "below" ? 1 : -1}]
+        set x [expr {$x_gate - 0.14 - $w / 2.0}]
+        set y [expr {$y_tap + $sign * (0.5 + $l / 2.0)}]
+        ramp_array::place $cell xfine$leg $x $y 90
+        set x_left  [expr {$x - $w / 2.0 - 0.18}]
+        set x_right [expr {$x + $w / 2.0 - 0.18}]
+        lappend y_ends [expr {$y - $l / 2.0}] [expr {$y + $l / 2.0}]
+
+        # Gate onto the row's IBIAS track
+        ramp_array::via1 $x_gate [expr {$y0 + $gate_row * $py + $ramp_array::gate_y}]
+        dict lappend hits "$gate_row IBIAS" $x_gate
+
+        # Source out past the gate contact's end, then along the tap strip
+        set y_source [expr {$y - $sign * ($l / 2.0 + 0.145)}]
+        set y_strap [expr {$y_tap - $sign * 0.13}]
+        ramp_array::rect metal1 $x_left [expr {min($y_source, $y_strap)}] $x_right [expr {max($y_source, $y_strap)}]
+        ramp_array::rect metal1 $x_left [expr {$y_tap - 0.13}] [expr {$x0 - 3.1}] [expr {$y_tap + 0.13}]
+
+        # Drain up the riser to the link of its switch
+        set y_drain [expr {$y + $sign * ($l / 2.0 + 0.145)}]
+        set y_link  [expr {$yc + (3 - 7 - $leg) * 2.0 - 0.58}]
+        ramp_array::via1 $x_riser $y_drain x
+        ramp_array::hop $x_riser $y_drain $y_link link
+        ramp_array::rect metal4 [expr {$x_riser - 0.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.195}] [expr {$y_link + 0.2}]
+        ramp_array::via3 [expr {$xs - 0.395}] $y_link
+        ramp_array::rect metal3 [expr {$xs - 0.9}] [expr {$y_link - 0.2}] [expr {$xs - 0.2}] [expr {$y_link + 0.2}]
+        ramp_array::label_net fine$leg metal4 [expr {$xs - 1.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.8}] [expr {$y_link + 0.2}]
+    }
+    ramp_array::rect nwell [expr {$x0 - 11.6}] [expr {[tcl::mathfunc::min {*}$y_ends] - 1.0}] \
+        [expr {$x0 - 3.5}] [expr {[tcl::mathfunc::max {*}$y_ends] + 1.0}]
+
     # Taps and well
     ramp_array::tap_rows $rows $x0 $y0 [expr {$x_array - 0.11}] $x_vdda1 $x_vdda2
-    ramp_array::rect nwell 0 [expr {$y0 - 4.3}] [expr {$xs + 2.8}] [expr {$y0 + ($rows - 1) * $py + 3.5}]
+    ramp_array::rect nwell [expr {$x0 - 3.6}] [expr {$y0 - 4.3}] [expr {$xs + 2.8}] [expr {$y0 + ($rows - 1) * $py + 3.5}]
 
     # Gate tracks to the IBIAS bus
     ramp_array::gate_tracks $hits $rows $y0 $x_ibias
@@ -525,18 +574,25 @@ proc draw_ramp_array {} {
         ramp_array::rect metal3 [expr {$xs - 0.9}] [expr {$y_link - 0.2}] [expr {$xs - 0.2}] [expr {$y_link + 0.2}]
         ramp_array::label_net leg$k metal4 [expr {$xs - 1.2}] [expr {$y_link - 0.2}] [expr {$xs - 0.8}] [expr {$y_link + 0.2}]
     }
+
     set y_nbias [expr {$yc + 7.42}]
     set roots [ramp_array::collect_tree $hits nbias $track(nbias) $rows $rc $y0 2.4 $y_nbias]
     ramp_array::rect metal4 [expr {[tcl::mathfunc::min {*}$roots] - 0.2}] [expr {$y_nbias - 0.2}] \
         [expr {$x_nbias + 0.2}] [expr {$y_nbias + 0.2}]
     ramp_array::via3 $x_nbias $y_nbias
 
-    # Trim switches and inverters, one slice per bit
-    for {set k 0} {$k < 7} {incr k} {
+    # Trim switches and inverters, one slice per bit, the fine bits below
+    for {set k 0} {$k < 10} {incr k} {
         set y [expr {$yc + (3 - $k) * 2.0 - 0.40}]
-        ramp_array::place $switch xsw$k $xs $y
-        ramp_array::place $inv_p xt${k}_p [expr {$xs + 1.3}] [expr {$y + 0.15}]
-        ramp_array::place $inv_n xt${k}_n [expr {$xs + 4.3}] [expr {$y + 0.42}]
+        if {$k < 7} {
+            lassign [list xsw$k xt$k trim_n$k TRIM$k] switch_name inverter gate_net pin
+        } else {
+            set j [expr {$k - 7}]
+            lassign [list xfsw$j xf$j ftrim_n$j FTRIM$j] switch_name inverter gate_net pin
+        }
+        ramp_array::place $switch $switch_name $xs $y
+        ramp_array::place $inv_p ${inverter}_p [expr {$xs + 1.3}] [expr {$y + 0.15}]
+        ramp_array::place $inv_n ${inverter}_n [expr {$xs + 4.3}] [expr {$y + 0.42}]
 
         # Leg in, S out
         ramp_array::rect metal1 [expr {$xs - 0.525}] [expr {$y - 0.34}] [expr {$xs - 0.265}] [expr {$y - 0.02}]
@@ -550,7 +606,7 @@ proc draw_ramp_array {} {
         ramp_array::rect metal2 [expr {$xs + 0.92}] [expr {$y - 0.45}] [expr {$xs + 4.65}] [expr {$y - 0.15}]
         ramp_array::rect metal2 [expr {$xs + 4.39}] [expr {$y - 0.45}] [expr {$xs + 4.65}] [expr {$y + 0.425}]
         ramp_array::via1 [expr {$xs + 4.52}] [expr {$y + 0.265}]
-        ramp_array::label_net trim_n$k metal2 [expr {$xs + 2.8}] [expr {$y - 0.45}] [expr {$xs + 3.2}] [expr {$y - 0.15}]
+        ramp_array::label_net $gate_net metal2 [expr {$xs + 2.8}] [expr {$y - 0.45}] [expr {$xs + 3.2}] [expr {$y - 0.15}]
 
         # TRIM input to both gates and out to the east edge
         ramp_array::rect metal1 [expr {$xs + 1.14}] [expr {$y + 0.66}] [expr {$xs + 1.46}] [expr {$y + 0.92}]
@@ -558,20 +614,20 @@ proc draw_ramp_array {} {
         ramp_array::via1 [expr {$xs + 1.3}] [expr {$y + 0.79}] x
         ramp_array::via1 [expr {$xs + 4.3}] [expr {$y + 0.79}] x
         ramp_array::rect metal2 [expr {$xs + 1.14}] [expr {$y + 0.64}] $x_east [expr {$y + 0.94}]
-        ramp_array::label_pin TRIM$k metal2 [expr {$x_east - 0.6}] [expr {$y + 0.64}] $x_east [expr {$y + 0.94}]
+        ramp_array::label_pin $pin metal2 [expr {$x_east - 0.6}] [expr {$y + 0.64}] $x_east [expr {$y + 0.94}]
 
         # Supplies from the tap columns
         ramp_array::rect metal1 [expr {$xs + 1.405}] [expr {$y - 0.53}] [expr {$xs + 2.22}] [expr {$y - 0.20}]
         ramp_array::rect metal1 [expr {$xs + 3.37}] [expr {$y + 0.015}] [expr {$xs + 4.195}] [expr {$y + 0.515}]
     }
-    set y_low  [expr {$yc - 6.98}]
+    set y_low  [expr {$yc - 12.98}]
     set y_high [expr {$yc + 6.80}]
     ramp_array::tap_column n [expr {$xs + 2.22}] $y_low $y_high
     ramp_array::tap_column p [expr {$xs + 3.37}] $y_low $y_high
     ramp_array::rect metal1 [expr {$xs + 2.09}] [expr {$y_high - 0.5}] [expr {$xs + 2.35}] [expr {$yc + 9.7}]
-    ramp_array::rect metal1 [expr {$xs + 3.24}] [expr {$yc - 9.7}] [expr {$xs + 3.50}] [expr {$y_low + 0.5}]
+    ramp_array::rect metal1 [expr {$xs + 3.24}] [expr {$yc - 15.7}] [expr {$xs + 3.50}] [expr {$y_low + 0.5}]
     ramp_array::stack [expr {$xs + 2.22}] [expr {$yc + 9.5}]
-    ramp_array::stack [expr {$xs + 3.37}] [expr {$yc - 9.5}]
+    ramp_array::stack [expr {$xs + 3.37}] [expr {$yc - 15.5}]
 
     # Buses and pins
     ramp_array::rect metal3 [expr {$x_array + 0.6}] [expr {$y0 + $py + 2.4}] [expr {$x_array + 2.1}] $y_top
@@ -589,10 +645,10 @@ proc draw_ramp_array {} {
     ramp_array::rect metal3 [expr {$x_array + 4.3}] [expr {$yc + 8.5}] $x_east [expr {$yc + 10.5}]
     ramp_array::label_pin VDDA metal3 [expr {$x_east - 2.0}] [expr {$yc + 8.5}] $x_east [expr {$yc + 10.5}]
 
-    ramp_array::rect metal3 [expr {$xs + 2.9}] [expr {$yc - 10.5}] $x_east [expr {$yc - 8.5}]
-    ramp_array::label_pin VSSA metal3 [expr {$x_east - 2.0}] [expr {$yc - 10.5}] $x_east [expr {$yc - 8.5}]
+    ramp_array::rect metal3 [expr {$xs + 2.9}] [expr {$yc - 16.5}] $x_east [expr {$yc - 14.5}]
+    ramp_array::label_pin VSSA metal3 [expr {$x_east - 2.0}] [expr {$yc - 16.5}] $x_east [expr {$yc - 14.5}]
 
-    ramp_array::rect metal3 [expr {$xs + 0.225}] [expr {$yc - 6.88}] [expr {$xs + 1.325}] [expr {$yc + 5.72}]
+    ramp_array::rect metal3 [expr {$xs + 0.225}] [expr {$yc - 12.88}] [expr {$xs + 1.325}] [expr {$yc + 5.72}]
     ramp_array::rect metal3 [expr {$xs + 0.225}] $yc $x_east [expr {$yc + 1.2}]
     ramp_array::label_pin S metal3 [expr {$x_east - 1.2}] $yc $x_east [expr {$yc + 1.2}]
 
@@ -1393,6 +1449,7 @@ namespace eval ramp_top {
 
     # Track centres and widths in the channel
     variable tracks {
+        FTRIM2 {147.4 0.4}  FTRIM1 {148.3 0.4}  FTRIM0 {149.1 0.4}
         TRIM6 {150.0 0.6}   TRIM5 {151.5 0.6}   TRIM4 {153.0 0.6}   TRIM3 {154.5 0.6}
         TRIM2 {156.0 0.6}   TRIM1 {157.5 0.6}   TRIM0 {159.0 0.6}
         IBIAS {161.0 0.8}   nbias {163.0 0.8}   KICK  {163.95 0.4}
@@ -1479,10 +1536,12 @@ proc draw_ramp_source {} {
     # --------------------------------------------------------------------------
     # Trim inputs and bias
     # --------------------------------------------------------------------------
-    for {set k 0} {$k < 7} {incr k} {
+    set k 0
+    foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 FTRIM0 FTRIM1 FTRIM2} {
         set y [expr {108.14 - 2 * $k + 0.15}]
-        ramp_top::m2_to_track TRIM$k $xa $y
-        ramp_top::track TRIM$k 0 [expr {$y + 0.2}]
+        ramp_top::m2_to_track $net $xa $y
+        ramp_top::track $net 0 [expr {$y + 0.2}]
+        incr k
     }
 
     ramp_top::m2_to_track IBIAS $xa 202.3
@@ -1499,7 +1558,7 @@ proc draw_ramp_source {} {
     # --------------------------------------------------------------------------
     # Supplies
     # --------------------------------------------------------------------------
-    ramp_top::m3_to_track VSSA $xa 91.4 93.4
+    ramp_top::m3_to_track VSSA $xa 85.4 87.4
     ramp_top::m1_to_track VSSA $xc 13.49 15.49
     ramp_top::track VSSA 0 [expr {$ramp_top::kick_y + 5.5}]
 
@@ -1552,6 +1611,10 @@ proc draw_ramp_source {} {
     for {set k 0} {$k < 7} {incr k} {
         set x [ramp_top::track_x TRIM$k]
         lappend ports TRIM$k metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        set x [ramp_top::track_x FTRIM$k]
+        lappend ports FTRIM$k metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     }
     set x [ramp_top::track_x KICK]
     lappend ports KICK metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
