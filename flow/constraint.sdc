@@ -8,10 +8,10 @@ set_clock_uncertainty -setup 0.20 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
 # Asynchronous inputs
-# comp and cal are sampled by their own synchronisers. They keep a bound of
-# half a period to the first register in place of an input delay, and have no
-# hold check.
-set asynchronous [get_ports {comp cal}]
+# comp, cal, hv and fine are sampled by their own synchronisers. They keep a
+# bound of half a period to the first register in place of an input delay, and
+# have no hold check.
+set asynchronous [get_ports {comp cal hv fine}]
 set_max_delay 5.0 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 

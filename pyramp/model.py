@@ -11,9 +11,13 @@ import numpy as np
 # ------------------------------------------------------------------------------
 PERIOD        = 10e-9
 HALF_PERIOD   = PERIOD / 2
+X_RELEASE     = 80
+GATE_CLOSE    = 81
+PEDESTAL      = 82
 RAMP_START    = 84
 FRAME_LAST    = 1199
 ARM_COUNT     = 8
+RAIL_LEAD     = 220
 NO_TRIP       = 2232
 SPAN          = 2046
 AGREE         = 2
@@ -25,9 +29,15 @@ TRIM_START    = 64
 RESTART_LIMIT = 3
 EMPTY_STORE   = 1116
 
+# Fine search: FINE_BIAS is in half counts a pair
+FINE_PAIRS    = 8
+FINE_BIAS     = 3 / 8
+FINE_FLOOR    = -math.ceil(FINE_BIAS * FINE_PAIRS)
+FINE_BAND     = TOLERANCE * FINE_PAIRS
+
 # Longest calibration: four attempts, each with its whole settle step,
-# search, bracket pairs and store frame
-FRAMES_LIMIT  = (RESTART_LIMIT + 1) * (SETTLE_FRAMES + 2 * 7 + 4 + 1)
+# search, bracket pairs or fine pairs, and store frame
+FRAMES_LIMIT  = (RESTART_LIMIT + 1) * (SETTLE_FRAMES + 2 * 7 + max(4, 2 * 3 * FINE_PAIRS) + 1)
 
 # Each comparator sample passes two synchroniser stages and the retiming
 # register, so a trip first seen in half-period sample m is judged as count m + 4.
@@ -40,7 +50,7 @@ UNITS_DIODE   = 254
 
 LOST_PASSES   = 4
 
-LOW, HIGH, INPUT = "V015", "VREF", "VIN"
+LOW, HIGH, INPUT, RAIL = "V015", "VREF", "VIN", "VIN33"
 
 
 # ------------------------------------------------------------------------------
@@ -63,6 +73,9 @@ class Parameters:
     lost_times. X's own capacitance rises as X goes below VB, so the ramp
     must also carry the extra charge that X takes as it climbs back, x_lag
     in volts of RAMP against X's depth below VB at the anchor (x_depths).
+
+    fine_units holds the fine legs FTRIM0 to FTRIM2 as fractions of a trim
+    unit, and rail_ratio the divider from the rail onto the VIN33 leg.
     """
     vref: float
     v015: float
@@ -86,6 +99,8 @@ class Parameters:
     v_os: float = 0.0
     t_release: float = 0.1e-9
     noise_ramp_v: float = 0.0
+    fine_units: tuple = (0.125, 0.25, 0.5)
+    rail_ratio: float = 0.3
     source: str = ""
 
     def at_level(self, values, level):
@@ -104,6 +119,12 @@ class Parameters:
     def lsb(self):
         return (self.vref - self.v015) / 1023
 
+    def fine_fraction(self, ftrim):
+        """Trim units added by the fine legs at ftrim."""
+        if not 0 <= ftrim <= 7:
+            raise ValueError(f"ftrim {ftrim} is outside 0 to 7")
+        return sum(units for bit, units in enumerate(self.fine_units) if ftrim >> bit & 1)
+
     @classmethod
     def design(cls, vref=1.05, c_ramp=11.3e-12):
         """The plan's design values: a flat ramp of 1.0 uA at code 64, gains of 0.43."""
@@ -121,15 +142,15 @@ class Parameters:
 # Ramp
 # ------------------------------------------------------------------------------
 class Ramp:
-    """V_RAMP(t) at one trim, the integral of I(V_RAMP, trim) / C_RAMP."""
+    """V_RAMP(t) at one trim and fine trim, the integral of I(V_RAMP, trim) / C_RAMP."""
 
-    def __init__(self, params, trim):
+    def __init__(self, params, trim, ftrim=0):
         if not 0 <= trim <= 127:
             raise ValueError(f"trim {trim} is outside 0 to 127")
         volts = np.asarray(params.ramp_volts, dtype=float)
-        amps = current_at_trim(params, trim)
+        amps = current_at_trim(params, trim, ftrim)
         if np.any(amps <= 0):
-            raise ValueError(f"the ramp current at trim {trim} is not positive everywhere")
+            raise ValueError(f"the ramp current at trim {trim}, ftrim {ftrim} is not positive everywhere")
 
         # Time to each voltage of the sweep, by the trapezoidal rule on C / I
         self.volts = volts
@@ -146,17 +167,22 @@ class Ramp:
         return np.where(level > self.volts[-1], above, np.where(level < self.volts[0], below, inside))
 
 
-def current_at_trim(params, trim):
-    """I(V) at a trim code, interpolated between the swept codes by the unit count 190 + trim."""
+def current_at_trim(params, trim, ftrim=0):
+    """I(V) at a trim code, interpolated between the swept codes by the unit count 190 + trim.
+
+    The fine legs add their fractions of a unit. Above the last swept code
+    the current follows the line through the last two, for less than a unit.
+    """
     trims = list(params.ramp_trims)
     amps = np.asarray(params.ramp_amps, dtype=float)
-    if trim in trims:
-        return amps[trims.index(trim)]
-    if not trims[0] <= trim <= trims[-1]:
-        raise ValueError(f"trim {trim} is outside the swept codes {trims}")
-    upper = next(index for index, code in enumerate(trims) if code > trim)
+    units = trim + params.fine_fraction(ftrim)
+    if units in trims:
+        return amps[trims.index(units)]
+    if not trims[0] <= units < trims[-1] + 1:
+        raise ValueError(f"trim {trim}, ftrim {ftrim} is outside the swept codes {trims}")
+    upper = next((index for index, code in enumerate(trims) if code > units), len(trims) - 1)
     lower = upper - 1
-    share = (trim - trims[lower]) / (trims[upper] - trims[lower])
+    share = (units - trims[lower]) / (trims[upper] - trims[lower])
     return amps[lower] + share * (amps[upper] - amps[lower])
 
 
@@ -183,16 +209,19 @@ class Converter:
         self.random = np.random.default_rng(seed)
         self.ramps = {}
 
-    def ramp(self, trim):
-        if trim not in self.ramps:
-            self.ramps[trim] = Ramp(self.params, trim)
-        return self.ramps[trim]
+    def ramp(self, trim, ftrim=0):
+        if (trim, ftrim) not in self.ramps:
+            self.ramps[trim, ftrim] = Ramp(self.params, trim, ftrim)
+        return self.ramps[trim, ftrim]
 
     def level(self, kind, vin=None):
+        """Level sampled in a frame of kind, with vin the input, or the rail in a VIN33 frame."""
         if kind == LOW:
             return self.params.v015
         if kind == HIGH:
             return self.params.vref
+        if kind == RAIL:
+            return self.params.rail_ratio * vin
         return vin
 
     def trip_level(self, level):
@@ -200,7 +229,7 @@ class Converter:
         p = self.params
         return (p.g_s * (level - p.v015) + p.g_p * p.v015 - p.e_x + p.v_os) / p.g_c
 
-    def trip_times(self, levels, trim, draws=None):
+    def trip_times(self, levels, trim, draws=None, ftrim=0):
         """Seconds from the count-0 clock edge to the comparator output rising."""
         p = self.params
         levels = np.atleast_1d(np.asarray(levels, dtype=float))
@@ -208,7 +237,7 @@ class Converter:
         if draws is not None:
             targets = targets + np.asarray(draws, dtype=float)
         anchors = p.anchor_at(levels)
-        ramp = self.ramp(trim)
+        ramp = self.ramp(trim, ftrim)
 
         # X's extra charge, carried as a start below the anchor
         starts = anchors - p.lag_at(p.g_c * (targets - anchors))
@@ -229,9 +258,9 @@ class Converter:
             return 0.0
         return float(self.random.normal(0.0, self.params.noise_ramp_v))
 
-    def frame(self, kind, trim, vin=None):
+    def frame(self, kind, trim, vin=None, ftrim=0):
         level = self.level(kind, vin)
-        time = float(self.trip_times([level], trim, draws=[self.draw()])[0])
+        time = float(self.trip_times([level], trim, draws=[self.draw()], ftrim=ftrim)[0])
         return count_frame(time)
 
 
@@ -250,15 +279,37 @@ def count_frame(time):
     return Frame(half=half, zero=False, notrip=False)
 
 
+@dataclass(frozen=True)
+class FrameTiming:
+    release: int
+    gate_close: int
+    pedestal: int
+    ramp_start: int
+    last: int
+
+
+def frame_timing(kind):
+    """Periods of a frame's events from its period 0.
+
+    A VIN33 frame samples RAIL_LEAD periods longer and every later event
+    moves with it, so count_frame holds for it too.
+    """
+    lead = RAIL_LEAD if kind == RAIL else 0
+    return FrameTiming(release=X_RELEASE + lead, gate_close=GATE_CLOSE + lead, pedestal=PEDESTAL + lead,
+                       ramp_start=RAMP_START + lead, last=FRAME_LAST + lead)
+
+
 # ------------------------------------------------------------------------------
 # Judge, as pyramp_ctrl's judge function
 # ------------------------------------------------------------------------------
 @dataclass
 class Result:
     notrip: bool
+    zero: bool
     missing: bool
     half: int
     spanned: int
+    excess: int
     distance: int
     above: bool
     agree: bool
@@ -278,8 +329,8 @@ def judge(frame, target, stored):
     over = (difference >= 1024) or frame.notrip
     code = 1023 if over else 0 if under else difference
     distance = abs(offset)
-    return Result(notrip=frame.notrip, missing=frame.notrip or frame.zero, half=half,
-                  spanned=half + SPAN, distance=distance,
+    return Result(notrip=frame.notrip, zero=frame.zero, missing=frame.notrip or frame.zero, half=half,
+                  spanned=half + SPAN, excess=offset, distance=distance,
                   above=offset > 0, agree=distance <= AGREE, in_band=distance <= TOLERANCE,
                   periods=periods, code=code, over=over, under=under)
 
@@ -294,69 +345,77 @@ class Calibration:
     done: bool
     fail: bool
     frames: list = field(default_factory=list)
+    ftrim: int = 0
 
 
 class CalibrationStuck(Exception):
     pass
 
 
-def calibrate(frame):
+def calibrate(frame, fine=False):
     """Trim search of pyramp_ctrl. frame(kind, trim) returns a Frame.
 
-    Returns the final trim, the stored count and the flags, with the list of
-    (kind, trim) frames in the order in which they were converted.
+    With fine, the fine search follows the coarse one and frame is called
+    as frame(kind, trim, ftrim=ftrim). Returns the final trim and fine trim,
+    the stored count and the flags, with the list of frames in the order in
+    which they were converted: (kind, trim), or (kind, trim, ftrim) with fine.
     """
     frames = []
 
-    def convert(kind, trim):
+    def convert(kind, trim, ftrim=0):
         if len(frames) >= FRAMES_LIMIT:
             raise CalibrationStuck(f"no result after {FRAMES_LIMIT} frames")
+        if fine:
+            frames.append((kind, trim, ftrim))
+            return frame(kind, trim, ftrim=ftrim)
         frames.append((kind, trim))
         return frame(kind, trim)
 
     restarts = 0
     while True:
-        trim = TRIM_START
         stored = EMPTY_STORE
-        outcome = _attempt(convert, trim, stored)
+        outcome = _attempt(convert, stored, fine)
         if outcome[0] == "abandon":
-            _, trim, stored = outcome
+            _, trim, ftrim = outcome
         else:
-            _, trim, wide, low_half = outcome
+            _, trim, ftrim, wide, low_half = outcome
             if not wide or restarts == RESTART_LIMIT:
-                # V015 at the kept code, held to the bracket frame at that code
-                result = judge(convert(LOW, trim), low_half, stored)
+                # V015 at the kept code, held to the bracket frame or the last fine pair
+                result = judge(convert(LOW, trim, ftrim), low_half, stored)
                 if not result.missing and result.agree:
-                    return Calibration(trim=trim, stored=result.periods, done=True, fail=wide, frames=frames)
+                    return Calibration(trim=trim, ftrim=ftrim, stored=result.periods, done=True, fail=wide,
+                                       frames=frames)
         if restarts == RESTART_LIMIT:
-            return Calibration(trim=trim, stored=stored, done=True, fail=True, frames=frames)
+            return Calibration(trim=trim, ftrim=ftrim, stored=stored, done=True, fail=True, frames=frames)
         restarts += 1
 
 
-def _attempt(convert, trim, stored):
-    """One attempt from the settle frames to the bracket choice.
+def _attempt(convert, stored, fine):
+    """One attempt from the settle frames to the bracket choice or the last fine bit.
 
-    Returns ("abandon", trim, stored), or ("bracketed", code, wide, half) with
-    the V015 half count of the bracket frame at the kept code.
+    Returns ("abandon", trim, ftrim), or ("bracketed", trim, ftrim, wide,
+    half) with the V015 half count that the stored-count frame must agree with.
     """
+    trim = TRIM_START
+
     # V015 until two counts agree, SETTLE_FRAMES at most
     target = 0
     for settles in range(SETTLE_FRAMES):
         result = judge(convert(LOW, trim), target, stored)
         if result.missing:
-            return ("abandon", trim, stored)
+            return ("abandon", trim, 0)
         if settles and result.agree:
             break
         target = result.half
     else:
-        return ("abandon", trim, stored)
+        return ("abandon", trim, 0)
 
     # One bit a V015 and VREF pair, from bit 6 down
     base = 0
     for bit in range(6, -1, -1):
         result = judge(convert(LOW, trim), target, stored)
         if result.missing:
-            return ("abandon", trim, stored)
+            return ("abandon", trim, 0)
         target = result.spanned
         result = judge(convert(HIGH, trim), target, stored)
         code = trim if (result.notrip or result.above) else base
@@ -366,36 +425,66 @@ def _attempt(convert, trim, stored):
             base = code
             trim = code | (1 << (bit - 1))
 
+    if fine:
+        return _fine_search(convert, trim, stored)
+
     # The found code and the code above it
     result = judge(convert(LOW, trim), target, stored)
     if result.missing:
-        return ("abandon", trim, stored)
+        return ("abandon", trim, 0)
     low_found = result.half
     target = result.spanned
     result = judge(convert(HIGH, trim), target, stored)
     best = result.distance
     first_in_band = result.in_band
     if trim == 127:
-        return ("bracketed", trim, not result.in_band, low_found)
+        return ("bracketed", trim, 0, not result.in_band, low_found)
     trim += 1
     result = judge(convert(LOW, trim), target, stored)
     if result.missing:
-        return ("abandon", trim, stored)
+        return ("abandon", trim, 0)
     low_above = result.half
     target = result.spanned
     result = judge(convert(HIGH, trim), target, stored)
     wide = not (first_in_band or result.in_band)
     if result.distance < best:
-        return ("bracketed", trim, wide, low_above)
-    return ("bracketed", trim - 1, wide, low_found)
+        return ("bracketed", trim, 0, wide, low_above)
+    return ("bracketed", trim - 1, 0, wide, low_found)
+
+
+def _fine_search(convert, trim, stored):
+    """Fine bits from ftrim[2] down, each on FINE_PAIRS V015 and VREF pairs at the tried code.
+
+    The excess of each VREF count over its V015 count plus SPAN is summed,
+    and the bit is kept when the sum is above FINE_FLOOR or a VREF frame had
+    no trip. The last decision's sum must lie within FINE_BAND.
+    """
+    base = 0
+    for bit in (2, 1, 0):
+        ftrim = base | (1 << bit)
+        total = 0
+        opened = False
+        for _ in range(FINE_PAIRS):
+            result = judge(convert(LOW, trim, ftrim), 0, stored)
+            if result.missing:
+                return ("abandon", trim, ftrim)
+            low_half = result.half
+            result = judge(convert(HIGH, trim, ftrim), result.spanned, stored)
+            if result.zero:
+                return ("abandon", trim, ftrim)
+            total += result.excess
+            opened = opened or result.notrip
+        if opened or total > FINE_FLOOR:
+            base = ftrim
+    return ("bracketed", trim, base, abs(total) > FINE_BAND, low_half)
 
 
 # ------------------------------------------------------------------------------
 # Conversions
 # ------------------------------------------------------------------------------
-def convert_input(converter, calibration, vin):
-    """Code, over and under of one input frame after calibration."""
-    result = judge(converter.frame(INPUT, calibration.trim, vin), 0, calibration.stored)
+def convert_input(converter, calibration, vin, kind=INPUT):
+    """Code, over and under of one input frame, or of a VIN33 frame of rail vin, after calibration."""
+    result = judge(converter.frame(kind, calibration.trim, vin, ftrim=calibration.ftrim), 0, calibration.stored)
     return result.code, result.over, result.under
 
 

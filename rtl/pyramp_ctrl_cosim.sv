@@ -1,40 +1,47 @@
 // -----------------------------------------------------------------------------
 // pyramp_ctrl_cosim.sv  pyramp_ctrl on two vectors for d_cosim
 // -----------------------------------------------------------------------------
-// Bits, first listed first: pins_in clk rst_n cal comp; pins_out sel_in sel_lo sel_hi rst_x rst_ramp ped kick trim[6:0] code[9:0] valid cal_done cal_fail over under kind[1:0]
+// Bits, first listed first: pins_in clk rst_n cal hv fine comp; pins_out sel_in sel_lo sel_hi sel_hv rst_x rst_ramp ped kick trim[6:0] ftrim[2:0] code[9:0] code_hv valid cal_done cal_fail over under kind[2:0]
 module pyramp_ctrl_cosim (
-    input  logic [3:0]  pins_in,
-    output logic [30:0] pins_out
+    input  logic [5:0]  pins_in,
+    output logic [36:0] pins_out
 );
 
     logic [6:0] trim;
+    logic [2:0] ftrim;
     logic [9:0] code;
 
     pyramp_ctrl ctrl (
-        .clk      (pins_in[3]),
-        .rst_n    (pins_in[2]),
-        .cal      (pins_in[1]),
+        .clk      (pins_in[5]),
+        .rst_n    (pins_in[4]),
+        .cal      (pins_in[3]),
+        .hv       (pins_in[2]),
+        .fine     (pins_in[1]),
         .comp     (pins_in[0]),
-        .sel_in   (pins_out[30]),
-        .sel_lo   (pins_out[29]),
-        .sel_hi   (pins_out[28]),
-        .rst_x    (pins_out[27]),
-        .rst_ramp (pins_out[26]),
-        .ped      (pins_out[25]),
-        .kick     (pins_out[24]),
+        .sel_in   (pins_out[36]),
+        .sel_lo   (pins_out[35]),
+        .sel_hi   (pins_out[34]),
+        .sel_hv   (pins_out[33]),
+        .rst_x    (pins_out[32]),
+        .rst_ramp (pins_out[31]),
+        .ped      (pins_out[30]),
+        .kick     (pins_out[29]),
         .trim     (trim),
+        .ftrim    (ftrim),
         .code     (code),
-        .valid    (pins_out[6]),
-        .cal_done (pins_out[5]),
-        .cal_fail (pins_out[4]),
-        .over     (pins_out[3]),
-        .under    (pins_out[2])
+        .code_hv  (pins_out[8]),
+        .valid    (pins_out[7]),
+        .cal_done (pins_out[6]),
+        .cal_fail (pins_out[5]),
+        .over     (pins_out[4]),
+        .under    (pins_out[3])
     );
 
-    assign pins_out[23:17] = trim;
-    assign pins_out[16:7]  = code;
+    assign pins_out[28:22] = trim;
+    assign pins_out[21:19] = ftrim;
+    assign pins_out[18:9]  = code;
 
-    // Frame kind for the testbench only: 0 none, 1 V015, 2 VREF, 3 VIN
-    assign pins_out[1:0]   = ctrl.kind;
+    // Frame kind for the testbench only: 0 none, 1 V015, 2 VREF, 3 VIN, 4 VIN33
+    assign pins_out[2:0]   = ctrl.kind;
 
 endmodule

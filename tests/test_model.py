@@ -108,3 +108,53 @@ def test_calibration_without_bias_fails():
     params = replace(DESIGN, ramp_amps=np.full_like(DESIGN.ramp_amps, 1e-12))
     calibration = model.calibrate(model.Converter(params).frame)
     assert calibration.done and calibration.fail
+
+
+# ------------------------------------------------------------------------------
+# Second input range and fine trim
+# ------------------------------------------------------------------------------
+def test_fine_legs_add_fractions_of_a_unit():
+    amps = model.current_at_trim(DESIGN, 100, 5)
+    assert amps[0] == pytest.approx(1e-6 * 290.625 / 254, rel=1e-12)
+
+
+def test_fine_legs_above_the_last_swept_code():
+    amps = model.current_at_trim(DESIGN, 127, 7)
+    assert amps[0] == pytest.approx(1e-6 * 317.875 / 254, rel=1e-12)
+
+
+def test_rail_frame_level_and_timing():
+    assert model.Converter(DESIGN).level(model.RAIL, 3.3) == pytest.approx(0.99, rel=1e-12)
+    rail = model.frame_timing(model.RAIL)
+    assert (rail.release, rail.gate_close, rail.pedestal, rail.ramp_start, rail.last) == (300, 301, 302, 304, 1419)
+    assert model.frame_timing(model.INPUT).last == model.FRAME_LAST
+
+
+def test_fine_search_keeps_the_nearest_code():
+    # VREF is 4 half counts a trim code and 1 a fine code from SPAN, and
+    # exactly on it at code 71 and fine code 2
+    def frame(kind, trim, ftrim=0):
+        if kind == model.LOW:
+            return model.Frame(half=100, zero=False, notrip=False)
+        return model.Frame(half=100 + model.SPAN + 4 * (71 - trim) + 2 - ftrim, zero=False, notrip=False)
+
+    calibration = model.calibrate(frame, fine=True)
+    assert (calibration.trim, calibration.ftrim, calibration.fail) == (71, 2, False)
+    assert calibration.frames[-1] == (model.LOW, 71, 2)
+
+
+@pytest.mark.parametrize("c_ramp", [10.3e-12, 11.7e-12, 12.9e-12])
+def test_fine_calibration_ends_within_half_a_fine_step(c_ramp):
+    # A noiseless search repeats each pair's rounding of up to one half count
+    params = replace(DESIGN, c_ramp=c_ramp)
+    converter = model.Converter(params)
+    calibration = model.calibrate(converter.frame, fine=True)
+
+    def span(ftrim):
+        low, high = converter.trip_times([params.v015, params.vref], calibration.trim, ftrim=ftrim)
+        return (high - low) / model.HALF_PERIOD
+
+    lower = min(calibration.ftrim, 6)
+    assert not calibration.fail
+    assert len(calibration.frames) == 2 + 2 * 7 + 2 * 3 * model.FINE_PAIRS + 1
+    assert abs(span(calibration.ftrim) - model.SPAN) <= (span(lower) - span(lower + 1)) / 2 + 1

@@ -6,28 +6,30 @@
 module reset_tb;
 
     localparam int HOLD_PERIODS = 5;
-    localparam int CONVERSIONS  = 3;
+    localparam int CONVERSIONS  = 4;
     localparam int PERIOD_LIMIT = 400000;
 
-    logic       clk, rst_n, cal, comp;
-    logic       sel_in, sel_lo, sel_hi, rst_x, rst_ramp, ped, kick;
+    logic       clk, rst_n, cal, hv, fine, comp;
+    logic       sel_in, sel_lo, sel_hi, sel_hv, rst_x, rst_ramp, ped, kick;
     logic [6:0] trim;
+    logic [2:0] ftrim;
     logic [9:0] code;
-    logic       valid, cal_done, cal_fail, over, under;
+    logic       code_hv, valid, cal_done, cal_fail, over, under;
 
     pyramp_ctrl dut (.*);
 
     // -------------------------------------------------------------------------
     // Comparator
     // -------------------------------------------------------------------------
-    // Trip times are set for code 72 and scaled by 262 / (190 + trim) at other
-    // codes. VREF and V015 are 1023 periods apart at code 72, so the
+    // Trip times are set for code 72 and scaled by 262 / (190 + trim + ftrim / 8)
+    // at other codes. VREF and V015 are 1023 periods apart at code 72, so the
     // calibration ends there.
     real trip_ns;
 
     always @(negedge rst_x)
         if (rst_n === 1'b1)
-            trip_ns = (sel_in ? 6000.0 : sel_hi ? 10730.0 : 500.0) * 262.0 / (190.0 + trim);
+            trip_ns = (sel_in ? 6000.0 : sel_hv ? 8000.0 : sel_hi ? 10730.0 : 500.0) * 262.0 /
+                      (190.0 + trim + ftrim / 8.0);
 
     always @(negedge rst_ramp)
         if (rst_n === 1'b1) begin
@@ -51,11 +53,11 @@ module reset_tb;
     function automatic int unknown_ports();
         int count = 0;
         count += $isunknown(sel_in)   + $isunknown(sel_lo)   + $isunknown(sel_hi);
-        count += $isunknown(rst_x)    + $isunknown(rst_ramp) + $isunknown(ped);
-        count += $isunknown(kick);
-        count += $isunknown(trim)     + $isunknown(code)     + $isunknown(valid);
-        count += $isunknown(cal_done) + $isunknown(cal_fail) + $isunknown(over);
-        count += $isunknown(under);
+        count += $isunknown(sel_hv)   + $isunknown(rst_x)    + $isunknown(rst_ramp);
+        count += $isunknown(ped)      + $isunknown(kick);
+        count += $isunknown(trim)     + $isunknown(ftrim)    + $isunknown(code);
+        count += $isunknown(code_hv)  + $isunknown(valid)    + $isunknown(cal_done);
+        count += $isunknown(cal_fail) + $isunknown(over)     + $isunknown(under);
         return count;
     endfunction
 
@@ -96,13 +98,18 @@ module reset_tb;
         rst_n = 1'b0;
         clk   = 1'bx;
         cal   = 1'bx;
+        hv    = 1'bx;
+        fine  = 1'bx;
         comp  = 1'bx;
         #(10 * HOLD_PERIODS);
         check_kick(1'b1, "in reset with every other input unknown");
 
-        // Known inputs, then release between clock edges
+        // Known inputs, then release between clock edges. The fine search
+        // runs, and hv alternates the conversions between VIN and VIN33.
         clk  = 1'b0;
         cal  = 1'b0;
+        hv   = 1'b0;
+        fine = 1'b1;
         comp = 1'b0;
         fork
             forever #5 clk = !clk;
@@ -115,6 +122,9 @@ module reset_tb;
             begin
                 @(posedge cal_done);
                 repeat (CONVERSIONS) begin
+                    @(posedge rst_x);
+                    @(negedge rst_x);
+                    hv = !hv;
                     @(posedge valid);
                     check_kick(1'b0, "at a conversion's valid");
                 end
@@ -129,8 +139,8 @@ module reset_tb;
         join
 
         @(posedge clk);
-        $display("reset test: %0d clock edges checked, trim %0d, cal_fail %0d, last code %0d",
-                 edges, trim, cal_fail, code);
+        $display("reset test: %0d clock edges checked, trim %0d, ftrim %0d, cal_fail %0d, last code %0d, code_hv %0d",
+                 edges, trim, ftrim, cal_fail, code, code_hv);
 
         // Reset again with the clock running
         #3 rst_n = 1'b0;

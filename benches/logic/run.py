@@ -23,7 +23,8 @@ RTL   = ROOT / "rtl" / "pyramp_ctrl.sv"
 RESET = HERE / "reset_tb.sv"
 TESTS = ["logic_sweep", "logic_cal_noise", "logic_comp_high_at_start", "logic_no_trip_frames",
          "logic_high_targets", "logic_cal_restart", "logic_reset_release", "logic_settle_alternating",
-         "logic_store_glitch", "logic_v015_zero", "logic_kick", "logic_cal_pulse"]
+         "logic_store_glitch", "logic_v015_zero", "logic_kick", "logic_cal_pulse", "logic_rail", "logic_fine",
+         "logic_fine_faults"]
 
 
 # ------------------------------------------------------------------------------

@@ -21,6 +21,7 @@ PERIOD       = 10 * NS
 HALF         = PERIOD // 2
 WINDOW       = (model.FRAME_LAST + 1 - model.RAMP_START) * PERIOD
 FRAME        = (model.FRAME_LAST + 1) * PERIOD
+RAIL_FRAME   = (model.frame_timing(model.RAIL).last + 1) * PERIOD
 COMP_RELEASE = 50 * NS
 LAST_PAIR    = model.LAST_HALF - 1
 RESTART_GAP  = (model.HOLD_PERIODS + model.RAMP_START) * PERIOD
@@ -42,9 +43,15 @@ CAL_WIDTH    = 12 * NS
 # ------------------------------------------------------------------------------
 # C_ramp of 11.7 pF puts the calibrated trim at 71, near the typical target.
 TYPICAL = dataclasses.replace(model.Parameters.design(), c_ramp=11.7e-12)
-RESET_VALUES = dict(sel_in=0, sel_lo=1, sel_hi=0, rst_x=1, rst_ramp=1, ped=0, kick=1, trim=model.TRIM_START,
-                    code=0, valid=0, cal_done=0, cal_fail=0, over=0, under=0)
+RESET_VALUES = dict(sel_in=0, sel_lo=1, sel_hi=0, sel_hv=0, rst_x=1, rst_ramp=1, ped=0, kick=1,
+                    trim=model.TRIM_START, ftrim=0, code=0, code_hv=0, valid=0, cal_done=0, cal_fail=0,
+                    over=0, under=0)
 NEVER = model.Frame(half=model.NO_TRIP, zero=False, notrip=True)
+
+# A fine search's span is held to half a fine step plus an allowance: one
+# half count for the rounding of a pair's two counts, which a noiseless
+# search repeats in every pair, and three sigma of the pairs' average excess.
+ROUNDING_HALF = 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -57,6 +64,8 @@ class Tally:
         self.checks = 0
         self.failures = 0
         self.edges = 0
+        self.fine_raised = False
+        self.ftrim_moved = []
         self.watcher = cocotb.start_soon(self.steady_results())
 
     def check(self, label, got, expected):
@@ -67,7 +76,8 @@ class Tally:
         return got == expected
 
     async def steady_results(self):
-        """Checks on every rising clock edge out of reset that code, over and under move only with valid."""
+        """Checks on every rising clock edge out of reset that code, code_hv, over and under move
+        only with valid, and that ftrim stays 0 until fine is first raised."""
         dut = self.dut
         last = None
         while True:
@@ -77,14 +87,18 @@ class Tally:
                 last = None
                 continue
             self.edges += 1
-            results = (str(dut.code.value), str(dut.over.value), str(dut.under.value))
+            results = (str(dut.code.value), str(dut.code_hv.value), str(dut.over.value), str(dut.under.value))
             if last is not None and results != last:
                 self.check(f"valid as the results moved at {get_sim_time()} fs", str(dut.valid.value), "1")
             last = results
+            self.fine_raised = self.fine_raised or str(dut.fine.value) == "1"
+            if not self.fine_raised and str(dut.ftrim.value) != "000":
+                self.ftrim_moved.append(get_sim_time())
 
     def close(self):
         self.watcher.cancel()
         self.check("clock edges watched for results without valid", self.edges > 0, True)
+        self.check("edges with ftrim off 0 before fine was raised", self.ftrim_moved[:3], [])
         path = os.environ.get("LOGIC_TALLY")
         if path:
             with open(path, "a") as file:
@@ -97,27 +111,33 @@ class Tally:
 # Comparator from the model
 # ------------------------------------------------------------------------------
 class Bench:
-    """Drives comp from the model at the controller's own frame kind and trim.
+    """Drives comp from the model at the controller's own frame kind, trim and fine trim.
 
     override(kind, trim, index) returns a trip time in seconds, or None for a
     frame with no trip, in place of the model's, or False to keep the model's.
+    Inputs are VIN levels, or (model.RAIL, volts) for the rail. The bench
+    drives hv for the input at the head of its queue, and a conversion frame
+    of the other kind takes no input.
     """
 
-    def __init__(self, dut, params=TYPICAL, noise=False, seed=1):
+    def __init__(self, dut, params=TYPICAL, noise=False, seed=1, fine=False):
         self.dut = dut
         self.params = params
         self.seed = seed
+        self.fine = fine
         self.converter = model.Converter(params, noise=noise, seed=seed)
         self.inputs = []
         self.vin = 0.6
+        self.rail = 3.3
         self.override = None
         self.stuck = False
         self.frames = []
         self.outcomes = []
         self.starts = []
         self.ends = []
-        self.converted = []
+        self.taken = []
         dut.comp.value = 0
+        dut.fine.value = int(fine)
         self.task = cocotb.start_soon(self.comparator())
 
     def stop(self):
@@ -128,22 +148,42 @@ class Bench:
         self.outcomes.clear()
         self.starts.clear()
         self.ends.clear()
+        self.taken.clear()
 
-    def trip_time(self, kind, trim):
-        level = self.converter.level(kind, self.vin)
+    def queue(self, inputs):
+        self.inputs = [entry(item) for item in inputs]
+        if self.inputs:
+            self.dut.hv.value = int(self.inputs[0][0] == model.RAIL)
+
+    def take(self, kind):
+        """The input of a conversion frame of kind, from the queue when its head is of that kind."""
+        taken = None
+        if self.inputs and entry(self.inputs[0])[0] == kind:
+            taken = entry(self.inputs.pop(0))
+            if kind == model.INPUT:
+                self.vin = taken[1]
+            else:
+                self.rail = taken[1]
+        if self.inputs:
+            self.dut.hv.value = int(entry(self.inputs[0])[0] == model.RAIL)
+        return taken
+
+    def trip_time(self, kind, trim, ftrim):
+        level = self.converter.level(kind, self.rail if kind == model.RAIL else self.vin)
         draw = self.converter.draw()
         if self.override is not None:
             forced = self.override(kind, trim, len(self.frames))
             if forced is not False:
                 return math.inf if forced is None else forced
-        return float(self.converter.trip_times([level], trim, draws=[draw])[0])
+        return float(self.converter.trip_times([level], trim, draws=[draw], ftrim=ftrim)[0])
 
     async def comparator(self):
         dut = self.dut
         while True:
             # Frame kind from the gates while X is released
             await FallingEdge(dut.rst_x)
-            kind = model.INPUT if dut.sel_in.value else model.HIGH if dut.sel_hi.value else model.LOW
+            kind = (model.INPUT if dut.sel_in.value else model.RAIL if dut.sel_hv.value else
+                    model.HIGH if dut.sel_hi.value else model.LOW)
             fired = await First(FallingEdge(dut.rst_ramp), RisingEdge(dut.rst_x))
             if fired is not FallingEdge(dut.rst_ramp):
                 continue
@@ -151,11 +191,9 @@ class Bench:
             # Count 0
             start = get_sim_time()
             trim = int(dut.trim.value)
-            if kind == model.INPUT:
-                if self.inputs:
-                    self.vin = self.inputs.pop(0)
-                self.converted.append(self.vin)
-            time = self.trip_time(kind, trim)
+            ftrim = int(dut.ftrim.value)
+            taken = self.take(kind) if kind in (model.INPUT, model.RAIL) else None
+            time = self.trip_time(kind, trim, ftrim)
             expected = NEVER if time == math.inf else model.count_frame(time)
             held_before = int(dut.held_half.value)
 
@@ -183,14 +221,25 @@ class Bench:
             if tripped or end - start == WINDOW:
                 if not tripped and (held.half < LAST_PAIR or held.half == held_before):
                     held = NEVER
-                self.frames.append((kind, trim))
+                self.frames.append((kind, trim, ftrim) if self.fine else (kind, trim))
                 self.outcomes.append((expected, held))
                 self.starts.append(start)
                 self.ends.append(end)
+                self.taken.append(taken)
 
             await Timer(COMP_RELEASE, "step")
             if not self.stuck:
                 dut.comp.value = 0
+
+
+def entry(item):
+    """(kind, volts) of an input given as a VIN level or as (kind, volts)."""
+    return tuple(item) if isinstance(item, tuple) else (model.INPUT, item)
+
+
+def named(item):
+    kind, volts = entry(item)
+    return f"{volts:.6g}" if kind == model.INPUT else f"{kind} {volts:.6g}"
 
 
 # ------------------------------------------------------------------------------
@@ -199,6 +248,8 @@ class Bench:
 async def start(dut, name):
     dut.rst_n.value = 0
     dut.cal.value = 0
+    dut.hv.value = 0
+    dut.fine.value = 0
     dut.comp.value = 0
     Clock(dut.clk, 10, unit="ns", impl="gpi").start()
     return Tally(dut, name)
@@ -231,8 +282,8 @@ def model_run(bench, override=None):
     converter = model.Converter(bench.params, noise=bench.converter.noise, seed=bench.seed)
     outcomes = []
 
-    def frame(kind, trim):
-        result = converter.frame(kind, trim)
+    def frame(kind, trim, ftrim=0):
+        result = converter.frame(kind, trim, ftrim=ftrim)
         if override is not None:
             forced = override(kind, trim, len(outcomes))
             if forced is not False:
@@ -240,32 +291,35 @@ def model_run(bench, override=None):
         outcomes.append(result)
         return result
 
-    return model.calibrate(frame), converter, outcomes
+    return model.calibrate(frame, fine=bench.fine), converter, outcomes
 
 
-async def calibration(bench, tally, label, override=None):
-    """Waits for cal_done and holds the result to the transcription's."""
+async def calibration(bench, tally, label, override=None, specified=True):
+    """Waits for cal_done and holds the result to the transcription's, and a good one to the specification."""
     dut = bench.dut
     bench.override = override
     done = RisingEdge(dut.cal_done)
     fired = await First(done, Timer(CAL_LIMIT, "step"))
     tally.check(f"{label} cal_done", fired is done, True)
     await ReadOnly()
-    got = dict(trim=int(dut.trim.value), stored=int(dut.stored.value),
+    got = dict(trim=int(dut.trim.value), ftrim=int(dut.ftrim.value), stored=int(dut.stored.value),
                done=int(dut.cal_done.value), fail=int(dut.cal_fail.value))
     await Timer(1, "ns")
 
     expected, converter, outcomes = model_run(bench, override)
-    dut._log.info("%s: trim %d, stored %d, cal_fail %d, %d frames; model trim %d, stored %d, cal_fail %d, %d frames",
-                  label, got["trim"], got["stored"], got["fail"], len(bench.frames),
-                  expected.trim, expected.stored, expected.fail, len(expected.frames))
+    dut._log.info("%s: trim %d, ftrim %d, stored %d, cal_fail %d, %d frames; "
+                  "model trim %d, ftrim %d, stored %d, cal_fail %d, %d frames",
+                  label, got["trim"], got["ftrim"], got["stored"], got["fail"], len(bench.frames),
+                  expected.trim, expected.ftrim, expected.stored, expected.fail, len(expected.frames))
     for key in got:
         tally.check(f"{label} {key}", got[key], int(getattr(expected, key)))
     tally.check(f"{label} frames", bench.frames, expected.frames)
     tally.check(f"{label} outcomes", [frame for frame, _ in bench.outcomes], outcomes)
     for index, (frame, held) in enumerate(bench.outcomes):
         tally.check(f"{label} frame {index} count", held, frame)
-    if not got["fail"]:
+    if specified and not got["fail"] and bench.fine:
+        specified_fine(bench, tally, label, got)
+    elif specified and not got["fail"]:
         specified_calibration(bench, tally, label, got)
     return expected, converter
 
@@ -291,41 +345,111 @@ def specified_calibration(bench, tally, label, got):
     tally.check(f"{label} stored count rounded", got["stored"], (store.half + 1) // 2)
 
 
-async def conversions(bench, tally, label, inputs, expect, ideal=None):
-    """Converts each input and holds the count, code and flags to expect(input).
+def span_half(params, trim, ftrim):
+    """VREF count less V015 count of the noiseless model, in half counts, unrounded."""
+    low, high = model.Converter(params).trip_times([params.v015, params.vref], trim, ftrim=ftrim)
+    return (high - low) / model.HALF_PERIOD
 
-    ideal(input), where given, is the code of the datasheet's transfer
-    function, which the code must meet within one code.
+
+def specified_fine(bench, tally, label, got):
+    """Holds a good fine calibration to the specification, from the comparator's own counts.
+
+    The last attempt's fine search is the 6 FINE_PAIRS frames before the
+    stored-count frame. Each bit is kept when a VREF frame of its pairs had
+    no trip, or when the excess of VREF over V015 plus SPAN, summed over the
+    pairs, is above minus FINE_BIAS a pair.
+    """
+    params = bench.params
+    trim, ftrim = got["trim"], got["ftrim"]
+    pairs = model.FINE_PAIRS
+    first = len(bench.frames) - 1 - 6 * pairs
+    if not tally.check(f"{label} fine frames present", first > 0, True):
+        return
+
+    # Bits from ftrim[2] down
+    base = 0
+    total = 0
+    for decision, bit in enumerate((4, 2, 1)):
+        tried = base | bit
+        block = range(first + 2 * pairs * decision, first + 2 * pairs * (decision + 1))
+        tally.check(f"{label} fine decision {decision} frames", [bench.frames[index] for index in block],
+                    [(model.LOW, trim, tried), (model.HIGH, trim, tried)] * pairs)
+        counts = [bench.outcomes[index][0] for index in block]
+        total = sum(high.half - low.half - model.SPAN for low, high in zip(counts[::2], counts[1::2]))
+        if any(high.notrip for high in counts[1::2]) or total > -model.FINE_BIAS * pairs:
+            base = tried
+    tally.check(f"{label} ftrim from the counts", ftrim, base)
+    tally.check(f"{label} last fine sum {total} within the tolerance", abs(total) <= model.TOLERANCE * pairs, True)
+
+    # Span within half a fine step of SPAN, plus the allowance
+    lower = min(ftrim, 6)
+    step = span_half(params, trim, lower) - span_half(params, trim, lower + 1)
+    amps = 1e-6 * (model.UNITS_BASE + trim) / model.UNITS_DIODE
+    sigma = params.noise_ramp_v * params.c_ramp / amps / model.HALF_PERIOD if bench.converter.noise else 0.0
+    allowance = ROUNDING_HALF + 3 * sigma * math.sqrt(2 / pairs)
+    span = span_half(params, trim, ftrim)
+    tally.check(f"{label} span {span:.3f} within {step / 2:.3f} + {allowance:.3f} of {model.SPAN}",
+                abs(span - model.SPAN) <= step / 2 + allowance, True)
+
+    # Stored count, the last V015 frame at the final codes rounded to whole periods
+    store = bench.outcomes[-1][0]
+    tally.check(f"{label} stored-count frame", bench.frames[-1], (model.LOW, trim, ftrim))
+    tally.check(f"{label} stored count rounded", got["stored"], (store.half + 1) // 2)
+
+
+async def conversions(bench, tally, label, inputs, expect, ideal=None):
+    """Converts each input and holds the count, code, flags and code_hv to expect(input).
+
+    A conversion frame of the other kind, already started when an input
+    changes hv, takes no input and is passed over. ideal(input), where given,
+    is the code of the datasheet's transfer function, which the code must
+    meet within one code. Returns the code, over and under of each input.
     """
     dut = bench.dut
-    bench.inputs = list(inputs)
-    bench.converted.clear()
-    first = len(bench.outcomes)
-    for index, vin in enumerate(inputs):
-        valid = RisingEdge(dut.valid)
-        fired = await First(valid, Timer(2 * FRAME, "step"))
-        if not tally.check(f"{label} valid {vin:.6g}", fired is valid, True):
-            return
-        await ReadOnly()
-        got = (int(dut.code.value), bool(int(dut.over.value)), bool(int(dut.under.value)))
-        await Timer(1, "ns")
-        tally.check(f"{label} input {vin:.6g}", bench.converted[index], vin)
-        frame, held = bench.outcomes[first + index]
-        tally.check(f"{label} count {vin:.6g}", held, frame)
-        code, over, under = expect(vin)
-        tally.check(f"{label} code {vin:.6g}", got[0], code)
-        tally.check(f"{label} over {vin:.6g}", got[1], over)
-        tally.check(f"{label} under {vin:.6g}", got[2], under)
+    bench.queue(inputs)
+    results = []
+    for item in inputs:
+        name = named(item)
+        for _ in range(2):
+            valid = RisingEdge(dut.valid)
+            fired = await First(valid, Timer(2 * RAIL_FRAME, "step"))
+            if not tally.check(f"{label} valid {name}", fired is valid, True):
+                return results
+            await ReadOnly()
+            got = (int(dut.code.value), bool(int(dut.over.value)), bool(int(dut.under.value)))
+            rail = bool(int(dut.code_hv.value))
+            await Timer(1, "ns")
+            if bench.taken[-1] is not None:
+                break
+        tally.check(f"{label} input {name}", bench.taken[-1], entry(item))
+        frame, held = bench.outcomes[-1]
+        tally.check(f"{label} count {name}", held, frame)
+        code, over, under = expect(item)
+        tally.check(f"{label} code {name}", got[0], code)
+        tally.check(f"{label} over {name}", got[1], over)
+        tally.check(f"{label} under {name}", got[2], under)
+        tally.check(f"{label} code_hv {name}", rail, entry(item)[0] == model.RAIL)
         if ideal is not None:
-            specified_code(tally, f"{label} {vin:.6g}", got, ideal(vin))
+            specified_code(tally, f"{label} {name}", got, ideal(item))
+        results.append(got)
+    return results
 
 
-def transfer(converter, trim):
-    """Datasheet transfer function at the span of the model's ramp at trim, in codes."""
+def transfer(converter, trim, ftrim=0):
+    """Datasheet transfer function at the span of the model's ramp at trim, in codes.
+
+    A rail is taken through the divider, so its code is 1023 (0.3 V_IN33 -
+    0.15) / 0.9 at a span of 1023.
+    """
     params = converter.params
-    low, high = converter.trip_times([params.v015, params.vref], trim)
+    low, high = converter.trip_times([params.v015, params.vref], trim, ftrim=ftrim)
     span = (high - low) / model.PERIOD
-    return lambda vin: span * (vin - params.v015) / (params.vref - params.v015)
+
+    def ideal(item):
+        kind, volts = entry(item)
+        level = params.rail_ratio * volts if kind == model.RAIL else volts
+        return span * (level - params.v015) / (params.vref - params.v015)
+    return ideal
 
 
 def specified_code(tally, label, got, ideal):
@@ -342,7 +466,7 @@ def specified_code(tally, label, got, ideal):
 
 
 def from_model(converter, calibrated):
-    return lambda vin: model.convert_input(converter, calibrated, vin)
+    return lambda item: model.convert_input(converter, calibrated, entry(item)[1], entry(item)[0])
 
 
 def from_frame(calibrated, frame_of):
@@ -904,4 +1028,290 @@ async def logic_cal_pulse(dut):
         sampled = await count_zero(dut) + 500 * PERIOD
         calibrated, converter = await requested(bench, tally, label, sampled - round(phase * NS))
         await conversions(bench, tally, label, [0.3, 0.9], from_model(converter, calibrated))
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# Second input range
+# ------------------------------------------------------------------------------
+# Rails in quarter-LSB steps over 3 LSB at 3.3 V, steps over the range, and
+# both ends, in volts of the 3.3 V rail
+RAIL_LSB   = TYPICAL.lsb / TYPICAL.rail_ratio
+RAIL_SWEEP = ([3.3 + RAIL_LSB / 4 * step for step in range(12)] +
+              [0.0, 0.3, 0.48, 0.5, 0.52, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0, 3.48, 3.5, 3.52, 3.6, 4.0, 5.0])
+
+
+def frame_edges(dut, record):
+    """Watches the controls that mark a frame's events, as (time, name, value)."""
+    async def watch(name):
+        while True:
+            await ValueChange(getattr(dut, name))
+            record.append((get_sim_time(), name, str(getattr(dut, name).value)))
+    return [cocotb.start_soon(watch(name)) for name in ("rst_x", "sel_in", "sel_hv", "ped", "rst_ramp")]
+
+
+def frame_events(record):
+    """Kind and event periods of every whole frame in record, each from its rst_x rise."""
+    rises = [time for time, name, value in record if name == "rst_x" and value == "1"]
+    frames = []
+    for start, stop in zip(rises, rises[1:]):
+        inside = [(time, name, value) for time, name, value in record if start <= time < stop]
+
+        def first(name, value):
+            return next(((time - start) // PERIOD for time, signal, level in inside
+                         if signal == name and level == value), None)
+        kind = model.RAIL if first("sel_hv", "0") is not None else model.INPUT
+        gate = "sel_hv" if kind == model.RAIL else "sel_in"
+        frames.append((kind, model.FrameTiming(release=first("rst_x", "0"), gate_close=first(gate, "0"),
+                                               pedestal=first("ped", "1"), ramp_start=first("rst_ramp", "0"),
+                                               last=(stop - start) // PERIOD - 1)))
+    return frames
+
+
+@cocotb.test(timeout_time=20, timeout_unit="ms")
+async def logic_rail(dut):
+    tally = await start(dut, "logic_rail")
+
+    # hv high from reset: calibration never takes the rail, the first conversion does
+    dut.hv.value = 1
+    bench = await reset(dut, tally, "reset")
+    raised = []
+    done = []
+    watchers = [rising(dut, "sel_hv", raised), rising(dut, "cal_done", done)]
+    calibrated, converter = await calibration(bench, tally, "hv high")
+    tally.check("hv high sel_hv in calibration", [time for time in raised if time < done[0]], [])
+    tally.check("hv high sel_hv with the first conversion", raised, done)
+    for watcher in watchers:
+        watcher.cancel()
+    counted = len(bench.frames)
+    await conversions(bench, tally, "hv high", [(model.RAIL, 3.3)], from_model(converter, calibrated))
+    tally.check("hv high first conversion", bench.frames[counted:], [(model.RAIL, calibrated.trim)])
+
+    # Rail sweep, with its ends
+    ideal = transfer(converter, calibrated.trim)
+    inputs = [(model.RAIL, volts) for volts in RAIL_SWEEP]
+    results = await conversions(bench, tally, "rail", inputs, from_model(converter, calibrated), ideal)
+    for (_, volts), got in zip(inputs, results):
+        if volts > 3.5:
+            tally.check(f"rail {volts:.6g} above 3.5 V", got, (1023, True, False))
+        elif volts < 0.5:
+            tally.check(f"rail {volts:.6g} below 0.5 V", got, (0, False, True))
+
+    # VIN and VIN33 frames alternating, each frame's events from its own start
+    record = []
+    watchers = frame_edges(dut, record)
+    inputs = [0.3, (model.RAIL, 2.0), 0.9, (model.RAIL, 3.3), (model.RAIL, 1.0), 0.6, 0.45, (model.RAIL, 0.6)]
+    await conversions(bench, tally, "alternating", inputs, from_model(converter, calibrated), ideal)
+    for watcher in watchers:
+        watcher.cancel()
+    frames = frame_events(record)
+    for index, (kind, timing) in enumerate(frames):
+        tally.check(f"alternating frame {index} {kind} events", timing, model.frame_timing(kind))
+    kinds = [kind for kind, _ in frames]
+    tally.check("alternating frames of each kind", min(kinds.count(model.RAIL), kinds.count(model.INPUT)) >= 3, True)
+
+    # hv is read only at period 0, through its synchroniser
+    dut.hv.value = 0
+    first = len(bench.frames)
+    start_vin = await count_zero(dut, 2)
+    await at(start_vin + 500 * PERIOD)
+    dut.hv.value = 1
+    start_rail = await count_zero(dut)
+    await at(start_rail + 500 * PERIOD)
+    dut.hv.value = 0
+    pulsed = await count_zero(dut)
+    await at(pulsed + 500 * PERIOD)
+    dut.hv.value = 1
+    await Timer(3 * PERIOD, "step")
+    dut.hv.value = 0
+    early = await count_zero(dut)
+    await at(early + WINDOW - 5 * HALF)
+    dut.hv.value = 1
+    late = await count_zero(dut)
+    await at(late + WINDOW - 3 * HALF)
+    dut.hv.value = 0
+    held = await count_zero(dut)
+    last = await count_zero(dut)
+    vin_start = model.frame_timing(model.INPUT).ramp_start * PERIOD
+    rail_start = model.frame_timing(model.RAIL).ramp_start * PERIOD
+    tally.check("hv raised in a VIN frame, its length", start_rail - start_vin, WINDOW + rail_start)
+    tally.check("hv lowered in a VIN33 frame, its length", pulsed - start_rail, WINDOW + vin_start)
+    tally.check("hv pulse of 3 periods, no VIN33 frame", early - pulsed, WINDOW + vin_start)
+    tally.check("hv raised 2.5 periods ahead, taken", late - early, WINDOW + rail_start)
+    tally.check("hv lowered 1.5 periods ahead, not taken", held - late, WINDOW + rail_start)
+    tally.check("hv lowered, next frame VIN", last - held, WINDOW + vin_start)
+    await Timer(WINDOW + PERIOD, "step")
+    tally.check("hv frame kinds", [kind for kind, _ in bench.frames[first + 1:first + 8]],
+                [model.INPUT, model.RAIL, model.INPUT, model.INPUT, model.RAIL, model.RAIL, model.INPUT])
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# Fine search
+# ------------------------------------------------------------------------------
+def attempt_frames(frames):
+    """Frames of an attempt after its settle frames: the search, the fine pairs and the store."""
+    first_high = next(index for index, frame in enumerate(frames) if frame[0] == model.HIGH)
+    return len(frames) - first_high + 1
+
+
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def logic_fine(dut):
+    tally = await start(dut, "logic_fine")
+
+    # Typical, then a low and a high trim
+    bench = None
+    for c_ramp in (11.7e-12, 10.8e-12, 12.6e-12):
+        label = f"fine {c_ramp * 1e12:.1f} pF"
+        params = dataclasses.replace(TYPICAL, c_ramp=c_ramp)
+        bench = await reset(dut, tally, f"{label} reset", bench, params=params, fine=True)
+        calibrated, converter = await calibration(bench, tally, label)
+        tally.check(f"{label} frames after settling", attempt_frames(bench.frames),
+                    2 * 7 + 2 * 3 * model.FINE_PAIRS + 1)
+        ideal = transfer(converter, calibrated.trim, calibrated.ftrim)
+        inputs = [0.15, 0.3, 0.6, 0.9, 1.05, (model.RAIL, 0.5), (model.RAIL, 2.0), (model.RAIL, 3.3),
+                  (model.RAIL, 3.5)]
+        await conversions(bench, tally, label, inputs, from_model(converter, calibrated), ideal)
+
+        # fine lowered and cal: the bracket search, with the fine legs off
+        if c_ramp == TYPICAL.c_ramp:
+            bench.fine = False
+            dut.fine.value = 0
+            bench.clear()
+            moved = []
+            watcher = changes(dut, "ftrim", moved)
+            dut.cal.value = 1
+            await Timer(5 * PERIOD, "step")
+            dut.cal.value = 0
+            calibrated, converter = await calibration(bench, tally, "fine lowered")
+            watcher.cancel()
+            tally.check("fine lowered ftrim changes", [value for _, value in moved], ["000"])
+            tally.check("fine lowered ftrim", int(dut.ftrim.value), 0)
+            await conversions(bench, tally, "fine lowered", [0.3, (model.RAIL, 3.3)],
+                              from_model(converter, calibrated), transfer(converter, calibrated.trim))
+
+    # Noise: no hang, no cal_fail, and the transcription's result with its own draws
+    params = dataclasses.replace(TYPICAL, noise_ramp_v=0.3e-3)
+    for seed in (2, 3, 4):
+        label = f"fine noise seed {seed}"
+        bench = await reset(dut, tally, f"{label} reset", bench, params=params, noise=True, seed=seed, fine=True)
+        calibrated, converter = await calibration(bench, tally, label)
+        tally.check(f"{label} cal_fail", int(dut.cal_fail.value), 0)
+        await conversions(bench, tally, label, [0.3, 0.9], from_model(converter, calibrated))
+    tally.close()
+
+
+# ------------------------------------------------------------------------------
+# Fine search faults
+# ------------------------------------------------------------------------------
+def fine_start(frames):
+    """Index of the first fine frame of the first attempt."""
+    first_high = next(index for index, frame in enumerate(frames) if frame[0] == model.HIGH)
+    return first_high - 1 + 2 * 7
+
+
+def fine_time(frame, late_half=0):
+    """The noiseless trip time of a (kind, trim, ftrim) frame, late_half half periods late."""
+    kind, trim, ftrim = frame
+    converter = model.Converter(TYPICAL)
+    level = converter.level(kind)
+    return float(converter.trip_times([level], trim, ftrim=ftrim)[0]) + late_half * model.HALF_PERIOD
+
+
+def half_time(half):
+    """A trip time that count_frame holds as half."""
+    return (half - model.LATENCY_HALF - 0.5) * model.HALF_PERIOD
+
+
+async def restarted_once(bench, tally, label, lost, override):
+    """A fine calibration whose first attempt ends at frame lost, then calibrates."""
+    dut = bench.dut
+    failed = []
+    watcher = rising(dut, "cal_fail", failed)
+    await calibration(bench, tally, label, override)
+    watcher.cancel()
+    frame_end = bench.starts[lost] + WINDOW
+    tally.check(f"{label} cal_fail raised", failed[:1], [frame_end])
+    restarted = len(bench.starts) > lost + 1 and bench.starts[lost + 1] - frame_end == RESTART_GAP
+    tally.check(f"{label} restart hold", restarted, True)
+    tally.check(f"{label} cal_fail", int(dut.cal_fail.value), 0)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="ms")
+async def logic_fine_faults(dut):
+    tally = await start(dut, "logic_fine_faults")
+    converter = model.Converter(TYPICAL)
+    unforced = model.calibrate(lambda kind, trim, ftrim: converter.frame(kind, trim, ftrim=ftrim), fine=True)
+    frames = unforced.frames
+    first = fine_start(frames)
+    pairs = model.FINE_PAIRS
+    length = len(frames)
+    tally.check("unforced first fine frame", frames[first], (model.LOW, unforced.trim, 4))
+
+    # A missing frame in the fine pairs ends the attempt
+    bench = None
+    cases = (("v015 no trip", first + 2, None), ("v015 zero", first + 4 * pairs + 2, -math.inf),
+             ("vref zero", first + 2 * pairs + 1, -math.inf))
+    for label, lost, forced in cases:
+        bench = await reset(dut, tally, f"{label} reset", bench, fine=True)
+        override = lambda kind, trim, index, lost=lost, forced=forced: forced if index == lost else False
+        await restarted_once(bench, tally, label, lost, override)
+
+    # A glitch in the stored-count frame against the last fine pair's V015
+    glitch = 236e-9
+    bench = await reset(dut, tally, "store glitch reset", bench, fine=True)
+    override = lambda kind, trim, index: glitch if index == length - 1 else False
+    await restarted_once(bench, tally, "store glitch", length - 1, override)
+    tally.check("store glitch stored count", int(dut.stored.value), unforced.stored)
+
+    # A VREF frame with no trip keeps a bit that the counts clear
+    cleared = [decision for decision in range(3) if not unforced.ftrim & (4 >> decision)]
+    if tally.check("unforced clears a bit", len(cleared) > 0, True):
+        bit = 4 >> cleared[0]
+        vref = first + 2 * pairs * cleared[0] + 1
+        bench = await reset(dut, tally, "vref no trip reset", bench, fine=True)
+        override = lambda kind, trim, index: None if index == vref else False
+        await calibration(bench, tally, "vref no trip", override, specified=False)
+        tally.check("vref no trip frame", bench.frames[vref], (model.HIGH, unforced.trim, frames[vref][2]))
+        tally.check("vref no trip bit kept", int(dut.ftrim.value) & bit, bit)
+
+    # The bias: the first decision's sum at FINE_FLOOR clears bit 2, one above keeps it
+    for total in (model.FINE_FLOOR, model.FINE_FLOOR + 1):
+        label = f"fine sum {total}"
+        low_half = converter.frame(model.LOW, unforced.trim, ftrim=4).half
+        wanted = [low_half + model.SPAN + (total if pair == 0 else 0) for pair in range(pairs)]
+        times = {first + 2 * pair + 1: half_time(half) for pair, half in enumerate(wanted)}
+        tally.check(f"{label} counts", [model.count_frame(time).half for time in times.values()], wanted)
+        bench = await reset(dut, tally, f"{label} reset", bench, fine=True)
+        override = lambda kind, trim, index, times=times: times.get(index, False)
+        await calibration(bench, tally, label, override, specified=False)
+        kept = total > -model.FINE_BIAS * pairs
+        tally.check(f"{label} bit 2", bench.frames[first + 2 * pairs][2] & 4, 4 if kept else 0)
+
+    # The last decision wide in every attempt: the last attempt stores with cal_fail.
+    # A wide attempt ends without its stored-count frame.
+    last_vref = {index for index in range(length - 1 - 2 * pairs, length - 1) if frames[index][0] == model.HIGH}
+    late = 10
+    wide_length = length - 1
+    bench = await reset(dut, tally, "wide reset", bench, fine=True)
+    failed = []
+    watcher = rising(dut, "cal_fail", failed)
+    override = lambda kind, trim, index: (fine_time(frames[index % wide_length], late)
+                                          if index % wide_length in last_vref else False)
+    calibrated, converter_wide = await calibration(bench, tally, "wide", override)
+    watcher.cancel()
+    attempts = model.RESTART_LIMIT + 1
+    tally.check("wide frames", len(bench.frames), attempts * wide_length + 1)
+    tally.check("wide cal_fail raised", failed[:1], [bench.starts[wide_length - 1] + WINDOW])
+    holds = [bench.starts[wide_length * attempt] - bench.starts[wide_length * attempt - 1] - WINDOW
+             for attempt in range(1, attempts)]
+    tally.check("wide restart holds", holds, [RESTART_GAP] * (attempts - 1))
+    tally.check("wide cal_fail", int(dut.cal_fail.value), 1)
+    tally.check("wide stored-count frame", bench.frames[-1], (model.LOW, unforced.trim, frames[length - 2][2]))
+    await conversions(bench, tally, "wide", [0.3, 0.9], from_model(converter_wide, calibrated))
+
+    # Wide in the first attempt only: the second calibrates
+    bench = await reset(dut, tally, "wide once reset", bench, fine=True)
+    override = lambda kind, trim, index: fine_time(frames[index], late) if index in last_vref else False
+    await restarted_once(bench, tally, "wide once", length - 2, override)
     tally.close()
