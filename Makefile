@@ -26,7 +26,8 @@ $(PYDEPS): requirements.txt
 # Controller for d_cosim
 # ------------------------------------------------------------------------------
 # vlnggen names the library after an argument ending in .v. With .sv sources
-# alone it writes build/ctrl/.so, which is renamed.
+# alone it writes build/ctrl/.so, which is renamed. The adc testbench lists
+# the outputs in the order of the generated outputs.h, which is checked.
 ctrl: $(CTRL_LIB)
 
 $(CTRL_LIB): $(CTRL_RTL)
@@ -36,6 +37,8 @@ $(CTRL_LIB): $(CTRL_RTL)
 		$(addprefix ../../,$(CTRL_RTL)) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f build/ctrl/.so || { cat build/ctrl/vlnggen.log; exit 1; }
+	test "$$(grep -o '[a-z_]*,[0-9]*,0)' build/ctrl/_obj_dir/outputs.h | tr '\n' ' ')" = "code_out,12,0) pins_out,23,0) " \
+		|| { echo "d_cosim takes the outputs in another order:"; cat build/ctrl/_obj_dir/outputs.h; exit 1; }
 	mv build/ctrl/.so $@
 
 # ------------------------------------------------------------------------------

@@ -28,9 +28,9 @@ adc: whole converter with its controller, calibration and six conversions
 * Length of the run. With fine high the three fine bits take fine_pairs V015
 * and VREF pairs each in place of the four bracket frames, and the rail adds
 * five frames of 14.2 us. fine_pairs must follow FINE_PAIRS of the controller.
-.param fine_pairs  = 8
+.param fine_pairs  = 4
 .param fine_frames = {fine > 0.5 ? 6*fine_pairs - 4 : 0}
-.param run_stop    = {sequence > 0.5 ? 530u + 12u*fine_frames : 527u + 12u*fine_frames}
+.param run_stop    = {sequence > 0.5 ? 530u + 12u*fine_frames : 495u + 12u*fine_frames}
 .param supply_on = {min(power_up, 1)}
 .param sink_at   = {power_up > 1.5 ? 10u : 0}
 .param reset_at  = {power_up > 0.5 ? sink_at + 1.1u : 100n}
@@ -108,11 +108,14 @@ ccomp    comp     0        5f
 .param cosim_delay = 11n
 .model ctrl d_cosim simulation="$ROOT/build/ctrl/pyramp_ctrl.so" delay={cosim_delay}
 
+* The outputs follow the wrapper's two vectors in the order that make ctrl
+* checks: code_out, then pins_out.
 actrl    [d_clk d_rst_n d_cal d_hv d_fine d_comp]
-+        [d_sel_in d_sel_lo d_sel_hi d_sel_hv d_rst_x d_rst_ramp d_ped d_kick
++        [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++         d_kind2 d_kind1 d_kind0
++         d_sel_in d_sel_lo d_sel_hi d_sel_hv d_rst_x d_rst_ramp d_ped d_kick
 +         d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ftrim2 d_ftrim1 d_ftrim0
-+         d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+         d_code_hv d_valid d_done d_fail d_over d_under d_kind2 d_kind1 d_kind0] ctrl
++         d_code_hv d_valid d_done d_fail d_over d_under] ctrl
 
 * 100 MHz count clock, kept digital
 vzero    zero     0        0
@@ -159,7 +162,7 @@ astep    [d_step0 d_step1 d_step2 d_step3] [step0 step1 step2 step3] logic_out
 * KLU solves the extracted ramp source's matrix faster than Sparse (design
 * notes, section 6). The deck runs no .noise, for which the project keeps to
 * Sparse.
-.option klu
+.option klu rshunt=1e15
 
 .csparam sequence = {sequence}
 .csparam output_lag = {cosim_delay + 100p}

@@ -5,6 +5,7 @@ noise_sampler: noise of the charge on X at its release
 .include cells/boost_amp.spice
 .include cells/ramp_source.spice
 .include cells/ref_divider.spice
+.include cells/rail_divider.spice
 .include cells/sampler.spice
 .include cells/comparator.spice
 .include cells/pyramp_adc.spice
@@ -44,8 +45,9 @@ rtrim6  vdda     trim6  1k
 * ------------------------------------------------------------------------------
 * Analog top
 * ------------------------------------------------------------------------------
-xadc    vdda 0 vin vref ibias sel_in sel_lo sel_hi rst_x rst_ramp ped
-+       trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 comp pyramp_adc
+* VIN33 is grounded and its leg is off, as on a chip without the rail
+xadc    vdda 0 vin 0 vref ibias sel_in sel_lo sel_hi 0 rst_x rst_ramp ped
++       trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 comp pyramp_adc
 ccomp   comp     0  5f
 
 * ------------------------------------------------------------------------------

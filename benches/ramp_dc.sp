@@ -31,6 +31,12 @@ rtrim3  trim_src3 trim3 1k
 rtrim4  trim_src4 trim4 1k
 rtrim5  trim_src5 trim5 1k
 rtrim6  trim_src6 trim6 1k
+vftrim0 ftrim_src0 0 0
+vftrim1 ftrim_src1 0 0
+vftrim2 ftrim_src2 0 0
+rftrim0 ftrim_src0 ftrim0 1k
+rftrim1 ftrim_src1 ftrim1 1k
+rftrim2 ftrim_src2 ftrim2 1k
 vrst    rst_src   0  0
 rrst    rst_src   rst 1k
 
@@ -38,10 +44,10 @@ rrst    rst_src   rst 1k
 * Ramp source and its loads
 * ------------------------------------------------------------------------------
 * GB and GC are joined as in the top cell. RAMP is forced, so C_ramp, which
-* would only add its C dV/dt to the measured current, is left out. FTRIM0..2
-* and KICK are held low.
-xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 rst ramp gb gb
-+       ibcmp ramp_source
+* would only add its C dV/dt to the measured current, is left out. KICK is
+* held low.
+xdut    vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 ftrim0 ftrim1 ftrim2 0 rst ramp
++       gb gb ibcmp ramp_source
 vramp   ramp      0  pwl(0 0 1 1)
 xcmpb   ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -119,6 +125,28 @@ if ramp_current[0] > 0.5e-6
       echo "gb_margin_v = $&margin"
     end
   end
+end
+
+* ------------------------------------------------------------------------------
+* Fine legs at trim 72
+* ------------------------------------------------------------------------------
+* One sweep with each fine leg on alone, for the behavioural model
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  let level = $supply * (floor(72 / weight) - 2 * floor(72 / (2 * weight)))
+  alter vtrim$bit dc = $&level
+  let weight = 2 * weight
+end
+alter @vramp[pwl] = [ 0 0 1 1 ]
+foreach leg 0 1 2
+  alter vftrim$leg dc = $supply
+  tran 10m 1 0 10m
+  linearize
+  let ramp_volts = v(ramp)
+  let ramp_current = i(vramp)
+  setscale ramp_volts
+  wrdata ramp_dc_fine{$leg}.txt ramp_current
+  alter vftrim$leg dc = 0
 end
 .endc
 .end

@@ -12,6 +12,14 @@ from pyramp.spice import Corner, SimulationError, need, run
 
 LEVELS = (0.30, 0.60, 0.90)
 READINGS = ("code_030_up", "code_060_up", "code_090_up", "code_030_down", "code_060_down", "code_090_down")
+RAILS = (1.0, 2.0, 3.0)
+RAIL_READINGS = ("code_hv_1v0", "code_hv_2v0", "code_hv_3v0")
+
+
+def trim_units(params, trim, ftrim):
+    """Trim code with the fine legs as the fractions of a unit that they add at trim 72."""
+    unit = (params.ramp_amps[-1] - params.ramp_amps[0]) / (params.ramp_trims[-1] - params.ramp_trims[0])
+    return trim + sum(float(np.mean(params.fine_amps[leg] / unit)) for leg in range(3) if ftrim >> leg & 1)
 
 
 def fractions(params, top):
@@ -39,32 +47,38 @@ def main():
         on_transistors, in_model = fractions(params, top)
 
         adc = run(corner, "benches/adc.sp", folder / "adc")
-        trim, cal_fail, *readings = need(adc, "trim", "cal_fail", *READINGS, source="adc")
+        trim, ftrim, cal_fail, *readings = need(adc, "trim", "ftrim", "cal_fail", *READINGS, *RAIL_READINGS,
+                                                source="adc")
         if cal_fail:
             raise SimulationError("the transistors' calibration failed")
-        trim = int(round(trim))
+        trim, ftrim = int(round(trim)), int(round(ftrim))
 
-        # The model at the transistors' own trim, with its own stored count
+        # The model at the transistors' own trim, with its own stored count.
+        # The rail's levels are its tap, the divider's ratio from rail_match.
         converter = model.Converter(params)
-        stored = model.stored_count(converter, trim)
-        codes = model.codes_at(converter, trim, stored, np.array(LEVELS + LEVELS))
+        stored = model.stored_count(converter, trim, ftrim)
+        levels = LEVELS + LEVELS + tuple(params.rail_ratio * rail for rail in RAILS)
+        codes = model.codes_at(converter, trim, stored, np.array(levels), ftrim=ftrim)
         differences = np.abs(codes - np.array(readings))
 
         # The model's own calibration
-        calibration = model.calibrate(converter.frame)
+        calibration = model.calibrate(converter.frame, fine=True)
     except (SimulationError, model.CalibrationStuck, ValueError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
 
-    for name, code, reading in zip(READINGS, codes, readings):
+    for name, code, reading in zip(READINGS + RAIL_READINGS, codes, readings):
         print(f"{name}: model {code}, transistors {reading:.0f}")
     for level, transistor, modelled in zip(blocks.CHECK_LEVELS, on_transistors, in_model):
         print(f"fraction at {level:.2f} V: model {modelled:.3f}, transistors {transistor:.3f}")
     print(f"trim = {trim}")
+    print(f"ftrim = {ftrim}")
     print(f"model_stored = {stored}")
     print(f"model_trim = {calibration.trim}")
+    print(f"model_ftrim = {calibration.ftrim}")
     print(f"model_cal_fail = {int(calibration.fail)}")
-    print(f"trim_difference = {abs(calibration.trim - trim)}")
+    difference = trim_units(params, calibration.trim, calibration.ftrim) - trim_units(params, trim, ftrim)
+    print(f"trim_difference = {abs(difference):.3f}")
     print(f"fraction_diff_lsb = {np.max(np.abs(in_model - on_transistors)):.4f}")
     print(f"diff_lsb = {np.max(differences):.0f}")
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pyramp import blocks, model, noise, trim_sweep
+from pyramp import blocks, fine_pairs, model, noise, trim_sweep
 from pyramp.linearity import (bisect_transitions, check_record, from_levels, read_sweep,
                               transition_levels, write_sweep)
 from pyramp.measure import MeasurementError
@@ -23,7 +23,8 @@ def sweep(converter, calibration):
     """Noiseless codes from 0.14 to 1.06 V in 1/16 LSB steps."""
     step = converter.params.lsb / STEPS_LSB
     inputs = SWEEP_LOW + step * np.arange(int(np.ceil((SWEEP_HIGH - SWEEP_LOW) / step)) + 1)
-    return inputs, model.codes_at(converter, calibration.trim, calibration.stored, inputs), step
+    codes = model.codes_at(converter, calibration.trim, calibration.stored, inputs, ftrim=calibration.ftrim)
+    return inputs, codes, step
 
 
 def bisection(converter, calibration):
@@ -31,12 +32,12 @@ def bisection(converter, calibration):
     resolution = converter.params.lsb / BISECT_LSB
 
     def code_of(inputs):
-        return model.codes_at(converter, calibration.trim, calibration.stored, inputs)
+        return model.codes_at(converter, calibration.trim, calibration.stored, inputs, ftrim=calibration.ftrim)
 
     return bisect_transitions(code_of, SWEEP_LOW, SWEEP_HIGH, resolution), resolution
 
 
-def noise_terms(corner, folder, converter, trim):
+def noise_terms(corner, folder, converter, calibration):
     """Transition noise terms from the .noise benches, in LSB of input.
 
     The ramp time is that of the longest conversion, VREF at the calibrated trim.
@@ -47,7 +48,7 @@ def noise_terms(corner, folder, converter, trim):
                **noise.read_ramp(folder / "noise_ramp"),
                **noise.read_sampler(folder / "noise_sampler")}
     params = converter.params
-    t_ramp = float(converter.trip_times([params.vref], trim)[0])
+    t_ramp = float(converter.trip_times([params.vref], calibration.trim, ftrim=calibration.ftrim)[0])
     return noise.transition_terms(figures, params, t_ramp)
 
 
@@ -60,13 +61,17 @@ def main():
         fit_residual = blocks.fit_residual_lsb(top, params)
         ramp_shape = blocks.ramp_shape_lsb(top, params)
         converter = model.Converter(params)
-        calibration = model.calibrate(converter.frame)
+        calibration = model.calibrate(converter.frame, fine=True)
         if calibration.fail:
-            raise SimulationError(f"the model's calibration failed at trim {calibration.trim}")
+            raise SimulationError(f"the model's calibration failed at trim {calibration.trim}, "
+                                  f"ftrim {calibration.ftrim}")
 
-        terms = noise_terms(corner, folder, converter, calibration.trim)
+        terms = noise_terms(corner, folder, converter, calibration)
         errors = trim_sweep.sweep(params)
         worst_error = max(error for error, _ in errors.values())
+
+        # The calibration's span under transition noise against the pairs a fine decision
+        spans = fine_pairs.study(params, noise.total(terms))
 
         # Linearity from the bisection, with the stepped sweep as a check of it
         levels, resolution = bisection(converter, calibration)
@@ -97,7 +102,13 @@ def main():
     print(f"lost_ns = {params.lost_values[-1] * 1e9:.3f}")
     print(f"x_lag_uv = {params.x_lag[-1] * 1e6:.2f}")
     print(f"trim = {calibration.trim}")
+    print(f"ftrim = {calibration.ftrim}")
     print(f"stored = {calibration.stored}")
+    print(f"span_error_lsb = {fine_pairs.span_error(converter, calibration):.4f}")
+    unit = (params.ramp_amps[-1] - params.ramp_amps[0]) / (params.ramp_trims[-1] - params.ramp_trims[0])
+    for leg, added in enumerate(params.fine_amps):
+        print(f"fine_leg{leg}_units = {np.mean(added / unit):.4f}")
+    print(f"rail_ratio = {params.rail_ratio:.6f}")
     print(f"sweep_trim_low = {min(trim for _, trim in errors.values())}")
     print(f"sweep_trim_high = {max(trim for _, trim in errors.values())}")
     print(f"sweep_error_lsb = {worst_error:.2f}")
@@ -106,6 +117,11 @@ def main():
     for name, value in terms.items():
         print(f"noise_{name}_lsb = {value:.4f}")
     print(f"noise_lsb = {noise.total(terms):.4f}")
+    print(f"span under that noise after the calibration, {fine_pairs.SEEDS} seeds, by pairs a fine decision "
+          f"(the controller takes {model.FINE_PAIRS})")
+    for pairs, values in spans.items():
+        print(f"fine_span_mean_lsb_{pairs} = {np.mean(values):.3f}")
+        print(f"fine_span_p90_lsb_{pairs} = {np.percentile(values, 90):.3f}")
     print(f"missing_codes = {len(result.missing)}")
     print(f"record_difference_lsb = {record_difference / params.lsb:.4f}")
     print(f"inl_lsb = {result.inl_peak:.4f}")

@@ -33,6 +33,14 @@ SAMPLE_NS      = tuple(range(200, 1000, 50)) + tuple(range(1000, 12001, 250))
 SAMPLE_MARGIN  = 100e-9
 SAMPLES_NEEDED = 10
 
+# The rail divider's ratio is taken at 3.0 V against its pin, with its
+# current at 3.6 V, and referred to a rail source of 100 Ohm, as the adc
+# testbench drives VIN33
+RAIL_RATIO       = 0.3
+RAIL_LEVEL_VOLTS = 3.0
+RAIL_TEST_VOLTS  = 3.6
+RAIL_SOURCE_OHMS = 100
+
 
 @dataclass
 class Top:
@@ -46,24 +54,40 @@ class Top:
 
 
 def ramp_sweeps(corner, folder):
-    """Ramp current against RAMP voltage at trims 0, 72 and 127 from the ramp_dc bench."""
+    """Ramp current against RAMP voltage at trims 0, 72 and 127 from the ramp_dc bench.
+
+    Also returns the current that each fine leg adds at trim 72.
+    """
     run(corner, "benches/ramp_dc.sp", folder)
+    names = [f"trim{trim}" for trim in ramp_dc.TRIMS] + [f"fine{leg}" for leg in range(3)]
     volts = None
-    amps = []
-    for trim in ramp_dc.TRIMS:
-        record = read_record(Path(folder) / f"ramp_dc_trim{trim}.txt")
+    sweeps = {}
+    for name in names:
+        record = read_record(Path(folder) / f"ramp_dc_{name}.txt")
         if len(record) != 2:
-            raise SimulationError(f"ramp_dc trim {trim}: expected the sweep and one current")
+            raise SimulationError(f"ramp_dc {name}: expected the sweep and one current")
         sweep, current = (np.array(column) for column in record.values())
         if volts is None:
             volts = sweep
         elif len(sweep) != len(volts) or np.max(np.abs(sweep - volts)) > 1e-6:
-            raise SimulationError(f"ramp_dc trim {trim}: the sweep points differ between trims")
-        amps.append(current)
-    amps = np.array(amps)
+            raise SimulationError(f"ramp_dc {name}: the sweep points differ between runs")
+        sweeps[name] = current
+    amps = np.array([sweeps[f"trim{trim}"] for trim in ramp_dc.TRIMS])
     if np.any(amps <= 0):
         raise SimulationError("ramp_dc: a ramp current is not positive")
-    return volts, amps
+    base = sweeps[f"trim{TOP_TRIM}"]
+    fine = tuple(sweeps[f"fine{leg}"] - base for leg in range(3))
+    if any(np.any(added <= 0) for added in fine):
+        raise SimulationError("ramp_dc: a fine leg adds no current")
+    return volts, amps, fine
+
+
+def rail_ratio(corner, folder):
+    """Tap of the rail divider against the rail source ahead of RAIL_SOURCE_OHMS, from rail_match."""
+    values = run(corner, "benches/rail_match.sp", folder)
+    error_mv, current_ua = need(values, "v33t_error_mv", "rail_current_ua", source="rail_match")
+    divider = RAIL_TEST_VOLTS / (current_ua * 1e-6) - RAIL_SOURCE_OHMS
+    return (RAIL_RATIO + error_mv * 1e-3 / RAIL_LEVEL_VOLTS) * divider / (divider + RAIL_SOURCE_OHMS)
 
 
 def read_top(values):
@@ -94,9 +118,11 @@ def line(levels, values):
 def parameters(corner, folder):
     """Parameters of the model at the corner of the header, and the model_top figures."""
     folder = Path(folder)
-    volts, amps = ramp_sweeps(corner, folder / "ramp_dc")
+    volts, amps, fine = ramp_sweeps(corner, folder / "ramp_dc")
     top = read_top(run(corner, "benches/model_top.sp", folder / "model_top"))
-    return fit(top, volts, amps, f"ramp_dc and model_top at {corner.name}"), top
+    ratio = rail_ratio(corner, folder / "rail_match")
+    params = fit(top, volts, amps, f"ramp_dc, model_top and rail_match at {corner.name}")
+    return replace(params, fine_amps=fine, rail_ratio=ratio), top
 
 
 def fit(top, volts, amps, source=""):

@@ -2,7 +2,7 @@
 # model.py  behavioural model of the converter's frames and calibration
 # ------------------------------------------------------------------------------
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -30,14 +30,18 @@ RESTART_LIMIT = 3
 EMPTY_STORE   = 1116
 
 # Fine search: FINE_BIAS is in half counts a pair
-FINE_PAIRS    = 8
-FINE_BIAS     = 3 / 8
+FINE_PAIRS    = 4
+FINE_BIAS     = 3 / 4
 FINE_FLOOR    = -math.ceil(FINE_BIAS * FINE_PAIRS)
 FINE_BAND     = TOLERANCE * FINE_PAIRS
 
 # Longest calibration: four attempts, each with its whole settle step,
 # search, bracket pairs or fine pairs, and store frame
-FRAMES_LIMIT  = (RESTART_LIMIT + 1) * (SETTLE_FRAMES + 2 * 7 + max(4, 2 * 3 * FINE_PAIRS) + 1)
+def frames_limit(pairs):
+    return (RESTART_LIMIT + 1) * (SETTLE_FRAMES + 2 * 7 + max(4, 2 * 3 * pairs) + 1)
+
+
+FRAMES_LIMIT  = frames_limit(FINE_PAIRS)
 
 # Each comparator sample passes two synchroniser stages and the retiming
 # register, so a trip first seen in half-period sample m is judged as count m + 4.
@@ -74,8 +78,10 @@ class Parameters:
     must also carry the extra charge that X takes as it climbs back, x_lag
     in volts of RAMP against X's depth below VB at the anchor (x_depths).
 
-    fine_units holds the fine legs FTRIM0 to FTRIM2 as fractions of a trim
-    unit, and rail_ratio the divider from the rail onto the VIN33 leg.
+    fine_amps holds the current that each fine leg FTRIM0 to FTRIM2 adds at
+    each point of ramp_volts, and fine_units, used without it, each leg as a
+    fraction of a trim unit. rail_ratio is the divider from the rail source
+    onto the VIN33 leg.
     """
     vref: float
     v015: float
@@ -100,6 +106,7 @@ class Parameters:
     t_release: float = 0.1e-9
     noise_ramp_v: float = 0.0
     fine_units: tuple = (0.125, 0.25, 0.5)
+    fine_amps: tuple = ()
     rail_ratio: float = 0.3
     source: str = ""
 
@@ -170,11 +177,17 @@ class Ramp:
 def current_at_trim(params, trim, ftrim=0):
     """I(V) at a trim code, interpolated between the swept codes by the unit count 190 + trim.
 
-    The fine legs add their fractions of a unit. Above the last swept code
-    the current follows the line through the last two, for less than a unit.
+    The fine legs add their own swept currents (fine_amps), or without them
+    their fractions of a unit (fine_units). Above the last swept code the
+    current follows the line through the last two, for less than a unit.
     """
     trims = list(params.ramp_trims)
     amps = np.asarray(params.ramp_amps, dtype=float)
+    if params.fine_amps:
+        if not 0 <= ftrim <= 7:
+            raise ValueError(f"ftrim {ftrim} is outside 0 to 7")
+        added = sum(np.asarray(params.fine_amps[bit], dtype=float) for bit in range(3) if ftrim >> bit & 1)
+        return current_at_trim(replace(params, fine_amps=()), trim) + added
     units = trim + params.fine_fraction(ftrim)
     if units in trims:
         return amps[trims.index(units)]
@@ -352,7 +365,7 @@ class CalibrationStuck(Exception):
     pass
 
 
-def calibrate(frame, fine=False):
+def calibrate(frame, fine=False, pairs=FINE_PAIRS):
     """Trim search of pyramp_ctrl. frame(kind, trim) returns a Frame.
 
     With fine, the fine search follows the coarse one and frame is called
@@ -361,10 +374,11 @@ def calibrate(frame, fine=False):
     which they were converted: (kind, trim), or (kind, trim, ftrim) with fine.
     """
     frames = []
+    limit = frames_limit(pairs)
 
     def convert(kind, trim, ftrim=0):
-        if len(frames) >= FRAMES_LIMIT:
-            raise CalibrationStuck(f"no result after {FRAMES_LIMIT} frames")
+        if len(frames) >= limit:
+            raise CalibrationStuck(f"no result after {limit} frames")
         if fine:
             frames.append((kind, trim, ftrim))
             return frame(kind, trim, ftrim=ftrim)
@@ -374,7 +388,7 @@ def calibrate(frame, fine=False):
     restarts = 0
     while True:
         stored = EMPTY_STORE
-        outcome = _attempt(convert, stored, fine)
+        outcome = _attempt(convert, stored, fine, pairs)
         if outcome[0] == "abandon":
             _, trim, ftrim = outcome
         else:
@@ -390,7 +404,7 @@ def calibrate(frame, fine=False):
         restarts += 1
 
 
-def _attempt(convert, stored, fine):
+def _attempt(convert, stored, fine, pairs=FINE_PAIRS):
     """One attempt from the settle frames to the bracket choice or the last fine bit.
 
     Returns ("abandon", trim, ftrim), or ("bracketed", trim, ftrim, wide,
@@ -426,7 +440,7 @@ def _attempt(convert, stored, fine):
             trim = code | (1 << (bit - 1))
 
     if fine:
-        return _fine_search(convert, trim, stored)
+        return _fine_search(convert, trim, stored, pairs)
 
     # The found code and the code above it
     result = judge(convert(LOW, trim), target, stored)
@@ -452,19 +466,21 @@ def _attempt(convert, stored, fine):
     return ("bracketed", trim - 1, 0, wide, low_found)
 
 
-def _fine_search(convert, trim, stored):
-    """Fine bits from ftrim[2] down, each on FINE_PAIRS V015 and VREF pairs at the tried code.
+def _fine_search(convert, trim, stored, pairs=FINE_PAIRS):
+    """Fine bits from ftrim[2] down, each on pairs V015 and VREF pairs at the tried code.
 
     The excess of each VREF count over its V015 count plus SPAN is summed,
-    and the bit is kept when the sum is above FINE_FLOOR or a VREF frame had
-    no trip. The last decision's sum must lie within FINE_BAND.
+    and the bit is kept when the sum is above FINE_FLOOR (FINE_BIAS a pair)
+    or a VREF frame had no trip. The last decision's sum must lie within
+    FINE_BAND (TOLERANCE a pair). pairs other than FINE_PAIRS serve the
+    model's study of the averaging, not the controller.
     """
     base = 0
     for bit in (2, 1, 0):
         ftrim = base | (1 << bit)
         total = 0
         opened = False
-        for _ in range(FINE_PAIRS):
+        for _ in range(pairs):
             result = judge(convert(LOW, trim, ftrim), 0, stored)
             if result.missing:
                 return ("abandon", trim, ftrim)
@@ -474,9 +490,9 @@ def _fine_search(convert, trim, stored):
                 return ("abandon", trim, ftrim)
             total += result.excess
             opened = opened or result.notrip
-        if opened or total > FINE_FLOOR:
+        if opened or total > -math.ceil(FINE_BIAS * pairs):
             base = ftrim
-    return ("bracketed", trim, base, abs(total) > FINE_BAND, low_half)
+    return ("bracketed", trim, base, abs(total) > TOLERANCE * pairs, low_half)
 
 
 # ------------------------------------------------------------------------------
@@ -488,15 +504,15 @@ def convert_input(converter, calibration, vin, kind=INPUT):
     return result.code, result.over, result.under
 
 
-def codes_at(converter, trim, stored, levels):
-    """Noiseless codes of many inputs at one trim and stored count."""
-    times = converter.trip_times(levels, trim)
+def codes_at(converter, trim, stored, levels, ftrim=0):
+    """Noiseless codes of many inputs at one trim, fine trim and stored count."""
+    times = converter.trip_times(levels, trim, ftrim=ftrim)
     return np.array([judge(count_frame(time), 0, stored).code for time in times])
 
 
-def stored_count(converter, trim):
+def stored_count(converter, trim, ftrim=0):
     """Stored count of a calibration ending at trim: V015 rounded to whole periods."""
-    frame = converter.frame(LOW, trim)
+    frame = converter.frame(LOW, trim, ftrim=ftrim)
     if frame.notrip:
-        raise ValueError(f"V015 does not trip at trim {trim}")
+        raise ValueError(f"V015 does not trip at trim {trim}, ftrim {ftrim}")
     return (frame.half + 1) >> 1

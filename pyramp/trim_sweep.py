@@ -16,12 +16,13 @@ def ideal_codes(params, levels=LEVELS):
 
 
 def code_error(params, levels=LEVELS):
-    """Worst code error of the levels after the model's own calibration, and its trim."""
+    """Worst code error of the levels after the model's own calibration with fine high, and its trim."""
     converter = model.Converter(params)
-    calibration = model.calibrate(converter.frame)
+    calibration = model.calibrate(converter.frame, fine=True)
     if calibration.fail:
         return float("inf"), calibration.trim
-    codes = model.codes_at(converter, calibration.trim, calibration.stored, np.array(levels))
+    codes = model.codes_at(converter, calibration.trim, calibration.stored, np.array(levels),
+                           ftrim=calibration.ftrim)
     return float(np.max(np.abs(codes - ideal_codes(params, levels)))), calibration.trim
 
 

@@ -469,6 +469,15 @@ def from_model(converter, calibrated):
     return lambda item: model.convert_input(converter, calibrated, entry(item)[1], entry(item)[0])
 
 
+def from_driven(bench, calibrated):
+    """The judge of the frame that the bench drove last. A noisy converter draws
+    anew at every frame, so a second conversion in the model would not repeat it."""
+    def expect(item):
+        result = model.judge(bench.outcomes[-1][0], 0, calibrated.stored)
+        return result.code, result.over, result.under
+    return expect
+
+
 def from_frame(calibrated, frame_of):
     def expect(item):
         result = model.judge(frame_of(item), 0, calibrated.stored)
@@ -546,7 +555,7 @@ async def logic_cal_noise(dut):
         bench = await reset(dut, tally, f"seed {seed} reset", bench, params=params, noise=True, seed=seed)
         calibrated, converter = await calibration(bench, tally, f"seed {seed}")
         trims.add(calibrated.trim)
-        await conversions(bench, tally, f"seed {seed}", [0.3, 0.9], from_model(converter, calibrated))
+        await conversions(bench, tally, f"seed {seed}", [0.3, 0.9], from_driven(bench, calibrated))
     tally.check("seeds end on both codes", trims, {71, 72})
     tally.close()
 
@@ -671,7 +680,7 @@ async def logic_high_targets(dut):
             open_frames = [frame for frame, (outcome, _) in zip(bench.frames, bench.outcomes)
                            if frame[0] == model.HIGH and outcome.notrip]
             tally.check(f"{label} VREF frames with no trip", len(open_frames) > 0, True)
-            await conversions(bench, tally, label, [0.3, 0.9], from_model(converter, calibrated))
+            await conversions(bench, tally, label, [0.3, 0.9], from_driven(bench, calibrated))
     tally.close()
 
 
@@ -1027,7 +1036,7 @@ async def logic_cal_pulse(dut):
         label = f"sampled {phase} ns after the rise"
         sampled = await count_zero(dut) + 500 * PERIOD
         calibrated, converter = await requested(bench, tally, label, sampled - round(phase * NS))
-        await conversions(bench, tally, label, [0.3, 0.9], from_model(converter, calibrated))
+        await conversions(bench, tally, label, [0.3, 0.9], from_driven(bench, calibrated))
     tally.close()
 
 
@@ -1197,7 +1206,7 @@ async def logic_fine(dut):
         bench = await reset(dut, tally, f"{label} reset", bench, params=params, noise=True, seed=seed, fine=True)
         calibrated, converter = await calibration(bench, tally, label)
         tally.check(f"{label} cal_fail", int(dut.cal_fail.value), 0)
-        await conversions(bench, tally, label, [0.3, 0.9], from_model(converter, calibrated))
+        await conversions(bench, tally, label, [0.3, 0.9], from_driven(bench, calibrated))
     tally.close()
 
 
