@@ -13,8 +13,10 @@ pyramp-adc is a 10-bit single-slope housekeeping ADC for SKY130
 power-management chips, built from the kit's 1.8 V devices, MIM capacitors and
 high-resistance poly. It converts inputs of 0.15 to 1.05 V, driven through up
 to 10 kOhm, once every 12 us from a 100 MHz count clock, a 1 uA bias current
-and a 1.05 V reference. It calibrates its own gain and offset after every
-reset. The supply is 1.62 to 1.98 V over -40 to 125 C, and the analog supply
+and a 1.05 V reference. A second input, VIN33, takes a 3.3 V rail of 0.5 to
+3.5 V directly through an on-chip divider of 3/10, once every 14.2 us. The
+converter calibrates its own gain and offset after every reset, with a coarse
+and a fine trim of the ramp current. The supply is 1.62 to 1.98 V over -40 to 125 C, and the analog supply
 current during conversion is about 36 uA at the typical corner.
 
 The input is sampled as charge on a summing node X that is reset to VB
@@ -28,24 +30,27 @@ lands 1023 counts above a 0.15 V tap of it.
 2 Block diagram
 ===============
 
-The analog top ``pyramp_adc`` holds four leaf blocks and the ramp capacitor,
+The analog top ``pyramp_adc`` holds five leaf blocks and the ramp capacitor,
 and the digital controller ``pyramp_ctrl`` drives it.
 
 ::
 
-      IBIAS, TRIM0..6, RST_RAMP
+      IBIAS, TRIM0..6, FTRIM0..2, RST_RAMP
               |
       +-------v---------+  RAMP   +---------------------+  X   +------------+
       | ramp_source     |-------->| sampler             |----->| comparator |--> COMP
       | bias, trim,     |  C_ramp | mux, C_s, C_c, C_ped|  VB  |            |
       | boost cascode   |         | X reset to VB       |----->|            |
-      +-------+---------+         +---^-----------^-----+      +-----^------+
-              | IBCMP                 | V015      | VB               |
-              +-----------------------+-----------+------------------+
+      +-------+---------+         +---^-------^---^-----+      +-----^------+
+              | IBCMP          V33T   |  V015 |   | VB               |
+              |          rail_divider-+       |   |                  |
+              |          (VIN33)              |   |                  |
+              +-------------------------------+---+------------------+
                              ref_divider (VREF to V015 and VB)
 
-      COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6 KICK
-                           --> code[9:0] valid cal_done cal_fail over under
+      COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI SEL_HV RST_X RST_RAMP PED
+                               TRIM0..6 FTRIM0..2 KICK
+                           --> code[9:0] code_hv valid cal_done cal_fail over under
 
 The blocks are listed in the following table.
 
@@ -57,19 +62,23 @@ The blocks are listed in the following table.
      - Contents
    * - ramp_source
      - PMOS bias diode, base array of 190 units and a 7-bit binary trim of
-       unit legs, start-up kick on the bias node, regulated cascode with its
-       boost amplifier, ramp reset switch, comparator bias leg. Drawn in
-       Magic.
+       unit legs, three fine legs of about 0.2, 0.4 and 0.8 unit, start-up
+       kick on the bias node, regulated cascode with its boost amplifier,
+       ramp reset switch, comparator bias leg. Drawn in Magic.
    * - sampler
-     - Transmission-gate mux (VIN, V015, VREF) onto C_s (1 pF), ramp coupling
-       C_c (1 pF), pedestal C_ped (0.25 pF), X reset gate with dummies.
+     - Transmission-gate mux (VIN, V015, VREF, V33T) onto C_s (1 pF), ramp
+       coupling C_c (1 pF), pedestal C_ped (0.25 pF), X reset gate with
+       dummies.
    * - ref_divider
      - Seven equal res_high_po segments from VREF, taps V015 (1/7) and VB
        (6/7).
+   * - rail_divider
+     - Ten equal res_high_po segments of 37.5 kOhm from VIN33, tap V33T at
+       3/10.
    * - comparator
      - Five-transistor NMOS-input preamp, PMOS common-source stage, inverter.
    * - pyramp_adc
-     - The four leaves, C_ramp (four 2.65 pF MIM units) and the top's wire
+     - The five leaves, C_ramp (four 2.65 pF MIM units) and the top's wire
        loads.
    * - pyramp_ctrl
      - SystemVerilog controller: frame sequence, count, calibration.
@@ -95,6 +104,11 @@ The analog top and the controller have the pins below.
      - pyramp_adc
      - in
      - Input, 0.15 to 1.05 V, source resistance up to 10 kOhm
+   * - VIN33
+     - pyramp_adc
+     - in
+     - Rail input, 0.5 to 3.5 V, source resistance up to 100 Ohm (the divider
+       draws 9.6 uA from 3.6 V at tt)
    * - VREF
      - pyramp_adc
      - in
@@ -104,10 +118,10 @@ The analog top and the controller have the pins below.
      - pyramp_adc
      - in
      - 1 uA bias current sunk by the chip
-   * - SEL_IN, SEL_LO, SEL_HI
+   * - SEL_IN, SEL_LO, SEL_HI, SEL_HV
      - pyramp_adc
      - in
-     - Input select (VIN, V015, VREF)
+     - Input select (VIN, V015, VREF, V33T)
    * - RST_X, RST_RAMP, PED
      - pyramp_adc
      - in
@@ -116,6 +130,10 @@ The analog top and the controller have the pins below.
      - pyramp_adc
      - in
      - Ramp current trim, (190 + code) / 254 of the bias
+   * - FTRIM0 .. FTRIM2
+     - pyramp_adc
+     - in
+     - Fine trim legs of about 0.2, 0.4 and 0.8 of a trim unit
    * - KICK
      - pyramp_adc
      - in
@@ -129,10 +147,25 @@ The analog top and the controller have the pins below.
      - pyramp_ctrl
      - in
      - 100 MHz count clock, asynchronous reset, calibration request
+   * - hv
+     - pyramp_ctrl
+     - in
+     - Convert VIN33 instead of VIN, taken at period 0 of each conversion
+       frame through a two-stage synchroniser
+   * - fine
+     - pyramp_ctrl
+     - in
+     - Search the fine trim after the coarse trim, taken as the coarse search
+       ends. Low leaves ftrim at 0 and the calibration as with the coarse
+       trim alone
    * - code[9:0], valid
      - pyramp_ctrl
      - out
      - Result and its one-period strobe
+   * - code_hv
+     - pyramp_ctrl
+     - out
+     - High when the present code belongs to VIN33, moves with valid
    * - cal_done, cal_fail
      - pyramp_ctrl
      - out
@@ -153,7 +186,15 @@ The mux and reset PMOS devices have their wells on VDDA, so VIN or VREF
 driven above VDDA forward-biases their junctions into the well. This also
 holds while VDDA is still rising, so neither may come up ahead of the supply.
 The control pins drive only the gates of local buffers and are held to the
-same limit. The limit is given in the following table.
+same limit. VIN33 reaches only the head of the rail divider, over field
+oxide, and every transistor sees the tap (1.09 V at 3.63 V). With VDDA off
+and the rail up, the mux PMOS devices have their gates at ground and conduct
+from the tap, through the divider's 79 kOhm, into VIN and VREF. With VDDA,
+VIN and VREF held at 0 V and VIN33 at 3.63 V, the tap sits at 0.40 to
+0.63 V, the rail draws 10.4 to 13.6 uA, 2.7 to 4.8 uA flows out of each of
+VIN and VREF, and VDDA takes under 20 nA (operating points of the schematic
+rail divider and sampler at tt, ss_cold and ff_hot, 2026-12-26). The limits
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +206,9 @@ same limit. The limit is given in the following table.
    * - VIN, VREF, IBIAS and every control pin
      - VSSA - 0.3 V
      - VDDA + 0.3 V
+   * - VIN33
+     - VSSA - 0.3 V
+     - 3.63 V
 
 4 Electrical characteristics
 ============================

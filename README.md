@@ -1,32 +1,32 @@
 # pyramp-adc
 
-pyramp-adc is a 10-bit single-slope housekeeping ADC for SKY130 power-management chips, drawn at transistor level from the kit's 1.8 V devices, MIM capacitors and high-resistance poly. It converts divided rails and temperature-sensor voltages of 0.15 to 1.05 V, driven through 10 kOhm, once every 12 us from a 100 MHz count clock, a 1 uA bias current and a 1.05 V reference. It calibrates its own gain and offset at every start-up. The supply is 1.62 to 1.98 V over -40 to 125 C.
+pyramp-adc is a 10-bit single-slope housekeeping ADC for SKY130 power-management chips, drawn at transistor level from the kit's 1.8 V devices, MIM capacitors and high-resistance poly. It converts divided rails and temperature-sensor voltages of 0.15 to 1.05 V, driven through 10 kOhm, once every 12 us from a 100 MHz count clock, a 1 uA bias current and a 1.05 V reference, and a 3.3 V rail of 0.5 to 3.5 V on its own pin through an on-chip 3/10 divider once every 14.2 us. It calibrates its own gain and offset at every start-up, with a coarse and a fine trim of the ramp current. The supply is 1.62 to 1.98 V over -40 to 125 C.
 
 The input is sampled as charge on a summing node X that is reset to a bias (VB, 0.90 V). A ramp from a gain-boosted PMOS cascode current source is coupled into X through a matched capacitor, and the count runs until X returns to VB. Because X is at the same voltage at every trip, its junction and gate capacitance carries no net charge, and the transfer rests on the capacitor ratio and the flatness of the ramp current. A SystemVerilog controller sequences the frame, counts on both clock edges and trims the ramp current so that the 1.05 V reference lands 1023 counts above a 0.15 V tap of it.
 
 ## 1 Block diagram
 
-The analog top `pyramp_adc` holds the four leaf blocks below and the ramp capacitor. The controller is digital and drives the top through its control pins.
+The analog top `pyramp_adc` holds the five leaf blocks below and the ramp capacitor. The controller is digital and drives the top through its control pins.
 
 ```
-             IBIAS   TRIM0..6  RST_RAMP
-               |        |         |
-        +------v--------v---------v------+      GB=GC
-        | ramp_source (bias, trim array, |<------------+
-        | regulated cascode, reset)      |--boost_amp--+
-        +---------------+----------------+
-                        | RAMP (C_ramp 10.6 pF)
-  VIN ---+        +-----v---------------------+
-         |        | sampler                   |  X   +------------+
-  VREF --+--------> mux -> C_s   C_c   C_ped  |------> comparator |--> COMP
-         |        | X reset to VB             |  VB  |            |
-  +------v-----+  +-----^-----^---------------+----->+-----^------+
-  | ref_divider|--V015--+     |VB                          | IBCMP
-  +------------+--------------+                            |
-                                   (from ramp_source) -----+
+             IBIAS   TRIM0..6 FTRIM0..2  RST_RAMP
+               |        |         |         |
+        +------v--------v---------v---------v-+      GB=GC
+        | ramp_source (bias, coarse and fine  |<------------+
+        | trim, regulated cascode, reset)     |--boost_amp--+
+        +------------------+------------------+
+                           | RAMP (C_ramp 10.6 pF)
+  VIN ---+           +-----v---------------------+
+         |           | sampler                   |  X   +------------+
+  VREF --+-----------> mux -> C_s   C_c   C_ped  |------> comparator |--> COMP
+         |   V33T -->| X reset to VB             |  VB  |            |
+  +------v-----+  ^  +-----^-----^---------------+----->+-----^------+
+  | ref_divider|--|--V015--+     |VB                          | IBCMP
+  +------------+--|--------------+                            |
+  VIN33 --> rail_divider             (from ramp_source) ------+
 
-  COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI RST_X RST_RAMP PED TRIM0..6 KICK
-                       --> code[9:0] valid cal_done cal_fail over under
+  COMP --> pyramp_ctrl --> SEL_IN SEL_LO SEL_HI SEL_HV RST_X RST_RAMP PED TRIM0..6 FTRIM0..2 KICK
+                       --> code[9:0] code_hv valid cal_done cal_fail over under
 ```
 
 C_ramp is the capacitor on RAMP: four 2.65 pF MIM units, 10.6 pF. With C_c, the X network and the ramp source's drains and wiring, the ramp node carries about 11.3 pF in all, and the benches that load RAMP with one capacitor (boost_loop, ramp_startup) use that total.
@@ -132,15 +132,20 @@ The analog top and the controller have the pins below.
 |---|---|---|---|
 | VDDA, VSSA | pyramp_adc | supply | 1.62 to 1.98 V analog supply and ground |
 | VIN | pyramp_adc | in | input, 0.15 to 1.05 V, source resistance up to 10 kOhm |
+| VIN33 | pyramp_adc | in | rail input, 0.5 to 3.5 V (3.63 V at most), source resistance up to 100 Ohm, 9.6 uA at 3.6 V and tt |
 | VREF | pyramp_adc | in | 1.05 V reference, source resistance 10 Ohm or less (the divider draws 10 uA) |
 | IBIAS | pyramp_adc | in | 1 uA bias current sunk by the chip |
-| SEL_IN, SEL_LO, SEL_HI | pyramp_adc | in | input select (VIN, V015, VREF) |
+| SEL_IN, SEL_LO, SEL_HI, SEL_HV | pyramp_adc | in | input select (VIN, V015, VREF, the rail's tap V33T) |
 | RST_X, RST_RAMP, PED | pyramp_adc | in | X reset, ramp reset, pedestal |
 | TRIM0 .. TRIM6 | pyramp_adc | in | ramp current trim, (190 + code) / 254 of the bias |
+| FTRIM0 .. FTRIM2 | pyramp_adc | in | fine trim legs of about 0.2, 0.4 and 0.8 of a trim unit |
 | KICK | pyramp_adc | in | start-up kick, pulls IBIAS down while high so that the bias bank returns from above |
 | COMP | pyramp_adc | out | comparator, high when X is above VB |
 | clk, rst_n, cal | pyramp_ctrl | in | 100 MHz count clock, reset, calibration request |
+| hv | pyramp_ctrl | in | convert VIN33 instead of VIN, taken at period 0 of each conversion frame |
+| fine | pyramp_ctrl | in | search the fine trim after the coarse trim, taken as the coarse search ends |
 | code[9:0], valid | pyramp_ctrl | out | result and its one-period strobe |
+| code_hv | pyramp_ctrl | out | high when the present code belongs to VIN33 |
 | cal_done, cal_fail | pyramp_ctrl | out | calibration state |
 | over, under | pyramp_ctrl | out | input above or below the range |
 | kick | pyramp_ctrl | out | start-up kick, high during reset and the first 200 periods of every calibration wait |
