@@ -868,32 +868,41 @@ What was run is listed below, with what it covers.
    * - Block benches
      - Ramp flatness and cascode headroom (ramp_dc), boost-loop phase margin
        (boost_loop), start-up (ramp_startup), trim steps over mismatch
-       (trim_steps), comparator delay (comp_delay), sampler settling
-       (sampler_settle), divider matching (ref_match), every corner.
+       (trim_steps) and fine steps over mismatch, comparator delay
+       (comp_delay), sampler settling with the rail frame (sampler_settle),
+       divider matching (ref_match), the rail divider's ratio over mismatch
+       and its current (rail_match), every corner.
    * - Whole converter
-     - The adc bench runs calibration and six conversions with the
-       controller co-simulated through d_cosim and Verilator, at every
-       corner, over mismatch, from zero supplies at ss_cold and ff_hot with
+     - The adc bench runs calibration with the fine trim and thirteen
+       conversions (eight of VIN, then 1.0, 2.0 and 3.0 V, 3.6 V and 0.3 V on
+       VIN33 through 100 Ohm) with the controller co-simulated through
+       d_cosim and Verilator, at every corner, over mismatch, from zero supplies at ss_cold and ff_hot with
        the bias sink rising with VDDA and arriving 10 us after it, and with
        VIN high during calibration at ff_hot. IBIAS comes from a sink that
        cannot pull below ground. A log line saying that d_cosim took an
        event in the past fails the run. Every run checks its own frames from
-       the stored count on: each lasts 1200 periods, gives one valid of one
-       period, and gives the code that the controller's transfer makes of
-       the comparator's trip read in the analog domain (frame_errors).
+       the stored count on: each lasts its length (1200 periods, 1420 for the
+       rail), samples the rail exactly when hv asked for it, gives one valid
+       of one period with code_hv for its input, and gives the code that the
+       controller's transfer makes of the comparator's trip read in the
+       analog domain (frame_errors).
    * - Longer runs
      - Outside CI, ``make linearity`` measures the transistors' endpoint
        INL from trip times at sixteen levels at each corner (section 4),
        and ``make samples`` runs the adc bench over twenty mismatch samples
        at ss_cold and ff_hot.
    * - Behavioural model
-     - The model bench simulates the ramp source (ramp_dc), the analog top
-       (model_top) and three .noise benches at the corner, and computes the
+     - The model bench simulates the ramp source with each fine leg
+       (ramp_dc), the analog top (model_top), the rail divider (rail_match)
+       and three .noise benches at the corner, calibrates with the fine trim,
+       prints the span that the calibration leaves under transition noise
+       for 1 to 8 pairs a fine decision, and computes the
        full-code INL and DNL from transition levels found by bisection, the
        residual of its trip-level fit, the transition noise and the code
        error over ramp slopes across one trim step and ramp starts across
        one period. The agree bench adds the adc bench and compares the codes
-       of 0.30, 0.60 and 0.90 V at the transistors' own final trim, the
+       of 0.30, 0.60 and 0.90 V and of the rail's 1.0, 2.0 and 3.0 V at the
+       transistors' own final trim and fine trim, the
        model's own calibrated trim with the transistors', and the fractional
        codes of 0.45 and 0.75 V, which the fit never sees, on the line
        through each side's own 0.15 and 1.05 V trips.
@@ -905,7 +914,11 @@ What was run is listed below, with what it covers.
        a conversion, cal pulses of the shortest width, reset in every part
        of a frame, V015 counts that never agree, a glitch in the
        stored-count frame, V015 frames reading 0, trips on the last accepted
-       and first refused samples of the window, and KICK. Every good
+       and first refused samples of the window, KICK, rail frames (their
+       timing, codes, code_hv, both range ends and hv changing around
+       period 0) and the fine search (against the model, bit by bit from the
+       comparator's counts, with noise, with every kind of missing frame in
+       the fine pairs, and with fine lowered). Every good
        calibration is held to the specification's span and stored count,
        the sweep's codes to the transfer function of section 5, and every
        clock edge to results that change only with valid. A plain Icarus
@@ -917,11 +930,12 @@ What was run is listed below, with what it covers.
      - DRC (Magic and KLayout) and LVS of the ramp source.
    * - Planted faults
      - A sampler dummy on the wrong phase (sampler_x_charge), a via left out
-       of the S spine (LVS), 100 pF on VB (model_agreement) and a swapped
-       bracket choice in the controller (logic_bench), each caught.
+       of the S spine (LVS), 100 pF on VB (model_agreement), a swapped
+       bracket choice in the controller (logic_bench) and one rail divider
+       segment of the wrong length (rail_ratio), each caught.
 
-The following were not verified. The sampler, the divider and the comparator
-are not drawn, and the top's wiring is an estimate. Transition noise is an
+The following were not verified. The sampler, the dividers and the
+comparator are not drawn, and the top's wiring is an estimate. Transition noise is an
 estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient; no transient run carries noise. The
 full-code linearity comes from the model; the transistors' linearity is

@@ -670,3 +670,81 @@ sign-off or of ``make linearity``, the steps behind are now held at 0 by
 rows of their own (cosim_behind and its mismatch, power-up and VIN-high
 forms), beside frame_errors.
 
+
+13 Second input range and fine trim
+===================================
+
+**Rail current over its bound at a crossing.** Ten rail divider segments of
+36 kOhm drew 12.12 uA from a 3.6 V rail with the resistors low at -40 C
+(``signoff sim crossings/crossings.toml rail_match``, ss_cold_passive_low,
+2026-12-26), over the 12 uA bound of rail_current. Segments of 37.5 kOhm
+(2.85 um by 328 um) draw 11.63 uA there and 9.60, 8.71 and 10.57 uA at tt,
+ss_cold and ff_hot. The kit's models in the configuration put only area
+capacitance on each segment (about 100 fF at tt and 119 fF with the
+capacitors high, not 140 and 170 fF), and the ratio's mismatch sigma at
+3.0 V is 0.36 LSB (30 samples at tt, rail_match).
+
+**Fine legs as stacks of unit devices.** Fine legs built as series stacks of
+2, 4 and 8 unit devices (w=6 l=6) carried 0.605, 0.342 and 0.183 of a unit
+at tt on the extracted ramp source (trim_steps), because in the kit's models
+a stack of N carries 1.21/N (N=2) to 1.47/N (N=8) of a unit. The stacks
+also broke the start-up: ramp_startup read 20.68 us (tt), 23.40 us (ss_cold)
+and 24.15 us (ff_hot) against 20 us, with the bias sink rising with VDDA
+(``signoff sim signoff/pyramp_adc.toml ramp_startup``, extracted, commit
+a0cca45 on a work branch, 2026-12-26). The kick pulls IBIAS down, which
+pulls the floating nodes inside the stacks down by about 0.25 V, and they
+climb back over 20 to 60 us on sub-nA currents, coupling into IBIAS. With the
+fine devices removed the start-up at tt settled in 14.3 us. Each fine leg is
+now one device with no inner node (w=2 l=20, w=6 l=15 and w=6 l=7.5: 0.194,
+0.387 and 0.780 of a unit at tt). Smaller legs of about 0.18, 0.23 and
+0.48 unit left a fine step of up to 0.289 unit after the carry from code 63
+to 64 in 2 of 10 mismatch samples at tt (schematic), so the legs step by
+about 0.2 unit and span 1.36 units, over a coarse step widened by mismatch.
+ramp_startup reads 15.53, 14.80 and 16.95 us with the fine legs off and
+15.63, 14.85 and 17.00 us with all three on.
+
+**Controller outputs wider than 32 bits.** With the second range the d_cosim
+wrapper had one output vector of 37 bits, and the adc bench's calibration
+never converted: RST_X rose for 12 us after the wait and RST_RAMP never
+fell (``signoff sim signoff/pyramp_adc.toml adc --corner tt``, 2026-12-26).
+ngspice's Verilator shim reads an output bit as ``(1 << i)`` on an int, so
+bit 32 and above read bits 0 and up (RST_X read the frame kind's bit 0). The
+wrapper now has two output vectors of 13 and 24 bits, and ``make ctrl``
+checks that the generated outputs.h lists them in the order that the
+testbench takes.
+
+**Steps lost at the first control edge with KLU.** The adc bench stopped
+with "Timestep too small" at 11 ns in both power-up cases, as the first
+controls rose while VDDA was still near zero, and at a ramp release
+(53.93 us at tt, 77.93 us with VIN high during calibration). The power-up
+failure repeated on a copy of the deck; with the rail at 0 V, with the
+schematic ramp source, or with Sparse in place of KLU it passed, and the
+failure at a ramp release moved or went away with any change of the
+stepping. ngspice named no node. A shunt of 1e15 Ohm on every node (1 fA at
+1 V, ``.option rshunt``) let every case pass with KLU at tt, ss_cold and
+ff_hot, in 158 s for a tt run against 182 s with Sparse (four cases side by
+side). The cause in the solver was not found.
+
+**Noisy conversions expected from a second draw.** The logic bench's noisy
+calibration cases took the expected code of each conversion from a second
+conversion of the noisy model, which draws its own noise, and with four
+fine pairs one seed read 170 against 171. The noisy cases now judge the
+frame that the bench drove.
+
+**Pairs for a fine decision.** The model bench calibrates the model with
+fine high a hundred times under its own transition noise (each frame's trip
+level drawn from the .noise estimate) for 1, 2, 4 and 8 pairs a fine
+decision and prints the span left against 1023 periods. At tt the mean was
+0.301, 0.324, 0.248 and 0.254 LSB and the 90th percentile 0.632, 0.632,
+0.523 and 0.523 LSB (``signoff sim signoff/pyramp_adc.toml model --corner
+tt``, 2026-12-26), so the controller takes four pairs. Beyond four the
+spread is set by the coarse bits, each decided on one pair, which the fine
+search cannot undo when a coarse decision near its threshold goes the wrong
+way.
+
+**Model against transistors with the fine trim.** At tt the transistors
+calibrate to trim 71, ftrim 5 and the model to the same code; the codes of
+0.30, 0.60 and 0.90 V and of 1.0, 2.0 and 3.0 V on the rail agree within one
+code (``signoff sim signoff/pyramp_adc.toml agree --corner tt``,
+2026-12-26). trim_difference now compares the two trims in unit legs, the
+fine legs counted at their share of a unit.

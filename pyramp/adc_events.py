@@ -21,9 +21,7 @@ COLUMNS = ("time", "v(comp)", "v(rst_x)", "v(rst_ramp)", "v(valid)", "v(done)", 
 # Frame timing
 # ------------------------------------------------------------------------------
 FRAME         = (model.FRAME_LAST + 1) * model.PERIOD
-RELEASE_AFTER = model.RAMP_START * model.PERIOD
 X_AFTER       = model.X_RELEASE * model.PERIOD
-RAIL_LEAD     = model.RAIL_LEAD * model.PERIOD
 FIRST_HALF    = 2 * model.ARM_COUNT
 
 # The testbench prints output_lag_ns, the time from a clock edge to a control
@@ -164,14 +162,14 @@ class FrameCheck:
                 f"analog {expected}: {state}")
 
 
-def release_of(ramp_falls, start, stop, lag, lead, check):
+def release_of(ramp_falls, start, stop, lag, timing, check):
     """Count-0 edge of the frame from RST_RAMP's one fall inside it."""
     falls = between(ramp_falls, start, stop)
     if len(falls) != 1:
         check.faults.append(f"{len(falls)} ramp releases")
         return math.nan
     count_zero = float(falls[0]) - lag
-    if abs(count_zero - (start - lag) - RELEASE_AFTER - lead) > TIMING:
+    if abs(count_zero - (start - lag) - timing.ramp_start * model.PERIOD) > TIMING:
         check.faults.append(f"ramp released {(count_zero - start + lag) * 1e9:.3f} ns into the frame")
     elif abs(count_zero - GRID * round(count_zero / GRID)) > ON_GRID:
         check.faults.append(f"ramp released {count_zero * 1e9:.3f} ns, off the clock")
@@ -214,18 +212,17 @@ def check_frames(waves, lag):
         rail = float(np.interp(start + X_AFTER / 2, waves.time, waves.sel_hv)) > level
         requested = float(np.interp(start - X_AFTER, waves.time, waves.hv)) > level
         kind = "stored count" if index == 0 else "rail" if rail else "conversion"
+        timing = model.frame_timing(model.LOW if index == 0 else model.RAIL if rail else model.INPUT)
         check = FrameCheck(start=start, kind=kind)
         checks.append(check)
-        lead = RAIL_LEAD if rail else 0.0
         if index and rail != requested:
             check.faults.append("rail " + ("sampled without hv" if rail else "not sampled with hv"))
-        if abs(stop - start - FRAME - lead) > TIMING:
+        if abs(stop - start - (timing.last + 1) * model.PERIOD) > TIMING:
             check.faults.append(f"lasted {(stop - start) / model.PERIOD:.3f} periods")
         releases = between(x_falls, start, stop)
-        if len(releases) != 1 or abs(releases[0] - start - X_AFTER - lead) > TIMING:
-            check.faults.append("X not released once at period "
-                                f"{model.X_RELEASE + (model.RAIL_LEAD if rail else 0)}")
-        check.count_zero = release_of(ramp_falls, start, stop, lag, lead, check)
+        if len(releases) != 1 or abs(releases[0] - start - timing.release * model.PERIOD) > TIMING:
+            check.faults.append(f"X not released once at period {timing.release}")
+        check.count_zero = release_of(ramp_falls, start, stop, lag, timing, check)
         if math.isnan(check.count_zero):
             continue
         check.trip = trip_time(comp_rises, check.count_zero)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pyramp import adc_events
+from pyramp import adc_events, model
 from pyramp.adc_events import Waves, check_frames, read_waves
 from pyramp.measure import MeasurementError
 
@@ -21,6 +21,7 @@ EDGE   = 0.2e-9
 LAG    = 1.0e-9
 START  = 281e-6
 RAIL_LEAD = 220
+STORED_PERIODS = model.frame_timing(model.LOW).last + 1
 
 # Stored-count trip 474.0 ns after count 0: sample 95, half 99, stored 50.
 # 2178.6 ns: sample 436, half 440, code (440 - 99) // 2 = 170.
@@ -54,7 +55,7 @@ def waves(trips, codes, lengths=None, drop_valid=(), code_slip=(), rails=(), req
     """
     requests = rails if requests is None else requests
     leads = [0] + [RAIL_LEAD if index in rails else 0 for index in range(len(trips))]
-    lengths = lengths or [1200 + lead for lead in leads]
+    lengths = lengths or [STORED_PERIODS] + [1200 + lead for lead in leads[1:]]
     rst_x, rst_ramp, comp = Signal(), Signal(True), Signal()
     valid, done, over, under = Signal(), Signal(), Signal(), Signal()
     sel_hv, code_hv, hv = Signal(), Signal(), Signal()
@@ -130,7 +131,7 @@ def test_code_one_off_the_analog_count_is_an_error():
 
 
 def test_frames_of_1199_periods_are_errors():
-    lengths = [1200, 1200, 1200, 1199, 1199, 1199, 1200, 1200, 1200]
+    lengths = [STORED_PERIODS, 1200, 1200, 1199, 1199, 1199, 1200, 1200, 1200]
     bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(TRIPS, CODES, lengths=lengths)))
     assert any("lasted 1199.000 periods" in fault for check in bad for fault in check.faults)
     assert len(bad) >= 3
@@ -244,7 +245,7 @@ def test_rail_frames_take_1420_periods_and_flag_code_hv():
 
 
 def test_rail_frame_of_1200_periods_is_an_error():
-    lengths = [1200] * 9 + [1420, 1200, 1420]
+    lengths = [STORED_PERIODS] + [1200] * 8 + [1420, 1200, 1420]
     bad = faults(check_frames(lag=LAG + EDGE / 2, waves=waves(RAIL_TRIPS, RAIL_CODES, rails=RAILS,
                                                              lengths=lengths)))
     assert any("lasted 1200.000 periods" in fault for check in bad for fault in check.faults)
