@@ -124,7 +124,7 @@ rtrim3  vdda     trim3  1k
 rtrim4  vdda     trim4  1k
 rtrim5  vdda     trim5  1k
 rtrim6  vdda     trim6  1k
-xramp   vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 rst_ramp ramp
+xramp   vdda 0 ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 0 0 rst_ramp ramp
 +       gate gate ib ramp_source
 xcramp1 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
 xcramp2 ramp     0     sky130_fd_pr__cap_mim_m3_1 w=36.25 l=36.25
