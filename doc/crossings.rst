@@ -47,18 +47,20 @@ them, from ``crossings/crossings.toml``, which CI does not run:
 
 The benches are ramp_dc, boost_loop and ramp_startup for the ramp source
 (its extracted netlist, with the parallel units merged), comp_delay for the
-comparator, sampler_settle for the sampler and ref_match for the divider
-(their schematics; comp_delay and sampler_settle drive RAMP and the
-comparator bias from the extracted ramp source). The limits are the
-specification's, repeated in the configuration so that each figure is
-printed against its row.
+comparator, sampler_settle for the sampler with its rail frame, ref_match
+for the reference divider and rail_match for the rail divider (their
+schematics; comp_delay and sampler_settle drive RAMP and the comparator bias
+from the extracted ramp source). The limits are the specification's,
+repeated in the configuration so that each figure is printed against its
+row.
 
 2 Figures
 =========
 
-Every figure below is from one run of ``make crossings`` on 2026-12-25,
-typed from its output (``signoff sim crossings/crossings.toml BENCH``, runs
-in ``build/signoff/crossings.sim.BENCH``). Every row is met at every
+Every figure below is from one run of ``make crossings`` on 2026-12-26 at
+commit 9a22396, with the fine trim legs and the rail divider in place,
+typed from its records (``signoff sim crossings/crossings.toml BENCH``,
+runs in ``build/signoff/crossings.sim.BENCH``). Every row is met at every
 crossing; no block stopped working and none was mended.
 
 .. list-table::
@@ -82,47 +84,64 @@ crossing; no block stopped working and none was mended.
      - 1.232
    * - boost_pm (pm_deg), degrees
      - at least 60
-     - 68.7
-     - 64.8
+     - 68.6
+     - 64.7
      - 69.8
    * - ramp_startup (settle_us), us
      - at most 20
-     - 18.53
-     - 15.76
-     - 18.00
+     - 18.15
+     - 16.84
+     - 16.25
    * - comp_delay_spread (spread_ns), ns
      - at most 3
-     - 0.096
-     - 0.044
-     - 0.056
+     - 0.072
+     - 0.017
+     - 0.061
    * - sampler_x_residue (x_residue_uv), uV
      - at most 40
      - 0.7
-     - 0.4
+     - 0.5
      - 0.8
-   * - sampler_cs_error (cs_error_mv), mV
-     - at most 0.1
-     - 0.009
-     - 0.0127
-     - 0.033
+   * - sampler_cs_error (cs_error_uv), uV
+     - at most 100
+     - 1.2
+     - 0.1
+     - 1.0
    * - sampler_vin_leak (vin_leak_na), nA
      - at most 10
      - 0.032
      - 0.0013
      - 0.026
+   * - hv_settle (hv_settle_uv), uV
+     - at most 100
+     - 7.89
+     - 0.134
+     - 8.65
    * - divider_tap (divider_error_lsb), LSB
      - -1 to 1
      - 2.4e-11
      - -2.3e-11
      - 1.1e-11
+   * - rail_current (rail_current_ua), uA
+     - at most 12
+     - 9.01
+     - 11.63
+     - 7.91
+   * - rail_ratio (rail_error_lsb), LSB
+     - -0.5 to 0.5
+     - -6.4e-10
+     - -3.9e-11
+     - -1.9e-10
 
 Other figures of the same run: the ramp current at trim 72 and RAMP at
-0.5 V is 1.0238, 0.9861 and 1.0303 uA; the comparator delay is 44.4 to
-44.5 ns at ff_hot_low, 29.8 to 29.9 ns at ss_cold_passive_low and 50.0 to
-50.1 ns at ff_hot_passive_high. The divider tap is a ratio of like
-resistors, so without mismatch its error is solver noise; its matching is
-held by the divider_match row of the sign-off, which is a mismatch set at
-tt.
+0.5 V is 1.0238, 0.9861 and 1.0304 uA; the comparator delay is 44.7 to
+44.8 ns at ff_hot_low, 30.8 ns at ss_cold_passive_low and 50.2 to 50.3 ns
+at ff_hot_passive_high. The divider taps are ratios of like resistors, so
+without mismatch their errors are solver noise; their matching is held by
+the divider_match and rail_ratio_mismatch rows of the sign-off, which are
+mismatch sets at tt. The rail current is largest with the resistors low at
+-40 C, and 36 kOhm segments read 12.12 uA there, over the bound, before the
+segments were lengthened to 37.5 kOhm (design notes, section 13).
 
 3 What was not run
 ==================
