@@ -725,11 +725,44 @@ After reset, and again whenever cal is asserted, the controller waits 4096
 periods, converts V015 until two counts agree within one count, and searches
 the trim from bit 6 down. Each step converts V015 and then VREF with the trial
 code and keeps the bit when the difference exceeds 1023 counts or the VREF
-frame has no trip. The two codes that bracket 1023 are compared at
-half-period resolution and the closer one is kept. Finally V015 is converted
-with the final trim, and that count, rounded to whole periods, is stored and
-subtracted from every later count. The calibration takes about 22 frames
-(0.31 ms with the wait).
+frame has no trip. With fine low, the two codes that bracket 1023 are then
+compared at half-period resolution and the closer one is kept. With fine
+high, the fine trim is searched instead at the code found, from FTRIM2 down.
+Each fine bit is decided on four V015 and VREF pairs, and is kept unless the
+VREF counts, summed over the four pairs, fall short of the V015 counts plus
+1023 by 1.5 counts or more. A VREF frame with no trip keeps the bit too.
+Finally V015 is converted with the final trim, and that count, rounded to
+whole periods, is stored and subtracted from every later count.
+
+The V015 frames of the calibration last 300 periods and the VREF frames 1200
+(section 6). A calibration whose first two V015 counts agree takes the frames
+of the following table, counted from the start of its wait.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 34 18
+
+   * - fine
+     - V015 frames
+     - VREF frames
+     - Periods
+     - Duration
+   * - low
+     - 12
+     - 9
+     - 4096 + 12 x 300 + 9 x 1200 = 18496
+     - 185 us
+   * - high
+     - 22
+     - 19
+     - 4096 + 22 x 300 + 19 x 1200 = 33496
+     - 335 us
+
+With fine low the V015 frames are the two settle frames, seven search
+frames, two bracket frames and the stored-count frame. A search that ends at
+code 127 has no code above it to bracket, so it takes one V015 and one VREF
+frame fewer. With fine high the twelve fine pairs take the place of the
+bracket.
 
 An attempt is abandoned, raising cal_fail and restarting the calibration
 (three times at most, then converting with cal_fail set), in the cases of
@@ -743,22 +776,30 @@ the following table.
      - Limit
    * - V015 counts do not agree
      - eight V015 frames in the settle step
-   * - A V015 frame with no trip, or with count 0 (the comparator high when
-       it is armed)
+   * - A V015 frame with no trip by period 297, or with count 0 (the
+       comparator high when it is armed)
      - any calibration step
+   * - A VREF frame with count 0
+     - any fine pair
    * - The final pair far from 1023 counts
      - 1023 plus or minus 4 counts
-   * - The stored V015 count against the bracket's V015 count at the kept
-       code
+   * - The last fine bit's four pairs far from 1023 counts
+     - 1023 plus or minus 4 counts on average
+   * - The stored V015 count against the V015 count of the bracket at the
+       kept code, or of the last fine pair
      - one count (two half counts)
 
-The longest calibration is 4 (4096 + 27 x 1200) periods (1.46 ms), and one
-whose V015 counts never agree ends with cal_fail after 4 (4096 + 8 x 1200)
-periods (0.55 ms). cal is taken on its rising edge through a two-stage
-synchroniser and must be high for at least 12 ns and low for 12 ns before
-the next request. The wait starts 2 to 3 periods after cal rises. A request
-at the end of a conversion frame gives that frame no valid, and code, over
-and under change only with valid.
+The longest calibration has four attempts, each with eight settle frames and
+a stored-count frame that fails. It lasts 4 (4096 + 28 x 300 + 19 x 1200) =
+141184 periods (1.41 ms) with fine high and 4 (4096 + 18 x 300 + 9 x 1200) =
+81184 periods (0.81 ms) with fine low. A calibration whose V015 counts never
+agree ends with cal_fail after 4 (4096 + 8 x 300) = 25984 periods (0.26 ms).
+
+cal is taken on its rising edge through a two-stage synchroniser and must be
+high for at least 12 ns and low for 12 ns before the next request. The wait
+starts 2 to 3 periods after cal rises. A request at the end of a conversion
+frame gives that frame no valid, and code, over and under change only with
+valid.
 
 KICK is high while rst_n is low and for the first 200 periods (2.00 us) of
 every calibration wait, after reset, after cal and after an abandoned
@@ -769,32 +810,56 @@ its bias sink is up.
 6 Frame timing
 ==============
 
-A frame is 1200 periods of the count clock (12.00 us). The controller drives
-the analog top as the following table gives.
+A VIN or VREF frame is 1200 periods of the count clock (12.00 us). A V015
+frame is 300 periods (3.00 us), because V015 trips within about 60 counts
+over the trim range and the corners. The ramp still has more than 1.4 us of
+reset between a V015 trip and the next release. A VIN33 frame is 1420
+periods (14.20 us), with every event from the release of X on 220 periods
+later. The controller drives the analog top as the following table gives,
+in periods from the start of each frame.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 84
+   :widths: 14 14 14 58
 
-   * - Period
+   * - VIN, VREF
+     - V015
+     - VIN33
      - Action
    * - 0 .. 79
+     - 0 .. 79
+     - 0 .. 299
      - RST_RAMP, RST_X and the selected input gate high, PED low; the trim
        changes at period 0 only; the comparator is ignored
    * - 80
+     - 80
+     - 300
      - RST_X low, X released
    * - 81
+     - 81
+     - 301
      - Input gate low
    * - 82
+     - 82
+     - 302
      - SEL_LO and PED high
    * - 84
+     - 84
+     - 304
      - RST_RAMP low, count 0
    * - 84 .. 1197
+     - 84 .. 297
+     - 304 .. 1417
      - Count. The first half period with the comparator high is the trip;
        the count is captured and RST_RAMP is raised
    * - 1198, 1199
-     - No trip is taken. The count is judged in period 1198 and the frame's
-       decisions are taken at the end of period 1199
+     - 298, 299
+     - 1418, 1419
+     - No trip is taken. The count is judged in the first of these periods
+       and the frame's decisions are taken at the end of the second
+
+A frame with no trip by the end of its count reads as no trip, so a V015
+trip that a VIN frame would still count ends the calibration attempt.
 
 The comparator is sampled on both clock edges, each sample through a
 two-stage synchroniser and one more rising-edge register, so a count

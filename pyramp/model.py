@@ -16,6 +16,7 @@ GATE_CLOSE    = 81
 PEDESTAL      = 82
 RAMP_START    = 84
 FRAME_LAST    = 1199
+LOW_LAST      = 299
 ARM_COUNT     = 8
 RAIL_LEAD     = 220
 NO_TRIP       = 2232
@@ -43,11 +44,23 @@ def frames_limit(pairs):
 
 FRAMES_LIMIT  = frames_limit(FINE_PAIRS)
 
+
+# The same in periods, each attempt with its wait and a stored-count frame
+# that fails, with fine or with the bracket
+def longest_calibration(fine, pairs=FINE_PAIRS):
+    paired = 3 * pairs if fine else 2
+    lows = SETTLE_FRAMES + 7 + paired + 1
+    highs = 7 + paired
+    return (RESTART_LIMIT + 1) * (HOLD_PERIODS + lows * (LOW_LAST + 1) + highs * (FRAME_LAST + 1))
+
+
 # Each comparator sample passes two synchroniser stages and the retiming
 # register, so a trip first seen in half-period sample m is judged as count m + 4.
-# The frame's last two periods take no trip, so the last pair judged is count 1113.
+# The frame's last two periods take no trip, so the last pair judged is count
+# 1113, or 213 in a V015 frame.
 LATENCY_HALF  = 4
 LAST_HALF     = 2 * (FRAME_LAST - 2 - RAMP_START) + 1
+LOW_LAST_HALF = 2 * (LOW_LAST - 2 - RAMP_START) + 1
 
 UNITS_BASE    = 190
 UNITS_DIODE   = 254
@@ -274,11 +287,19 @@ class Converter:
     def frame(self, kind, trim, vin=None, ftrim=0):
         level = self.level(kind, vin)
         time = float(self.trip_times([level], trim, draws=[self.draw()], ftrim=ftrim)[0])
-        return count_frame(time)
+        return count_frame(time, kind)
 
 
-def count_frame(time):
-    """Half-period count that pyramp_ctrl holds for a comparator rising at time after count 0."""
+def last_half(kind):
+    """Last half count that a frame of kind takes as a trip."""
+    return LOW_LAST_HALF if kind == LOW else LAST_HALF
+
+
+def count_frame(time, kind=INPUT):
+    """Half-period count that pyramp_ctrl holds for a comparator rising at time after count 0.
+
+    A V015 frame ends at LOW_LAST, so a later trip in it reads as no trip.
+    """
     first_sample = ARM_COUNT * 2 - LATENCY_HALF
     if time == -math.inf:
         sample = 0
@@ -287,7 +308,7 @@ def count_frame(time):
     if sample <= first_sample:
         return Frame(half=0, zero=True, notrip=False)
     half = sample + LATENCY_HALF
-    if half > LAST_HALF:
+    if half > last_half(kind):
         return Frame(half=NO_TRIP, zero=False, notrip=True)
     return Frame(half=half, zero=False, notrip=False)
 
@@ -305,11 +326,18 @@ def frame_timing(kind):
     """Periods of a frame's events from its period 0.
 
     A VIN33 frame samples RAIL_LEAD periods longer and every later event
-    moves with it, so count_frame holds for it too.
+    moves with it, so count_frame holds for it as for a VIN frame. A V015
+    frame ends at LOW_LAST.
     """
     lead = RAIL_LEAD if kind == RAIL else 0
+    last = LOW_LAST if kind == LOW else FRAME_LAST + lead
     return FrameTiming(release=X_RELEASE + lead, gate_close=GATE_CLOSE + lead, pedestal=PEDESTAL + lead,
-                       ramp_start=RAMP_START + lead, last=FRAME_LAST + lead)
+                       ramp_start=RAMP_START + lead, last=last)
+
+
+def frame_periods(frames):
+    """Periods of a list of frames, each given by its kind first as in Calibration.frames."""
+    return sum(frame_timing(frame[0]).last + 1 for frame in frames)
 
 
 # ------------------------------------------------------------------------------
@@ -507,7 +535,7 @@ def convert_input(converter, calibration, vin, kind=INPUT):
 def codes_at(converter, trim, stored, levels, ftrim=0):
     """Noiseless codes of many inputs at one trim, fine trim and stored count."""
     times = converter.trip_times(levels, trim, ftrim=ftrim)
-    return np.array([judge(count_frame(time), 0, stored).code for time in times])
+    return np.array([judge(count_frame(time, INPUT), 0, stored).code for time in times])
 
 
 def stored_count(converter, trim, ftrim=0):

@@ -31,7 +31,11 @@ module pyramp_ctrl (
     // Constants
     // -------------------------------------------------------------------------
     // Frame periods
+    // A V015 frame trips within about 60 counts at every trim and corner, so
+    // it ends at LOW_LAST instead of FRAME_LAST. The ramp still has more than
+    // 1.4 us of reset before the next release.
     localparam logic [10:0] FRAME_LAST    = 11'd1199;
+    localparam logic [10:0] LOW_LAST      = 11'd299;
     localparam logic [10:0] X_RELEASE     = 11'd80;
     localparam logic [10:0] GATE_CLOSE    = 11'd81;
     localparam logic [10:0] PEDESTAL      = 11'd82;
@@ -271,6 +275,9 @@ module pyramp_ctrl (
     // period from the rising-edge sample and the falling-edge sample half a
     // period after it.
     logic        in_frame;
+    logic        low;
+    logic        ending,     ending_d;
+    logic        counting,   counting_d;
     logic        frame_end;
     logic        armed;
     logic        first_pair;
@@ -294,9 +301,27 @@ module pyramp_ctrl (
     // frame take no trip, so both registers hold the frame's count by then.
     assign in_frame   = phase != HOLD;
     assign rail       = kind == RAIL_FRAME;
-    assign frame_end  = in_frame && reached(period, rail, FRAME_LAST);
-    assign armed      = in_frame && !tripped && !earlier(period, rail, RAMP_START + ARM_COUNT) &&
-                        earlier(period, rail, FRAME_LAST - 11'd1);
+    assign low        = kind == LOW_FRAME;
+
+    // The frame's last period (ending) and the arming window (counting) are
+    // decoded a period ahead from the present frame's kind, which holds from
+    // period 0 to the end. A restart leaves them set for a period of the
+    // hold at most, where in_frame masks them.
+    assign ending_d   = in_frame && (low ? period == LOW_LAST - 11'd1 : reached(period, rail, FRAME_LAST - 11'd1));
+    assign counting_d = in_frame && !earlier(period, rail, RAMP_START + ARM_COUNT - 11'd1) &&
+                        (low ? period < LOW_LAST - 11'd2 : earlier(period, rail, FRAME_LAST - 11'd2));
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            ending   <= 1'b0;
+            counting <= 1'b0;
+        end else begin
+            ending   <= ending_d;
+            counting <= counting_d;
+        end
+
+    assign frame_end  = in_frame && ending;
+    assign armed      = in_frame && !tripped && counting;
     assign first_pair = count == ARM_COUNT;
     assign trip       = armed && (comp_rise || comp_fall);
 

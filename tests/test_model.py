@@ -78,6 +78,15 @@ def test_late_trip_is_no_trip():
     assert not model.count_frame(11.1e-6).notrip
 
 
+def test_v015_window_ends_two_periods_before_its_last():
+    # Sample 423 is the falling-edge sample of period 297, the window's last
+    assert model.count_frame(2.115e-6, model.LOW) == model.Frame(half=427, zero=False, notrip=False)
+    assert model.count_frame(2.116e-6, model.LOW).notrip
+    assert model.count_frame(5e-6, model.LOW).notrip
+    assert not model.count_frame(5e-6, model.HIGH).notrip
+    assert not model.count_frame(5e-6).notrip
+
+
 def test_judge_codes_and_flags():
     frame = model.Frame(half=301, zero=False, notrip=False)
     result = model.judge(frame, 0, 100)
@@ -104,6 +113,61 @@ def test_calibration_keeps_the_closest_span(c_ramp):
     assert calibration.stored == (converter.frame(model.LOW, calibration.trim).half + 1) >> 1
 
 
+def v015_at(converter, time):
+    """Frames of converter with every V015 trip at time."""
+    def frame(kind, trim, ftrim=0):
+        if kind == model.LOW:
+            return model.count_frame(time, kind)
+        return converter.frame(kind, trim, ftrim=ftrim)
+    return frame
+
+
+@pytest.mark.parametrize("time", [2.116e-6, 5e-6])
+def test_v015_trip_after_the_window_abandons(time):
+    calibration = model.calibrate(v015_at(model.Converter(DESIGN), time))
+    assert calibration.done and calibration.fail
+    assert calibration.frames == [(model.LOW, model.TRIM_START)] * (model.RESTART_LIMIT + 1)
+
+
+def test_v015_trip_late_in_the_window_counts():
+    # Two settle frames agree, so the search starts
+    calibration = model.calibrate(v015_at(model.Converter(DESIGN), 2.115e-6))
+    assert calibration.frames[:4] == [(model.LOW, model.TRIM_START)] * 3 + [(model.HIGH, model.TRIM_START)]
+
+
+def test_calibration_periods():
+    # 12 V015 and 9 VREF frames with the bracket, 22 and 19 with the fine search
+    converter = model.Converter(replace(DESIGN, c_ramp=11.7e-12))
+    assert model.frame_periods(model.calibrate(converter.frame).frames) == 12 * 300 + 9 * 1200
+    assert model.frame_periods(model.calibrate(converter.frame, fine=True).frames) == 22 * 300 + 19 * 1200
+
+
+@pytest.mark.parametrize("fine", [False, True])
+def test_longest_calibration(fine):
+    # The settle step agrees at its eighth frame and every stored-count frame
+    # is 5 counts off, so each attempt runs whole
+    length = model.SETTLE_FRAMES + 14 + (6 * model.FINE_PAIRS if fine else 4) + 1
+    settle = [100, 104] * 3 + [100, 100]
+    calls = []
+
+    def frame(kind, trim, ftrim=0):
+        index = len(calls) % length
+        calls.append(index)
+        if index < model.SETTLE_FRAMES:
+            return model.Frame(half=settle[index], zero=False, notrip=False)
+        if index == length - 1:
+            return model.Frame(half=110, zero=False, notrip=False)
+        if kind == model.LOW:
+            return model.Frame(half=100, zero=False, notrip=False)
+        return model.Frame(half=100 + model.SPAN + 4 * (71 - trim) + 2 - ftrim, zero=False, notrip=False)
+
+    calibration = model.calibrate(frame, fine=fine)
+    assert calibration.done and calibration.fail
+    assert len(calibration.frames) == (model.RESTART_LIMIT + 1) * length
+    periods = (model.RESTART_LIMIT + 1) * model.HOLD_PERIODS + model.frame_periods(calibration.frames)
+    assert periods == model.longest_calibration(fine) == (141184 if fine else 81184)
+
+
 def test_calibration_without_bias_fails():
     params = replace(DESIGN, ramp_amps=np.full_like(DESIGN.ramp_amps, 1e-12))
     calibration = model.calibrate(model.Converter(params).frame)
@@ -128,6 +192,12 @@ def test_rail_frame_level_and_timing():
     rail = model.frame_timing(model.RAIL)
     assert (rail.release, rail.gate_close, rail.pedestal, rail.ramp_start, rail.last) == (300, 301, 302, 304, 1419)
     assert model.frame_timing(model.INPUT).last == model.FRAME_LAST
+
+
+def test_v015_frame_is_short():
+    low = model.frame_timing(model.LOW)
+    assert (low.release, low.gate_close, low.pedestal, low.ramp_start, low.last) == (80, 81, 82, 84, 299)
+    assert model.frame_timing(model.HIGH).last == 1199
 
 
 def test_fine_search_keeps_the_nearest_code():

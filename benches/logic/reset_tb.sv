@@ -7,7 +7,11 @@ module reset_tb;
 
     localparam int HOLD_PERIODS = 5;
     localparam int CONVERSIONS  = 4;
-    localparam int PERIOD_LIMIT = 400000;
+
+    // The longest calibration with fine high, then a VIN33 frame for each
+    // conversion and two to spare
+    localparam int CAL_PERIODS  = 4 * (4096 + 28 * 300 + 19 * 1200);
+    localparam int PERIOD_LIMIT = CAL_PERIODS + (CONVERSIONS + 2) * 1420;
 
     logic       clk, rst_n, cal, hv, fine, comp;
     logic       sel_in, sel_lo, sel_hi, sel_hv, rst_x, rst_ramp, ped, kick;

@@ -23,20 +23,26 @@ WINDOW       = (model.FRAME_LAST + 1 - model.RAMP_START) * PERIOD
 FRAME        = (model.FRAME_LAST + 1) * PERIOD
 RAIL_FRAME   = (model.frame_timing(model.RAIL).last + 1) * PERIOD
 COMP_RELEASE = 50 * NS
-LAST_PAIR    = model.LAST_HALF - 1
 RESTART_GAP  = (model.HOLD_PERIODS + model.RAMP_START) * PERIOD
 KICK_LEAD    = (model.HOLD_PERIODS + model.RAMP_START - model.KICK_PERIODS) * PERIOD
 SYNC         = 2 * PERIOD
 
+# Datasheet figures: the frame lengths and the last counted period of each,
+# the latency of a count in half periods, the shortest cal pulse, the
+# typical calibrations with fine low and high and the longest calibration,
+# each from the start of its wait, in periods
+FRAME_PERIODS = 1200
+V015_PERIODS  = 300
+LAST_COUNTED  = 1197
+V015_COUNTED  = 297
+LATENCY_HALF  = 4
+CAL_WIDTH     = 12 * NS
+TYPICAL_CAL   = {False: 18496, True: 33496}
+LONGEST_CAL   = 141184
+
 # The longest calibration, counted from rst_n through its two-stage
 # synchroniser, with one period to spare
-CAL_LIMIT    = (4 * model.HOLD_PERIODS + model.FRAMES_LIMIT * (model.FRAME_LAST + 1)) * PERIOD + SYNC + PERIOD
-
-# Datasheet figures: the last counted period, the latency of a count in half
-# periods, and the shortest cal pulse
-LAST_COUNTED = 1197
-LATENCY_HALF = 4
-CAL_WIDTH    = 12 * NS
+CAL_LIMIT    = LONGEST_CAL * PERIOD + SYNC + PERIOD
 
 # ------------------------------------------------------------------------------
 # Converter figures
@@ -52,6 +58,17 @@ NEVER = model.Frame(half=model.NO_TRIP, zero=False, notrip=True)
 # half count for the rounding of a pair's two counts, which a noiseless
 # search repeats in every pair, and three sigma of the pairs' average excess.
 ROUNDING_HALF = 1.0
+
+
+def window(kind):
+    """Count 0 to the end of a frame of kind."""
+    timing = model.frame_timing(kind)
+    return (timing.last + 1 - timing.ramp_start) * PERIOD
+
+
+def frame_end(bench, index):
+    """End of the bench's frame index."""
+    return bench.starts[index] + window(bench.frames[index][0])
 
 
 # ------------------------------------------------------------------------------
@@ -136,6 +153,7 @@ class Bench:
         self.starts = []
         self.ends = []
         self.taken = []
+        self.finished = None
         dut.comp.value = 0
         dut.fine.value = int(fine)
         self.task = cocotb.start_soon(self.comparator())
@@ -194,7 +212,7 @@ class Bench:
             ftrim = int(dut.ftrim.value)
             taken = self.take(kind) if kind in (model.INPUT, model.RAIL) else None
             time = self.trip_time(kind, trim, ftrim)
-            expected = NEVER if time == math.inf else model.count_frame(time)
+            expected = NEVER if time == math.inf else model.count_frame(time, kind)
             held_before = int(dut.held_half.value)
 
             # A trip exactly on a sampling edge is moved 1 fs earlier so that
@@ -218,8 +236,8 @@ class Bench:
             await ReadOnly()
             tripped = int(dut.tripped.value)
             held = model.Frame(half=int(dut.held_half.value), zero=bool(int(dut.held_zero.value)), notrip=False)
-            if tripped or end - start == WINDOW:
-                if not tripped and (held.half < LAST_PAIR or held.half == held_before):
+            if tripped or end - start == window(kind):
+                if not tripped and (held.half < model.last_half(kind) - 1 or held.half == held_before):
                     held = NEVER
                 self.frames.append((kind, trim, ftrim) if self.fine else (kind, trim))
                 self.outcomes.append((expected, held))
@@ -287,7 +305,7 @@ def model_run(bench, override=None):
         if override is not None:
             forced = override(kind, trim, len(outcomes))
             if forced is not False:
-                result = NEVER if forced is None else model.count_frame(forced)
+                result = NEVER if forced is None else model.count_frame(forced, kind)
         outcomes.append(result)
         return result
 
@@ -301,6 +319,7 @@ async def calibration(bench, tally, label, override=None, specified=True):
     done = RisingEdge(dut.cal_done)
     fired = await First(done, Timer(CAL_LIMIT, "step"))
     tally.check(f"{label} cal_done", fired is done, True)
+    bench.finished = get_sim_time()
     await ReadOnly()
     got = dict(trim=int(dut.trim.value), ftrim=int(dut.ftrim.value), stored=int(dut.stored.value),
                done=int(dut.cal_done.value), fail=int(dut.cal_fail.value))
@@ -511,7 +530,13 @@ def rising(dut, signal, times):
 async def logic_sweep(dut):
     tally = await start(dut, "logic_sweep")
     bench = await reset(dut, tally, "reset")
+    released = get_sim_time()
+    record = []
+    watchers = frame_edges(dut, record)
     calibrated, converter = await calibration(bench, tally, "typical")
+    for watcher in watchers:
+        watcher.cancel()
+    specified_frames(tally, "typical", bench, record, released)
 
     # Quarter-LSB steps over 10 LSB, 20 mV steps over the range, and the rails
     lsb = TYPICAL.lsb
@@ -617,7 +642,8 @@ async def logic_no_trip_frames(dut):
     # V015 with no trip in the first settle frame, then in the stored-count
     # frame: cal_fail and a restart after the whole hold
     converter = model.Converter(TYPICAL)
-    last = len(model.calibrate(lambda kind, trim: converter.frame(kind, trim)).frames) - 1
+    frames = model.calibrate(lambda kind, trim: converter.frame(kind, trim)).frames
+    last = len(frames) - 1
     for label, lost in (("v015 settle", 0), ("v015 store", last)):
         bench = await reset(dut, tally, f"{label} reset", bench)
         failed = []
@@ -628,6 +654,34 @@ async def logic_no_trip_frames(dut):
         tally.check(f"{label} cal_fail raised", len(failed) > 0 and failed[0] == bench.ends[lost], True)
         tally.check(f"{label} restart hold", bench.starts[lost + 1] - bench.ends[lost], RESTART_GAP)
         await conversions(bench, tally, label, [0.3], from_model(converter, calibrated))
+
+    # V015 trips on the two samples of period 297, the last counted period of
+    # a V015 frame, are taken. The first instant after them, and 5 us, which
+    # a VIN frame would count, read as no trip and end the attempt.
+    search = frames.index((model.HIGH, model.TRIM_START)) - 1
+    last_low = 2 * (V015_COUNTED - model.RAMP_START) + 1 - LATENCY_HALF
+    cases = (("v015 half 426", 0, last_low - 1), ("v015 half 427", 0, last_low),
+             ("v015 half 428", 0, last_low + 0.5), ("v015 search at 5 us", search, 5e-6 / (HALF * 1e-15)))
+    for label, lost, sample in cases:
+        bench = await reset(dut, tally, f"{label} reset", bench)
+        failed = []
+        watcher = rising(dut, "cal_fail", failed)
+        time = sample * HALF * 1e-15
+        override = lambda kind, trim, index, lost=lost, time=time: time if index == lost else False
+        calibrated, converter = await calibration(bench, tally, label, override)
+        watcher.cancel()
+        tally.check(f"{label} frame is V015", bench.frames[lost][0], model.LOW)
+        held = bench.outcomes[lost][1]
+        if math.ceil(sample) <= last_low:
+            tally.check(f"{label} held", (held.half, held.notrip), (sample + LATENCY_HALF, False))
+            tally.check(f"{label} next count 0", bench.starts[lost + 1] - bench.starts[lost], V015_PERIODS * PERIOD)
+            tally.check(f"{label} cal_fail never raised", failed, [])
+        else:
+            end = bench.starts[lost] + (V015_PERIODS - model.RAMP_START) * PERIOD
+            tally.check(f"{label} held", (held.half, held.notrip), (model.NO_TRIP, True))
+            tally.check(f"{label} cal_fail raised at the frame's end", failed[:1], [end])
+            tally.check(f"{label} restart hold", bench.starts[lost + 1] - end, RESTART_GAP)
+        tally.check(f"{label} cal_fail", int(dut.cal_fail.value), 0)
 
     # Trips on the two samples of the last counted period, then on the first
     # samples after it, which the window refuses
@@ -718,14 +772,17 @@ async def logic_cal_restart(dut):
     await at(count + (500 - model.RAMP_START) * PERIOD + 3 * NS)
     await recalibration(bench, tally, "in conversion", 8)
 
-    # Pulse in a conversion, then cal held high from period 300 of frame 8
+    # Pulse in a conversion, then cal held high from period 200 of frame 8,
+    # a V015 frame, after its trip
+    frames = model.calibrate(lambda kind, trim: converter.frame(kind, trim)).frames
+    tally.check("in calibration frame 8 is V015", frames[8][0], model.LOW)
     await count_zero(dut)
     await at(get_sim_time() + 200 * PERIOD + 7 * NS)
     dut.cal.value = 1
     await Timer(5 * PERIOD, "step")
     dut.cal.value = 0
     count = await count_zero(dut, 8)
-    await at(count + (model.FRAME_LAST + 1 - model.RAMP_START + 300) * PERIOD + 3 * NS)
+    await at(count + window(frames[7][0]) + 200 * PERIOD + 3 * NS)
     await recalibration(bench, tally, "in calibration", None)
     tally.close()
 
@@ -744,6 +801,7 @@ RESETS = (
     ("hold", 0, 10, 5.0, 2.5),
     ("hold", 0, 4093, 9.0, 1.0),
     ("calibration", 3, 81, 0.5, 7.5),
+    ("calibration", 4, 299, 9.0, 4.0),
     ("calibration", 12, 84, 0.0, 0.1),
     ("calibration", 19, 700, 3.0, 6.0),
 )
@@ -754,10 +812,15 @@ async def logic_reset_release(dut):
     tally = await start(dut, "logic_reset_release")
     bench = await reset(dut, tally, "reset")
     calibrated, converter = await calibration(bench, tally, "typical")
+    kinds = [kind for kind, _ in bench.frames]
 
     for where, frame, period, assert_phase, release_phase in RESETS:
         label = f"{where} {frame} period {period} at {assert_phase} ns, released at {release_phase} ns"
-        next_frame = (model.FRAME_LAST + 1 - model.RAMP_START + period) * PERIOD
+        if where == "calibration":
+            tally.check(f"{label} within the frame", period <= model.frame_timing(kinds[frame]).last, True)
+            next_frame = window(kinds[frame - 1]) + period * PERIOD
+        else:
+            next_frame = WINDOW + period * PERIOD
         if where == "conversion":
             edge = await count_zero(dut) + next_frame
         else:
@@ -809,8 +872,9 @@ async def logic_settle_alternating(dut):
     watcher = rising(dut, "cal_done", done)
     calibrated, converter = await calibration(bench, tally, "alternating", alternating(10 ** 6))
     watcher.cancel()
-    bound = (attempts * (model.HOLD_PERIODS + settle * (model.FRAME_LAST + 1))) * PERIOD + SYNC
-    tally.check("alternating cal_done within the bound", len(done) == 1 and done[0] - released <= bound, True)
+    bound = attempts * (model.HOLD_PERIODS + settle * V015_PERIODS) * PERIOD + SYNC
+    tally.check("alternating cal_done at the bound", len(done) == 1 and bound - PERIOD < done[0] - released <= bound,
+                True)
     tally.check("alternating cal_fail", int(dut.cal_fail.value), 1)
     tally.check("alternating frames", bench.frames, [(model.LOW, model.TRIM_START)] * (attempts * settle))
     await conversions(bench, tally, "alternating", [0.6], from_model(converter, calibrated))
@@ -830,10 +894,10 @@ async def logic_settle_alternating(dut):
     watcher = rising(dut, "cal_fail", failed)
     calibrated, converter = await calibration(bench, tally, "one more", alternating(settle))
     watcher.cancel()
-    frame_end = bench.starts[settle - 1] + WINDOW
-    restarted = len(bench.starts) > settle and bench.starts[settle] - frame_end == RESTART_GAP
+    ended = frame_end(bench, settle - 1)
+    restarted = len(bench.starts) > settle and bench.starts[settle] - ended == RESTART_GAP
     tally.check("one more restart hold", restarted, True)
-    tally.check("one more cal_fail raised", failed[:1], [frame_end])
+    tally.check("one more cal_fail raised", failed[:1], [ended])
     tally.check("one more cal_fail", int(dut.cal_fail.value), 0)
     await conversions(bench, tally, "one more", [0.3, 0.9], from_model(converter, calibrated))
     tally.close()
@@ -860,9 +924,9 @@ async def logic_store_glitch(dut):
     watcher.cancel()
 
     # The attempt is abandoned at the frame's end and the next one stores the true count
-    frame_end = bench.starts[last] + WINDOW
-    tally.check("glitch cal_fail raised", failed[:1], [frame_end])
-    restarted = len(bench.starts) > last + 1 and bench.starts[last + 1] - frame_end == RESTART_GAP
+    ended = frame_end(bench, last)
+    tally.check("glitch cal_fail raised", failed[:1], [ended])
+    restarted = len(bench.starts) > last + 1 and bench.starts[last + 1] - ended == RESTART_GAP
     tally.check("glitch restart hold", restarted, True)
     tally.check("glitch stored count", int(dut.stored.value), unforced.stored)
     tally.check("glitch cal_fail", int(dut.cal_fail.value), 0)
@@ -887,7 +951,7 @@ async def logic_v015_zero(dut):
     calibrated, converter = await calibration(bench, tally, "every v015", override)
     tally.check("every v015 cal_fail", int(dut.cal_fail.value), 1)
     tally.check("every v015 frames", bench.frames, [(model.LOW, model.TRIM_START)] * attempts)
-    holds = [bench.starts[index + 1] - bench.starts[index] - WINDOW for index in range(len(bench.starts) - 1)]
+    holds = [bench.starts[index + 1] - frame_end(bench, index) for index in range(len(bench.starts) - 1)]
     tally.check("every v015 restart holds", holds, [RESTART_GAP] * (attempts - 1))
     await conversions(bench, tally, "every v015", [0.6], from_model(converter, calibrated))
 
@@ -904,9 +968,9 @@ async def logic_v015_zero(dut):
         override = lambda kind, trim, index, lost=lost: -math.inf if index == lost else False
         calibrated, converter = await calibration(bench, tally, f"{label} zero", override)
         watcher.cancel()
-        frame_end = bench.starts[lost] + WINDOW
-        tally.check(f"{label} zero cal_fail raised", failed[:1], [frame_end])
-        restarted = len(bench.starts) > lost + 1 and bench.starts[lost + 1] - frame_end == RESTART_GAP
+        ended = frame_end(bench, lost)
+        tally.check(f"{label} zero cal_fail raised", failed[:1], [ended])
+        restarted = len(bench.starts) > lost + 1 and bench.starts[lost + 1] - ended == RESTART_GAP
         tally.check(f"{label} zero restart hold", restarted, True)
         tally.check(f"{label} zero stored count", int(dut.stored.value), unforced.stored)
         tally.check(f"{label} zero cal_fail", int(dut.cal_fail.value), 0)
@@ -953,6 +1017,8 @@ async def logic_kick(dut):
     tally.check("release kick edges", edges, kicked(first)[1:] + kicked(second))
     tally.check("release kick length", 201 * PERIOD < first - KICK_LEAD - released <= 202 * PERIOD, True)
     tally.check("abandon kick rise at the frame end", second - RESTART_GAP, bench.ends[0])
+    tally.check("abandoned V015 frame ends after 300 periods", bench.ends[0] - first,
+                (V015_PERIODS - model.RAMP_START) * PERIOD)
 
     # Low while converting
     edges.clear()
@@ -1056,11 +1122,20 @@ def frame_edges(dut, record):
         while True:
             await ValueChange(getattr(dut, name))
             record.append((get_sim_time(), name, str(getattr(dut, name).value)))
-    return [cocotb.start_soon(watch(name)) for name in ("rst_x", "sel_in", "sel_hv", "ped", "rst_ramp")]
+    names = ("rst_x", "sel_in", "sel_hv", "sel_hi", "sel_lo", "ped", "rst_ramp")
+    return [cocotb.start_soon(watch(name)) for name in names]
+
+
+# Gate of each frame kind
+GATES = ((model.RAIL, "sel_hv"), (model.INPUT, "sel_in"), (model.HIGH, "sel_hi"), (model.LOW, "sel_lo"))
 
 
 def frame_events(record):
-    """Kind and event periods of every whole frame in record, each from its rst_x rise."""
+    """Kind and event periods of every whole frame in record, each from its rst_x rise.
+
+    The kind is that of the first of GATES to fall in the frame. SEL_LO
+    falls at period 0 of every frame but a V015 frame, so it comes last.
+    """
     rises = [time for time, name, value in record if name == "rst_x" and value == "1"]
     frames = []
     for start, stop in zip(rises, rises[1:]):
@@ -1069,12 +1144,29 @@ def frame_events(record):
         def first(name, value):
             return next(((time - start) // PERIOD for time, signal, level in inside
                          if signal == name and level == value), None)
-        kind = model.RAIL if first("sel_hv", "0") is not None else model.INPUT
-        gate = "sel_hv" if kind == model.RAIL else "sel_in"
+        kind, gate = next((kind, gate) for kind, gate in GATES if first(gate, "0") is not None)
         frames.append((kind, model.FrameTiming(release=first("rst_x", "0"), gate_close=first(gate, "0"),
                                                pedestal=first("ped", "1"), ramp_start=first("rst_ramp", "0"),
                                                last=(stop - start) // PERIOD - 1)))
     return frames
+
+
+def specified_frames(tally, label, bench, record, released):
+    """Holds a calibration from reset to the datasheet's frame timing and typical duration.
+
+    The first frame follows the wait, with RST_X high, so the frames are
+    read from the second on.
+    """
+    frames = frame_events(record)
+    tally.check(f"{label} frame kinds", [kind for kind, _ in frames], [frame[0] for frame in bench.frames[1:]])
+    for index, (kind, timing) in enumerate(frames, 1):
+        tally.check(f"{label} frame {index} {kind} events", timing, model.frame_timing(kind))
+        periods = V015_PERIODS if kind == model.LOW else FRAME_PERIODS
+        tally.check(f"{label} frame {index} {kind} periods", timing.last + 1, periods)
+    expected = SYNC + TYPICAL_CAL[bench.fine] * PERIOD
+    duration = bench.finished - released
+    tally.check(f"{label} duration {duration / PERIOD} periods from rst_n", expected - PERIOD < duration <= expected,
+                True)
 
 
 @cocotb.test(timeout_time=20, timeout_unit="ms")
@@ -1174,9 +1266,15 @@ async def logic_fine(dut):
         label = f"fine {c_ramp * 1e12:.1f} pF"
         params = dataclasses.replace(TYPICAL, c_ramp=c_ramp)
         bench = await reset(dut, tally, f"{label} reset", bench, params=params, fine=True)
+        released = get_sim_time()
+        record = []
+        watchers = frame_edges(dut, record)
         calibrated, converter = await calibration(bench, tally, label)
+        for watcher in watchers:
+            watcher.cancel()
         tally.check(f"{label} frames after settling", attempt_frames(bench.frames),
                     2 * 7 + 2 * 3 * model.FINE_PAIRS + 1)
+        specified_frames(tally, label, bench, record, released)
         ideal = transfer(converter, calibrated.trim, calibrated.ftrim)
         inputs = [0.15, 0.3, 0.6, 0.9, 1.05, (model.RAIL, 0.5), (model.RAIL, 2.0), (model.RAIL, 3.3),
                   (model.RAIL, 3.5)]
@@ -1239,9 +1337,9 @@ async def restarted_once(bench, tally, label, lost, override):
     watcher = rising(dut, "cal_fail", failed)
     await calibration(bench, tally, label, override)
     watcher.cancel()
-    frame_end = bench.starts[lost] + WINDOW
-    tally.check(f"{label} cal_fail raised", failed[:1], [frame_end])
-    restarted = len(bench.starts) > lost + 1 and bench.starts[lost + 1] - frame_end == RESTART_GAP
+    ended = frame_end(bench, lost)
+    tally.check(f"{label} cal_fail raised", failed[:1], [ended])
+    restarted = len(bench.starts) > lost + 1 and bench.starts[lost + 1] - ended == RESTART_GAP
     tally.check(f"{label} restart hold", restarted, True)
     tally.check(f"{label} cal_fail", int(dut.cal_fail.value), 0)
 
@@ -1260,7 +1358,7 @@ async def logic_fine_faults(dut):
     # A missing frame in the fine pairs ends the attempt
     bench = None
     cases = (("v015 no trip", first + 2, None), ("v015 zero", first + 4 * pairs + 2, -math.inf),
-             ("vref zero", first + 2 * pairs + 1, -math.inf))
+             ("vref zero", first + 2 * pairs + 1, -math.inf), ("v015 at 5 us", first + 2 * pairs + 4, 5e-6))
     for label, lost, forced in cases:
         bench = await reset(dut, tally, f"{label} reset", bench, fine=True)
         override = lambda kind, trim, index, lost=lost, forced=forced: forced if index == lost else False
@@ -1290,7 +1388,7 @@ async def logic_fine_faults(dut):
         low_half = converter.frame(model.LOW, unforced.trim, ftrim=4).half
         wanted = [low_half + model.SPAN + (total if pair == 0 else 0) for pair in range(pairs)]
         times = {first + 2 * pair + 1: half_time(half) for pair, half in enumerate(wanted)}
-        tally.check(f"{label} counts", [model.count_frame(time).half for time in times.values()], wanted)
+        tally.check(f"{label} counts", [model.count_frame(time, model.HIGH).half for time in times.values()], wanted)
         bench = await reset(dut, tally, f"{label} reset", bench, fine=True)
         override = lambda kind, trim, index, times=times: times.get(index, False)
         await calibration(bench, tally, label, override, specified=False)
@@ -1311,8 +1409,8 @@ async def logic_fine_faults(dut):
     watcher.cancel()
     attempts = model.RESTART_LIMIT + 1
     tally.check("wide frames", len(bench.frames), attempts * wide_length + 1)
-    tally.check("wide cal_fail raised", failed[:1], [bench.starts[wide_length - 1] + WINDOW])
-    holds = [bench.starts[wide_length * attempt] - bench.starts[wide_length * attempt - 1] - WINDOW
+    tally.check("wide cal_fail raised", failed[:1], [frame_end(bench, wide_length - 1)])
+    holds = [bench.starts[wide_length * attempt] - frame_end(bench, wide_length * attempt - 1)
              for attempt in range(1, attempts)]
     tally.check("wide restart holds", holds, [RESTART_GAP] * (attempts - 1))
     tally.check("wide cal_fail", int(dut.cal_fail.value), 1)
