@@ -25,12 +25,18 @@ adc: whole converter with its controller, calibration and six conversions
 .param sequence = 0
 .param fine     = 1
 
-* Length of the run. With fine high the three fine bits take fine_pairs V015
-* and VREF pairs each in place of the four bracket frames, and the rail adds
-* five frames of 14.2 us. fine_pairs must follow FINE_PAIRS of the controller.
+* Length of the run: the controller's wait, two settle frames, seven coarse
+* pairs, the bracket's two pairs or three fine bits of fine_pairs pairs, the
+* stored-count frame and the conversions, with 30 us for the late sink and
+* two more settle frames. A V015 calibration frame lasts 3 us, a VREF frame
+* 12 us and a rail frame 14.2 us. fine_pairs must follow FINE_PAIRS of the
+* controller.
 .param fine_pairs  = 4
-.param fine_frames = {fine > 0.5 ? 6*fine_pairs - 4 : 0}
-.param run_stop    = {sequence > 0.5 ? 530u + 12u*fine_frames : 495u + 12u*fine_frames}
+.param low_frame   = 3u
+.param high_frame  = 12u
+.param cal_pairs   = {7 + (fine > 0.5 ? 3*fine_pairs : 2)}
+.param cal_time    = {40.96u + 3*low_frame + cal_pairs*(low_frame + high_frame)}
+.param run_stop    = {cal_time + 30u + (sequence > 0.5 ? 16*12u : 8*12u + 5*14.2u)}
 .param supply_on = {min(power_up, 1)}
 .param sink_at   = {power_up > 1.5 ? 10u : 0}
 .param reset_at  = {power_up > 0.5 ? sink_at + 1.1u : 100n}
