@@ -714,7 +714,16 @@ The code of an input V_IN is
     code = 1023 (V_IN - VREF/7) / (6 VREF/7)
 
 limited to 0 .. 1023, with under set below 0.15 V and over set above
-1.05 V. The charge on X at the trip gives
+1.05 V. A VIN33 frame converts the rail divider's tap, three tenths of the
+rail, on the same stored count, so its code is
+
+    code = 1023 (0.3 V_IN33 - VREF/7) / (6 VREF/7)
+
+which is V_IN33 = 0.5 + 3.0 code / 1023 V at VREF = 1.05 V, with under set
+below 0.5 V and over set above 3.5 V, and code_hv high. The divider's ratio
+is set by matching and is not calibrated. Its sigma is 0.36 LSB at 3.0 V
+(rail_ratio_mismatch), and a rail source of 100 Ohm moves the 3.0 V code
+by about 0.27 LSB. The charge on X at the trip gives
 
     C_c V_RAMP,trip = C_s (V_sel - V015) + C_ped V015
 
@@ -946,8 +955,9 @@ What was run is listed below, with what it covers.
        VIN high during calibration at ff_hot. IBIAS comes from a sink that
        cannot pull below ground. A log line saying that d_cosim took an
        event in the past fails the run. Every run checks its own frames from
-       the stored count on: each lasts its length (1200 periods, 1420 for the
-       rail), samples the rail exactly when hv asked for it, gives one valid
+       the stored count on: each lasts its length (300 periods for the
+       stored-count V015 frame, 1200 for VIN, 1420 for the rail), samples the
+       rail exactly when hv asked for it, gives one valid
        of one period with code_hv for its input, and gives the code that the
        controller's transfer makes of the comparator's trip read in the
        analog domain (frame_errors).

@@ -748,3 +748,19 @@ calibrate to trim 71, ftrim 5 and the model to the same code; the codes of
 code (``signoff sim signoff/pyramp_adc.toml agree --corner tt``,
 2026-12-26). trim_difference now compares the two trims in unit legs, the
 fine legs counted at their share of a unit.
+
+**Calibration's V015 frames shortened.** With the fine search a calibration
+holds about 22 V015 frames, each idle after its trip at about 45 counts,
+and the adc bench spent about a quarter of its simulated time in them: a tt
+run of the whole converter took 158 s with four cases side by side, and a
+sign-off of its 41 adc runs would not have finished in 30 minutes on 8
+cores. A V015 frame now lasts 300 periods, its count window ending in
+period 297, and every other frame keeps its length. The ramp has at least
+1.4 us of reset between a V015 trip of up to 160 counts and the next
+release, against a time constant under 85 ns. A typical calibration with
+fine high takes 335 us (0.53 ms before), and the logic bench run against the
+RTL with 1200-period V015 frames failed in its sweep, settle, stored-count
+and fine cases and crashed in three more. The frame check of the adc bench
+takes each frame's length from the model's frame timing, 300 periods for
+the stored-count frame.
+
