@@ -740,8 +740,10 @@ high, the fine trim is searched instead at the code found, from FTRIM2 down.
 Each fine bit is decided on four V015 and VREF pairs, and is kept unless the
 VREF counts, summed over the four pairs, fall short of the V015 counts plus
 1023 by 1.5 counts or more. A VREF frame with no trip keeps the bit too.
-Finally V015 is converted with the final trim, and that count, rounded to
-whole periods, is stored and subtracted from every later count.
+Finally V015 is converted with the final trim, and that count is stored at
+half-period resolution. Every later code is the difference of the frame's
+count from the stored count, rounded to the nearest whole count with a half
+count rounded up.
 
 The V015 frames of the calibration last 300 periods and the VREF frames 1200
 (section 6). A calibration whose first two V015 counts agree takes the frames

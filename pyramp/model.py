@@ -28,7 +28,9 @@ KICK_PERIODS  = 200
 SETTLE_FRAMES = 8
 TRIM_START    = 64
 RESTART_LIMIT = 3
-EMPTY_STORE   = 1116
+
+# An empty store of 1116 periods, as a stored half count
+EMPTY_STORE   = 2 * 1116 - 1
 
 # Fine search: FINE_BIAS is in half counts a pair
 FINE_PAIRS    = 4
@@ -355,17 +357,22 @@ class Result:
     above: bool
     agree: bool
     in_band: bool
-    periods: int
+    store_half: int
     code: int
     over: bool
     under: bool
 
 
 def judge(frame, target, stored):
+    """Figures of one frame against target and stored, both in half counts.
+
+    stored is the stored half count, the stored-count frame's half count
+    less one (store_half), so that the code is the difference of the half
+    counts rounded half up, (half - stored) >> 1.
+    """
     half = NO_TRIP if frame.notrip else frame.half
     offset = half - target
-    periods = (half + 1) >> 1
-    difference = periods - stored
+    difference = (half - stored) >> 1
     under = difference < 0 or frame.zero
     over = (difference >= 1024) or frame.notrip
     code = 1023 if over else 0 if under else difference
@@ -373,7 +380,7 @@ def judge(frame, target, stored):
     return Result(notrip=frame.notrip, zero=frame.zero, missing=frame.notrip or frame.zero, half=half,
                   spanned=half + SPAN, excess=offset, distance=distance,
                   above=offset > 0, agree=distance <= AGREE, in_band=distance <= TOLERANCE,
-                  periods=periods, code=code, over=over, under=under)
+                  store_half=half - 1, code=code, over=over, under=under)
 
 
 # ------------------------------------------------------------------------------
@@ -381,6 +388,7 @@ def judge(frame, target, stored):
 # ------------------------------------------------------------------------------
 @dataclass
 class Calibration:
+    """Result of a calibration. stored is the stored half count, as in judge."""
     trim: int
     stored: int
     done: bool
@@ -398,8 +406,9 @@ def calibrate(frame, fine=False, pairs=FINE_PAIRS):
 
     With fine, the fine search follows the coarse one and frame is called
     as frame(kind, trim, ftrim=ftrim). Returns the final trim and fine trim,
-    the stored count and the flags, with the list of frames in the order in
-    which they were converted: (kind, trim), or (kind, trim, ftrim) with fine.
+    the stored half count and the flags, with the list of frames in the
+    order in which they were converted: (kind, trim), or (kind, trim, ftrim)
+    with fine.
     """
     frames = []
     limit = frames_limit(pairs)
@@ -425,7 +434,7 @@ def calibrate(frame, fine=False, pairs=FINE_PAIRS):
                 # V015 at the kept code, held to the bracket frame or the last fine pair
                 result = judge(convert(LOW, trim, ftrim), low_half, stored)
                 if not result.missing and result.agree:
-                    return Calibration(trim=trim, ftrim=ftrim, stored=result.periods, done=True, fail=wide,
+                    return Calibration(trim=trim, ftrim=ftrim, stored=result.store_half, done=True, fail=wide,
                                        frames=frames)
         if restarts == RESTART_LIMIT:
             return Calibration(trim=trim, ftrim=ftrim, stored=stored, done=True, fail=True, frames=frames)
@@ -533,14 +542,14 @@ def convert_input(converter, calibration, vin, kind=INPUT):
 
 
 def codes_at(converter, trim, stored, levels, ftrim=0):
-    """Noiseless codes of many inputs at one trim, fine trim and stored count."""
+    """Noiseless codes of many inputs at one trim, fine trim and stored half count."""
     times = converter.trip_times(levels, trim, ftrim=ftrim)
     return np.array([judge(count_frame(time, INPUT), 0, stored).code for time in times])
 
 
 def stored_count(converter, trim, ftrim=0):
-    """Stored count of a calibration ending at trim: V015 rounded to whole periods."""
+    """Stored half count of a calibration ending at trim: the V015 half count less one."""
     frame = converter.frame(LOW, trim, ftrim=ftrim)
     if frame.notrip:
         raise ValueError(f"V015 does not trip at trim {trim}, ftrim {ftrim}")
-    return (frame.half + 1) >> 1
+    return frame.half - 1

@@ -47,7 +47,9 @@ module pyramp_ctrl (
     localparam logic [10:0] RAIL_LEAD     = 11'd220;
 
     // Counts in half periods
+    // EMPTY_STORE is 1116 periods as a stored half count (2 x 1116 - 1).
     localparam logic [11:0] NO_TRIP       = 12'd2232;
+    localparam logic [11:0] EMPTY_STORE   = 12'd2231;
     localparam logic [12:0] SPAN          = 13'd2046;
     localparam logic [12:0] AGREE         = 13'd2;
     localparam logic [12:0] TOLERANCE     = 13'd8;
@@ -58,7 +60,6 @@ module pyramp_ctrl (
     localparam logic [2:0]  SETTLE_LAST   = 3'd7;
     localparam logic [6:0]  TRIM_START    = 7'd64;
     localparam logic [1:0]  RESTART_LIMIT = 2'd3;
-    localparam logic [10:0] EMPTY_STORE   = 11'd1116;
 
     // Fine search
     // Each fine bit is decided on the excess of VREF over V015 plus SPAN,
@@ -103,16 +104,16 @@ module pyramp_ctrl (
         logic        in_band;
         logic        closer;
         logic [SUM_BITS-1:0] accumulated;
-        logic [10:0] periods;
+        logic [11:0] store_half;
         logic [9:0]  difference;
         logic        over;
         logic        under;
     } result_t;
 
-    // stored_half is 2 * stored - 1, the smallest half count that rounds to
-    // the stored count, so that a code takes one subtraction and a shift
-    // instead of rounding the count to periods first. The code is limited to
-    // 0 .. 1023 at the frame's end.
+    // stored_half holds the stored-count frame's half count less one, so that
+    // a code, (half - stored_half) >> 1, is the difference of the two half
+    // counts rounded half up for either parity of the stored frame. The code
+    // is limited to 0 .. 1023 at the frame's end.
     //
     // Every figure takes one addition or comparison of the count, so that
     // no carry chain follows another. The terms that change only at a
@@ -122,7 +123,7 @@ module pyramp_ctrl (
     // pairs before this one less the target.
     function automatic result_t judge(input logic [11:0] half, input logic zero, input logic notrip,
                                       input logic [13:0] band_low, input logic [14:0] near_low,
-                                      input logic [13:0] near_high, input logic [12:0] stored_half,
+                                      input logic [13:0] near_high, input logic [11:0] stored_half,
                                       input logic [SUM_BITS-1:0] pending);
         result_t     result;
         logic [13:0] window;
@@ -141,8 +142,8 @@ module pyramp_ctrl (
         result.in_band      = !window[13] && window <= {TOLERANCE, 1'b0};
         result.closer       = (near_low[14] || {3'b000, half} > near_low) && {2'b00, half} < near_high;
         result.accumulated  = pending + {{(SUM_BITS - 12){1'b0}}, half};
-        result.periods      = 11'((half + 12'd1) >> 1);
-        excess              = {2'b00, half} - {stored_half[12], stored_half};
+        result.store_half   = half - 12'd1;
+        excess              = {2'b00, half} - {2'b00, stored_half};
         difference          = excess[13:1];
         result.under        = difference[12] || zero;
         result.over         = (!difference[12] && (difference[11] || difference[10])) || notrip;
@@ -250,8 +251,7 @@ module pyramp_ctrl (
     logic        vref_open,  vref_open_d;
     logic        failing,    failing_d;
     logic [1:0]  restarts,   restarts_d;
-    logic [10:0] stored,     stored_d;
-    logic [12:0] stored_half;
+    logic [11:0] stored_half, stored_half_d;
     logic [9:0]  code_d;
     logic        code_hv_d;
     logic        over_d,     under_d,    valid_d;
@@ -410,7 +410,7 @@ module pyramp_ctrl (
         vref_open_d  = vref_open;
         failing_d    = failing;
         restarts_d   = restarts;
-        stored_d     = stored;
+        stored_half_d = stored_half;
         code_d       = code;
         code_hv_d    = code_hv;
         over_d       = over;
@@ -565,10 +565,10 @@ module pyramp_ctrl (
                         if (frame_result.missing || !frame_result.agree) begin
                             abandon = 1'b1;
                         end else begin
-                            stored_d   = frame_result.periods;
-                            cal_done_d = 1'b1;
-                            cal_fail_d = failing;
-                            phase_d    = CONVERT;
+                            stored_half_d = frame_result.store_half;
+                            cal_done_d    = 1'b1;
+                            cal_fail_d    = failing;
+                            phase_d       = CONVERT;
                         end
 
                     default:
@@ -611,15 +611,15 @@ module pyramp_ctrl (
         end
 
         if (restart) begin
-            phase_d   = HOLD;
-            step_d    = 2'd0;
-            hold_d    = 12'd0;
-            period_d  = 11'd0;
-            tripped_d = 1'b0;
-            trim_d    = TRIM_START;
-            ftrim_d   = 3'd0;
-            stored_d  = EMPTY_STORE;
-            failing_d = 1'b0;
+            phase_d       = HOLD;
+            step_d        = 2'd0;
+            hold_d        = 12'd0;
+            period_d      = 11'd0;
+            tripped_d     = 1'b0;
+            trim_d        = TRIM_START;
+            ftrim_d       = 3'd0;
+            stored_half_d = EMPTY_STORE;
+            failing_d     = 1'b0;
         end
 
         // Results move only with their strobe. A request at the end of a
@@ -687,8 +687,7 @@ module pyramp_ctrl (
             vref_open  <= 1'b0;
             failing    <= 1'b0;
             restarts   <= 2'd0;
-            stored     <= EMPTY_STORE;
-            stored_half <= {1'b0, EMPTY_STORE, 1'b0} - 13'd1;
+            stored_half <= EMPTY_STORE;
             code       <= 10'd0;
             code_hv    <= 1'b0;
             over       <= 1'b0;
@@ -729,8 +728,7 @@ module pyramp_ctrl (
             vref_open  <= vref_open_d;
             failing    <= failing_d;
             restarts   <= restarts_d;
-            stored     <= stored_d;
-            stored_half <= {1'b0, stored_d, 1'b0} - 13'd1;
+            stored_half <= stored_half_d;
             code       <= code_d;
             code_hv    <= code_hv_d;
             over       <= over_d;

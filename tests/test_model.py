@@ -89,10 +89,22 @@ def test_v015_window_ends_two_periods_before_its_last():
 
 def test_judge_codes_and_flags():
     frame = model.Frame(half=301, zero=False, notrip=False)
-    result = model.judge(frame, 0, 100)
-    assert (result.periods, result.code, result.over, result.under) == (151, 51, False, False)
-    assert model.judge(frame, 0, 200).under
-    assert model.judge(model.Frame(half=model.NO_TRIP, zero=False, notrip=True), 0, 100).over
+    result = model.judge(frame, 0, 199)
+    assert (result.store_half, result.code, result.over, result.under) == (300, 51, False, False)
+    assert model.judge(frame, 0, 399).under
+    assert model.judge(model.Frame(half=model.NO_TRIP, zero=False, notrip=True), 0, 199).over
+
+
+@pytest.mark.parametrize("stored_half", [200, 201])
+def test_code_rounds_the_half_count_difference(stored_half):
+    # Half a count rounds up, for an even and an odd stored-count frame
+    stored = model.judge(model.Frame(half=stored_half, zero=False, notrip=False), 0, model.EMPTY_STORE).store_half
+    assert stored == stored_half - 1
+    for half in range(stored_half - 4, stored_half + 2 * 1024 + 2):
+        result = model.judge(model.Frame(half=half, zero=False, notrip=False), 0, stored)
+        rounded = math.floor((half - stored_half) / 2 + 0.5)
+        assert (result.code, result.over, result.under) == (min(max(rounded, 0), 1023), rounded >= 1024, rounded < 0)
+    assert model.judge(model.Frame(half=0, zero=True, notrip=False), 0, stored).under
 
 
 # ------------------------------------------------------------------------------
@@ -110,7 +122,8 @@ def test_calibration_keeps_the_closest_span(c_ramp):
 
     assert not calibration.fail
     assert distance(calibration.trim) == min(distance(trim) for trim in range(128))
-    assert calibration.stored == (converter.frame(model.LOW, calibration.trim).half + 1) >> 1
+    assert calibration.stored == converter.frame(model.LOW, calibration.trim).half - 1
+    assert calibration.stored == model.stored_count(converter, calibration.trim)
 
 
 def v015_at(converter, time):

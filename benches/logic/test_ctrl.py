@@ -321,7 +321,7 @@ async def calibration(bench, tally, label, override=None, specified=True):
     tally.check(f"{label} cal_done", fired is done, True)
     bench.finished = get_sim_time()
     await ReadOnly()
-    got = dict(trim=int(dut.trim.value), ftrim=int(dut.ftrim.value), stored=int(dut.stored.value),
+    got = dict(trim=int(dut.trim.value), ftrim=int(dut.ftrim.value), stored=int(dut.stored_half.value),
                done=int(dut.cal_done.value), fail=int(dut.cal_fail.value))
     await Timer(1, "ns")
 
@@ -358,10 +358,10 @@ def specified_calibration(bench, tally, label, got):
     tally.check(f"{label} final pair span {high.half - low.half}",
                 abs(high.half - low.half - 2 * 1023) <= model.TOLERANCE, True)
 
-    # Stored count, the last V015 frame rounded to whole periods
+    # Stored half count, the last V015 frame's half count less one
     store = bench.outcomes[-1][0]
     tally.check(f"{label} stored-count frame", frames[-1], (model.LOW, trim))
-    tally.check(f"{label} stored count rounded", got["stored"], (store.half + 1) // 2)
+    tally.check(f"{label} stored half count", got["stored"], store.half - 1)
 
 
 def span_half(params, trim, ftrim):
@@ -410,10 +410,10 @@ def specified_fine(bench, tally, label, got):
     tally.check(f"{label} span {span:.3f} within {step / 2:.3f} + {allowance:.3f} of {model.SPAN}",
                 abs(span - model.SPAN) <= step / 2 + allowance, True)
 
-    # Stored count, the last V015 frame at the final codes rounded to whole periods
+    # Stored half count, the half count of the last V015 frame at the final codes less one
     store = bench.outcomes[-1][0]
     tally.check(f"{label} stored-count frame", bench.frames[-1], (model.LOW, trim, ftrim))
-    tally.check(f"{label} stored count rounded", got["stored"], (store.half + 1) // 2)
+    tally.check(f"{label} stored half count", got["stored"], store.half - 1)
 
 
 async def conversions(bench, tally, label, inputs, expect, ideal=None):
@@ -928,7 +928,7 @@ async def logic_store_glitch(dut):
     tally.check("glitch cal_fail raised", failed[:1], [ended])
     restarted = len(bench.starts) > last + 1 and bench.starts[last + 1] - ended == RESTART_GAP
     tally.check("glitch restart hold", restarted, True)
-    tally.check("glitch stored count", int(dut.stored.value), unforced.stored)
+    tally.check("glitch stored count", int(dut.stored_half.value), unforced.stored)
     tally.check("glitch cal_fail", int(dut.cal_fail.value), 0)
     ideal = transfer(converter, int(dut.trim.value))
     await conversions(bench, tally, "glitch", [0.3, 0.6, 0.9], from_model(converter, calibrated), ideal)
@@ -972,7 +972,7 @@ async def logic_v015_zero(dut):
         tally.check(f"{label} zero cal_fail raised", failed[:1], [ended])
         restarted = len(bench.starts) > lost + 1 and bench.starts[lost + 1] - ended == RESTART_GAP
         tally.check(f"{label} zero restart hold", restarted, True)
-        tally.check(f"{label} zero stored count", int(dut.stored.value), unforced.stored)
+        tally.check(f"{label} zero stored count", int(dut.stored_half.value), unforced.stored)
         tally.check(f"{label} zero cal_fail", int(dut.cal_fail.value), 0)
     tally.close()
 
@@ -1369,7 +1369,7 @@ async def logic_fine_faults(dut):
     bench = await reset(dut, tally, "store glitch reset", bench, fine=True)
     override = lambda kind, trim, index: glitch if index == length - 1 else False
     await restarted_once(bench, tally, "store glitch", length - 1, override)
-    tally.check("store glitch stored count", int(dut.stored.value), unforced.stored)
+    tally.check("store glitch stored count", int(dut.stored_half.value), unforced.stored)
 
     # A VREF frame with no trip keeps a bit that the counts clear
     cleared = [decision for decision in range(3) if not unforced.ftrim & (4 >> decision)]
