@@ -27,7 +27,7 @@ adc: whole converter with its controller, calibration and six conversions
 
 * Length of the run: the controller's wait, two settle frames, seven coarse
 * pairs, the bracket's two pairs or three fine bits of fine_pairs pairs, the
-* stored-count frame and the conversions, with 30 us for the late sink and
+* stored-count frame and the conversions, with 11 us for the late sink and
 * two more settle frames. A V015 calibration frame lasts 3 us, a VREF frame
 * 12 us and a rail frame 14.2 us. fine_pairs must follow FINE_PAIRS of the
 * controller.
@@ -36,7 +36,7 @@ adc: whole converter with its controller, calibration and six conversions
 .param high_frame  = 12u
 .param cal_pairs   = {7 + (fine > 0.5 ? 3*fine_pairs : 2)}
 .param cal_time    = {40.96u + 3*low_frame + cal_pairs*(low_frame + high_frame)}
-.param run_stop    = {cal_time + 30u + (sequence > 0.5 ? 16*12u : 8*12u + 5*14.2u)}
+.param run_stop    = {cal_time + (power_up > 1.5 ? 11u : 0) + 6u + 2*low_frame + (sequence > 0.5 ? 16*12u : 8*12u + 5*14.2u)}
 .param supply_on = {min(power_up, 1)}
 .param sink_at   = {power_up > 1.5 ? 10u : 0}
 .param reset_at  = {power_up > 0.5 ? sink_at + 1.1u : 100n}

@@ -907,7 +907,8 @@ The ramp source is drawn by one Magic script (``layout/ramp_source.tcl``)
 from the kit's device generators. It passes Magic's and KLayout's DRC with
 no error and matches its schematic in LVS (``signoff run
 signoff/ramp_source.toml``). The diode and the seven trim legs sit in common
-centroid inside a ring of dummies, the base block beside them, and the core
+centroid inside a ring of dummies, the three fine legs in a column of their
+own west of the ring, the base block beside them, and the core
 holds the cascode in its own well tied to S, the boost amplifier with its
 ABBA input quad and compensation capacitors, the bias sinks and the reset
 switch at the RAMP pin. The start-up kick sits at the top of the channel

@@ -764,3 +764,26 @@ and fine cases and crashed in three more. The frame check of the adc bench
 takes each frame's length from the model's frame timing, 300 periods for
 the stored-count frame.
 
+
+**Half an LSB lost in the stored count.** In the sign-off at commit 762d2cd
+(clean clone, 2026-12-26) code_error_fine_mismatch read 1.5 LSB against
+1 LSB in one of thirty samples (ss_cold sample 4: 170, 510 and 851 against
+170.5, 511.5 and 852.5), and 0.5 LSB in the other 29. The stored count was
+the V015 half count rounded up to whole periods, so an odd half count stored
+half a count too many and moved every later code down by up to half an LSB,
+on top of the ramp's bow at ss_cold (0.55 LSB near mid-scale). The
+controller now stores the half count less one, so that each code is the
+half-count difference rounded half up for either parity. The same sample
+reads 0.5 LSB (``signoff sim signoff/pyramp_adc.toml adc --corner ss_cold
+--samples 4``, 2026-12-26), and so does every run of that call.
+
+**Sign-off time.** That sign-off took 30 min 28 s on the 8-core machine:
+22.7 min for the rows, of which the converter's 41 adc runs took 2.5 to
+4 minutes each eight side by side, and 7 min for the faults, where the
+model fault's three agree runs and the controller bench are the longest.
+sampler_settle and trim_steps started last, after every mismatch run of the
+converter, and the rail rows failed on a missing reason (their bench has no
+supply). The project's rows of the block benches and the model now come
+before the converter's mismatch and power-up rows, because signoff starts a
+bench's runs when a row first asks for them, and the adc run stops 12 us
+after its last frame instead of 30 us.

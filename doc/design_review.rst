@@ -429,3 +429,50 @@ with their own rows.
        model_top; fraction_agreement is held to 0.1 LSB.
      - Row ``fraction_agreement`` at every corner; ``make linearity``
        (sixteen levels at each corner, design notes, section 12).
+
+6 Review of the plan for the second range and the fine trim
+============================================================
+
+Two findings of the plan's review bear on the second input range and the
+fine trim, and both are taken in this work. V3, the macro's LVS against the
+top's estimated wire loads, stands for the drawn top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The rail divider's own body capacitance gives the ladder a time
+       constant with C_s of 118 to 143 ns, so an 800 ns sample phase would
+       leave up to 1.8 LSB at 3.0 V on VIN33 at ss_cold, and an 11 uA bound
+       on the rail current is missed at ff_hot.
+     - blocks
+     - VIN33 frames sample for 300 periods (X released at period 300,
+       1420 periods a frame). The divider is ten 37.5 kOhm segments of
+       res_high_po_2p85, sized from the kit's model, and the rail current is
+       bound at 12 uA.
+     - Rows ``hv_settle`` (sampler_settle, the plate at X's release against
+       the unloaded tap, VIN33 at 3.5 V after a V015 frame), ``rail_current``,
+       ``rail_ratio`` and ``rail_ratio_mismatch`` (rail_match), and
+       ``adc_hv_tt``, ``code_error_hv`` and ``code_error_hv_mismatch`` on the
+       whole converter, every corner; ``make crossings`` (doc/crossings.rst).
+   * - V2
+     - A digital gain on the 10-bit code makes missing and doubled codes,
+       so the span error that the 7-bit trim leaves (1.4 to 1.8 LSB at full
+       scale) cannot be taken out after the count.
+     - blocks
+     - Three fine legs in the ramp source, searched after the coarse bits,
+       each fine decision on four V015 and VREF pairs, the number taken
+       from the model's calibration under transition noise. The legs are
+       single long devices of about 0.2, 0.4 and 0.8 unit, because stacks
+       of unit devices neither divided by their count in the kit's models
+       nor let the bias start up within 20 us (design notes, section 13).
+     - Rows ``code_error_fine`` and ``code_error_fine_mismatch`` (1 LSB),
+       ``dnl`` and ``inl`` with the fine trim, ``fine_step_largest`` and
+       ``fine_step_monotonic`` (trim_steps), ``trim_sweep`` recomputed with
+       the fine trim; the logic bench at both settings of fine.

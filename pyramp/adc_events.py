@@ -228,7 +228,7 @@ def check_frames(waves, lag):
         check.trip = trip_time(comp_rises, check.count_zero)
         choices = frame_choices(waves, check.count_zero)
         if index == 0:
-            stored_choices = [(frame.half + 1) >> 1 for frame in choices if not (frame.notrip or frame.zero)]
+            stored_choices = [frame.half - 1 for frame in choices if not (frame.notrip or frame.zero)]
             if not stored_choices:
                 check.faults.append("no trip in the stored-count frame")
             continue

@@ -12,9 +12,13 @@ FRAMES = (
     ("0.90 V, falling", "code_090_down", "ideal_090"),
     ("0.60 V, falling", "code_060_down", "ideal_060"),
     ("0.30 V, falling", "code_030_down", "ideal_030"),
+    ("VIN33 1.0 V", "code_hv_1v0", "ideal_030"),
+    ("VIN33 2.0 V", "code_hv_2v0", "ideal_060"),
+    ("VIN33 3.0 V", "code_hv_3v0", "ideal_090"),
 )
-RAILS = (("VDDA", "code_vdda", 1023), ("ground", "code_ground", 0))
-OTHERS = ("trim", "idd_ua", "error_lsb", "rail_errors", "cal_fail")
+RAILS = (("VDDA", "code_vdda", 1023), ("ground", "code_ground", 0),
+         ("VIN33 3.6 V", "code_hv_high", 1023), ("VIN33 0.3 V", "code_hv_low", 0))
+OTHERS = ("trim", "ftrim", "idd_ua", "error_lsb", "error_hv_lsb", "rail_errors", "hv_rail_errors", "cal_fail")
 
 
 class RunLogError(Exception):
@@ -51,9 +55,12 @@ def table(figures):
         lines.append(f"{label:<16} {figures[code]:>6.0f} {ideal:>8d} {figures[code] - ideal:>+11.2f}")
     lines.append("")
     lines.append(f"Trim code             {figures['trim']:.0f}")
+    lines.append(f"Fine trim code        {figures['ftrim']:.0f}")
     lines.append(f"Supply current, uA    {figures['idd_ua']:.1f}")
     lines.append(f"Worst error, LSB      {figures['error_lsb']:.2f}")
+    lines.append(f"Worst VIN33 error     {figures['error_hv_lsb']:.2f}")
     lines.append(f"Rail errors           {figures['rail_errors']:.0f}")
+    lines.append(f"VIN33 rail errors     {figures['hv_rail_errors']:.0f}")
     lines.append(f"cal_fail              {figures['cal_fail']:.0f}")
     return "\n".join(lines)
 

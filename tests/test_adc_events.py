@@ -23,9 +23,9 @@ START  = 281e-6
 RAIL_LEAD = 220
 STORED_PERIODS = model.frame_timing(model.LOW).last + 1
 
-# Stored-count trip 474.0 ns after count 0: sample 95, half 99, stored 50.
-# 2178.6 ns: sample 436, half 440, code (440 - 99) // 2 = 170.
-STORED_TRIP = 474.0e-9
+# Stored-count trip 479.0 ns after count 0: sample 96, half 100, stored half
+# count 99. 2178.6 ns: sample 436, half 440, code (440 - 99) // 2 = 170.
+STORED_TRIP = 479.0e-9
 
 
 class Signal:
@@ -45,7 +45,8 @@ class Signal:
         return np.interp(times, time, value)
 
 
-def waves(trips, codes, lengths=None, drop_valid=(), code_slip=(), rails=(), requests=None, flag_slip=()):
+def waves(trips, codes, lengths=None, drop_valid=(), code_slip=(), rails=(), requests=None, flag_slip=(),
+          stored_trip=STORED_TRIP):
     """A record of the stored-count frame and one conversion frame a trip.
 
     trips are seconds from count 0 (None for no trip), codes the digital
@@ -61,7 +62,7 @@ def waves(trips, codes, lengths=None, drop_valid=(), code_slip=(), rails=(), req
     sel_hv, code_hv, hv = Signal(), Signal(), Signal()
     code_points = [(0.0, 0.0)]
     start = START
-    for index, trip in enumerate([STORED_TRIP, *trips]):
+    for index, trip in enumerate([stored_trip, *trips]):
         edge = start + LAG
         lead = leads[index] * PERIOD
         rst_x.set(edge, True)
@@ -262,3 +263,13 @@ def test_wrong_code_hv_is_an_error():
                                                              flag_slip=(2, 9))))
     assert len(bad) == 2
     assert all(check.faults == ["code_hv differs from the frame's input"] for check in bad)
+
+
+def test_stored_count_of_odd_half_rounds_half_up():
+    # 474.0 ns: sample 95, half 99, stored half count 98, so 2178.6 ns reads
+    # (440 - 98) // 2 = 171, every code one above the even case
+    codes = [code + 1 if code < 1023 else code for code in CODES]
+    checks = check_frames(lag=LAG + EDGE / 2, waves=waves(TRIPS, codes, stored_trip=474.0e-9))
+    assert faults(checks) == []
+    assert checks[1].expected == (171,)
+

@@ -11,6 +11,8 @@ FIGURES = {
     "ideal_030": 170.5, "ideal_060": 511.5, "ideal_090": 852.5,
     "code_vdda": 1023, "code_ground": 0, "trim": 72, "idd_ua": 35.8,
     "error_lsb": 0.5, "rail_errors": 0, "cal_fail": 0,
+    "code_hv_1v0": 170, "code_hv_2v0": 511, "code_hv_3v0": 852, "code_hv_high": 1023, "code_hv_low": 0,
+    "ftrim": 5, "error_hv_lsb": 0.5, "hv_rail_errors": 0,
 }
 
 

@@ -106,11 +106,11 @@ That run was `.ci/run` on a clean clone of the project with an empty HOME, and i
 
 ## 3 Use
 
-The main job runs the whole converter at the typical corner: calibration, then 0.30, 0.60 and 0.90 V in both orders, the supply and ground, printing each code, the error in LSB, the trim and the supply current, and ending with a table of each input, its code, the ideal code and the error.
+The main job runs the whole converter at the typical corner: calibration with the fine trim, then 0.30, 0.60 and 0.90 V in both orders, the supply and ground, then 1.0, 2.0 and 3.0 V, 3.6 V and 0.3 V on VIN33, printing each code, the error in LSB, the coarse and fine trims and the supply current, and ending with a table of each input, its code, the ideal code and the error.
 
     make adc
 
-`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt, its ten mismatch samples and the calibration cases (from zero supplies with the bias sink in both orders, and with VIN at 1.05 V) at tt too, side by side where cores are free; the table comes from the nominal run. On the extracted ramp source, with its parallel units merged, one run of the converter at tt takes 54 s on one ngspice thread with KLU (a copy of the nominal tt deck at commit a95e54a, run alone on this project's 8-core build machine, 2026-12-26). The deck holds its step to one clock period so that the co-simulated controller never has a step taken back (design notes, section 5); with a 20 ns step an earlier form of it took 29 s, and on Magic's netlist, unit by unit, 658 s (design notes, section 6).
+`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt, its ten mismatch samples and the calibration cases (from zero supplies with the bias sink in both orders, and with VIN at 1.05 V) at tt too, side by side where cores are free; the table comes from the nominal run. On the extracted ramp source, with its parallel units merged, the converter simulates about 100 us in 10 s on one ngspice thread with KLU (a copy of the nominal tt deck run alone to 100 us, 2026-12-26), and a whole run covers about 515 us: the calibration with the fine trim (335 us at tt) and the thirteen conversions. With eight runs side by side, as in the sign-off, a run takes 2.5 to 4 minutes. The deck holds its step to one clock period so that the co-simulated controller never has a step taken back (design notes, section 5), and on Magic's netlist, unit by unit, an earlier and shorter form of the run took 658 s alone (design notes, section 6).
 
 The tests run the unit tests of the measurements and of the model, and then `signoff run`, whole, on each configuration in signoff/: the drawn ramp source (signoff/ramp_source.toml) and the converter (signoff/pyramp_adc.toml), which holds the block benches, the whole converter, the behavioural model and its agreement with the transistors, the controller bench and the controller's run through the stock OpenROAD flow.
 
@@ -122,7 +122,7 @@ Both main commands need ngspice 45 with XSPICE, Verilator (the controller is bui
 
 ![Ramp source layout](doc/ramp_source_layout.png)
 
-The ramp source as drawn (made by layout/plot_layout.py, through `make datasheet`, from the GDS that layout/ramp_source.tcl wrote for the sign-off run named under it): the diode and the seven trim legs in common centroid inside a ring of dummies (left), the base block (top right), and the core with the cascode in its own well, the boost amplifier with its compensation capacitors, the bias sinks and the reset switch at the RAMP pin (bottom right). The start-up kick sits at the top of the channel between the array and the base, and S runs on metal5 over that channel.
+The ramp source as drawn (made by layout/plot_layout.py, through `make datasheet`, from the GDS that layout/ramp_source.tcl wrote for the sign-off run named under it): the diode and the seven trim legs in common centroid inside a ring of dummies (left), with the three fine legs in a column of their own west of the ring, the base block (top right), and the core with the cascode in its own well, the boost amplifier with its compensation capacitors, the bias sinks and the reset switch at the RAMP pin (bottom right). The start-up kick sits at the top of the channel between the array and the base, and S runs on metal5 over that channel.
 
 ## 4 Pins
 
