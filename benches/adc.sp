@@ -31,7 +31,7 @@ adc: whole converter with its controller, calibration and six conversions
 * two more settle frames. A V015 calibration frame lasts 3 us, a VREF frame
 * 12 us and a rail frame 14.2 us. fine_pairs must follow FINE_PAIRS of the
 * controller.
-.param fine_pairs  = 4
+.param fine_pairs  = 2
 .param low_frame   = 3u
 .param high_frame  = 12u
 .param cal_pairs   = {7 + (fine > 0.5 ? 3*fine_pairs : 2)}

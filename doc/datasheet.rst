@@ -737,9 +737,11 @@ code and keeps the bit when the difference exceeds 1023 counts or the VREF
 frame has no trip. With fine low, the two codes that bracket 1023 are then
 compared at half-period resolution and the closer one is kept. With fine
 high, the fine trim is searched instead at the code found, from FTRIM2 down.
-Each fine bit is decided on four V015 and VREF pairs, and is kept unless the
-VREF counts, summed over the four pairs, fall short of the V015 counts plus
-1023 by 1.5 counts or more. A VREF frame with no trip keeps the bit too.
+Each fine bit is decided on two V015 and VREF pairs, and is kept unless the
+VREF counts, summed over the two pairs, fall short of the V015 counts plus
+1023 by one count or more. A VREF frame with no trip keeps the bit too. Under the model's own transition noise, two pairs leave a span of 0.32 LSB
+at tt on average and four pairs 0.25 LSB, with the same 90th percentile at
+ff_hot (model bench, design notes, section 13).
 Finally V015 is converted with the final trim, and that count is stored at
 half-period resolution. Every later code is the difference of the frame's
 count from the stored count, rounded to the nearest whole count with a half
@@ -764,15 +766,15 @@ of the following table, counted from the start of its wait.
      - 4096 + 12 x 300 + 9 x 1200 = 18496
      - 185 us
    * - high
-     - 22
-     - 19
-     - 4096 + 22 x 300 + 19 x 1200 = 33496
-     - 335 us
+     - 16
+     - 13
+     - 4096 + 16 x 300 + 13 x 1200 = 24496
+     - 245 us
 
 With fine low the V015 frames are the two settle frames, seven search
 frames, two bracket frames and the stored-count frame. A search that ends at
 code 127 has no code above it to bracket, so it takes one V015 and one VREF
-frame fewer. With fine high the twelve fine pairs take the place of the
+frame fewer. With fine high the six fine pairs take the place of the
 bracket.
 
 An attempt is abandoned, raising cal_fail and restarting the calibration
@@ -794,15 +796,15 @@ the following table.
      - any fine pair
    * - The final pair far from 1023 counts
      - 1023 plus or minus 4 counts
-   * - The last fine bit's four pairs far from 1023 counts
+   * - The last fine bit's two pairs far from 1023 counts
      - 1023 plus or minus 4 counts on average
    * - The stored V015 count against the V015 count of the bracket at the
        kept code, or of the last fine pair
      - one count (two half counts)
 
 The longest calibration has four attempts, each with eight settle frames and
-a stored-count frame that fails. It lasts 4 (4096 + 28 x 300 + 19 x 1200) =
-141184 periods (1.41 ms) with fine high and 4 (4096 + 18 x 300 + 9 x 1200) =
+a stored-count frame that fails. It lasts 4 (4096 + 22 x 300 + 13 x 1200) =
+105184 periods (1.05 ms) with fine high and 4 (4096 + 18 x 300 + 9 x 1200) =
 81184 periods (0.81 ms) with fine low. A calibration whose V015 counts never
 agree ends with cal_fail after 4 (4096 + 8 x 300) = 25984 periods (0.26 ms).
 

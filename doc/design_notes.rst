@@ -737,10 +737,18 @@ level drawn from the .noise estimate) for 1, 2, 4 and 8 pairs a fine
 decision and prints the span left against 1023 periods. At tt the mean was
 0.301, 0.324, 0.248 and 0.254 LSB and the 90th percentile 0.632, 0.632,
 0.523 and 0.523 LSB (``signoff sim signoff/pyramp_adc.toml model --corner
-tt``, 2026-12-26), so the controller takes four pairs. Beyond four the
-spread is set by the coarse bits, each decided on one pair, which the fine
-search cannot undo when a coarse decision near its threshold goes the wrong
-way.
+tt``, 2026-12-26), and at ff_hot 0.474, 0.385, 0.333 and 0.330 LSB with a
+90th percentile of 1.119, 0.614, 0.614 and 0.614 LSB (``--corner ff_hot``).
+Beyond four pairs the spread is set by the coarse bits, each decided on one
+pair, which the fine search cannot undo when a coarse decision near its
+threshold goes the wrong way. The controller first took four pairs. With
+four, the sign-off's rows alone took 1384 s on the 8-core machine (clean
+clone at 86099df, 2026-12-26) and its faults take about 7 min more, over
+the 30 minutes that CI allows, because the 41 adc runs are nearly two
+thirds of its work. It now takes two: the fine step of about 0.2 unit (0.7 to 0.9 LSB
+at full scale) is still above the rms of a decision's span at every corner,
+the 90th percentile at ff_hot is the same, and the mean span at tt is
+0.07 LSB larger. A calibration with fine high takes 245 us at tt.
 
 **Model against transistors with the fine trim.** At tt the transistors
 calibrate to trim 71, ftrim 5 and the model to the same code; the codes of
@@ -758,7 +766,7 @@ cores. A V015 frame now lasts 300 periods, its count window ending in
 period 297, and every other frame keeps its length. The ramp has at least
 1.4 us of reset between a V015 trip of up to 160 counts and the next
 release, against a time constant under 85 ns. A typical calibration with
-fine high takes 335 us (0.53 ms before), and the logic bench run against the
+fine high and four fine pairs took 335 us (0.53 ms before), and the logic bench run against the
 RTL with 1200-period V015 frames failed in its sweep, settle, stored-count
 and fine cases and crashed in three more. The frame check of the adc bench
 takes each frame's length from the model's frame timing, 300 periods for
@@ -783,7 +791,7 @@ reads 0.5 LSB (``signoff sim signoff/pyramp_adc.toml adc --corner ss_cold
 model fault's three agree runs and the controller bench are the longest.
 sampler_settle and trim_steps started last, after every mismatch run of the
 converter, and the rail rows failed on a missing reason (their bench has no
-supply). The project's rows of the block benches and the model now come
-before the converter's mismatch and power-up rows, because signoff starts a
-bench's runs when a row first asks for them, and the adc run stops 12 us
-after its last frame instead of 30 us.
+supply). signoff starts a bench's runs when a row first asks for them, so
+the sampler's rows now come first among the project's rows, the converter's
+mismatch and power-up rows next and the short block benches last, and the
+adc run stops 12 us after its last frame instead of 30 us.

@@ -467,8 +467,8 @@ top's estimated wire loads, stands for the drawn top.
        scale) cannot be taken out after the count.
      - blocks
      - Three fine legs in the ramp source, searched after the coarse bits,
-       each fine decision on four V015 and VREF pairs, the number taken
-       from the model's calibration under transition noise. The legs are
+       each fine decision on two V015 and VREF pairs, the number weighed
+       on the model's calibration under transition noise. The legs are
        single long devices of about 0.2, 0.4 and 0.8 unit, because stacks
        of unit devices neither divided by their count in the kit's models
        nor let the bias start up within 20 us (design notes, section 13).

@@ -33,7 +33,7 @@ RESTART_LIMIT = 3
 EMPTY_STORE   = 2 * 1116 - 1
 
 # Fine search: FINE_BIAS is in half counts a pair
-FINE_PAIRS    = 4
+FINE_PAIRS    = 2
 FINE_BIAS     = 3 / 4
 FINE_FLOOR    = -math.ceil(FINE_BIAS * FINE_PAIRS)
 FINE_BAND     = TOLERANCE * FINE_PAIRS

@@ -67,7 +67,7 @@ module pyramp_ctrl (
     // FINE_BIAS eighths of a half count a pair, about half a fine step, so
     // that the search rounds to the nearest fine code instead of truncating.
     // FINE_FLOOR is that bound rounded down to a whole half count.
-    localparam int          FINE_PAIRS    = 4;
+    localparam int          FINE_PAIRS    = 2;
     localparam int          FINE_BIAS     = 6;
     localparam int          PAIR_BITS     = FINE_PAIRS > 1 ? $clog2(FINE_PAIRS) : 1;
     localparam int          SUM_BITS      = 14 + $clog2(FINE_PAIRS);

@@ -149,10 +149,10 @@ def test_v015_trip_late_in_the_window_counts():
 
 
 def test_calibration_periods():
-    # 12 V015 and 9 VREF frames with the bracket, 22 and 19 with the fine search
+    # 12 V015 and 9 VREF frames with the bracket, 16 and 13 with the fine search
     converter = model.Converter(replace(DESIGN, c_ramp=11.7e-12))
     assert model.frame_periods(model.calibrate(converter.frame).frames) == 12 * 300 + 9 * 1200
-    assert model.frame_periods(model.calibrate(converter.frame, fine=True).frames) == 22 * 300 + 19 * 1200
+    assert model.frame_periods(model.calibrate(converter.frame, fine=True).frames) == 16 * 300 + 13 * 1200
 
 
 @pytest.mark.parametrize("fine", [False, True])
@@ -178,7 +178,7 @@ def test_longest_calibration(fine):
     assert calibration.done and calibration.fail
     assert len(calibration.frames) == (model.RESTART_LIMIT + 1) * length
     periods = (model.RESTART_LIMIT + 1) * model.HOLD_PERIODS + model.frame_periods(calibration.frames)
-    assert periods == model.longest_calibration(fine) == (141184 if fine else 81184)
+    assert periods == model.longest_calibration(fine) == (105184 if fine else 81184)
 
 
 def test_calibration_without_bias_fails():

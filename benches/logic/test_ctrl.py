@@ -37,8 +37,8 @@ LAST_COUNTED  = 1197
 V015_COUNTED  = 297
 LATENCY_HALF  = 4
 CAL_WIDTH     = 12 * NS
-TYPICAL_CAL   = {False: 18496, True: 33496}
-LONGEST_CAL   = 141184
+TYPICAL_CAL   = {False: 18496, True: 24496}
+LONGEST_CAL   = 105184
 
 # The longest calibration, counted from rst_n through its two-stage
 # synchroniser, with one period to spare

@@ -110,7 +110,7 @@ The main job runs the whole converter at the typical corner: calibration with th
 
     make adc
 
-`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt, its ten mismatch samples and the calibration cases (from zero supplies with the bias sink in both orders, and with VIN at 1.05 V) at tt too, side by side where cores are free; the table comes from the nominal run. On the extracted ramp source, with its parallel units merged, the converter simulates about 100 us in 10 s on one ngspice thread with KLU (a copy of the nominal tt deck run alone to 100 us, 2026-12-26), and a whole run covers about 515 us: the calibration with the fine trim (335 us at tt) and the thirteen conversions. With eight runs side by side, as in the sign-off, a run takes 2.5 to 4 minutes. The deck holds its step to one clock period so that the co-simulated controller never has a step taken back (design notes, section 5), and on Magic's netlist, unit by unit, an earlier and shorter form of the run took 658 s alone (design notes, section 6).
+`make adc` first draws and extracts the ramp source, then runs the nominal converter at tt, its ten mismatch samples and the calibration cases (from zero supplies with the bias sink in both orders, and with VIN at 1.05 V) at tt too, side by side where cores are free; the table comes from the nominal run. On the extracted ramp source, with its parallel units merged, the converter simulates about 100 us in 10 s on one ngspice thread with KLU (a copy of the nominal tt deck run alone to 100 us, 2026-12-26), and a whole run covers about 425 us: the calibration with the fine trim (245 us at tt) and the thirteen conversions. With eight runs side by side, as in the sign-off, a run takes 2.5 to 4 minutes. The deck holds its step to one clock period so that the co-simulated controller never has a step taken back (design notes, section 5), and on Magic's netlist, unit by unit, an earlier and shorter form of the run took 658 s alone (design notes, section 6).
 
 The tests run the unit tests of the measurements and of the model, and then `signoff run`, whole, on each configuration in signoff/: the drawn ramp source (signoff/ramp_source.toml) and the converter (signoff/pyramp_adc.toml), which holds the block benches, the whole converter, the behavioural model and its agreement with the transistors, the controller bench and the controller's run through the stock OpenROAD flow.
 
