@@ -738,7 +738,10 @@ decision and prints the span left against 1023 periods. At tt the mean was
 0.301, 0.324, 0.248 and 0.254 LSB and the 90th percentile 0.632, 0.632,
 0.523 and 0.523 LSB (``signoff sim signoff/pyramp_adc.toml model --corner
 tt``, 2026-12-26), and at ff_hot 0.474, 0.385, 0.333 and 0.330 LSB with a
-90th percentile of 1.119, 0.614, 0.614 and 0.614 LSB (``--corner ff_hot``).
+90th percentile of 1.119, 0.614, 0.614 and 0.614 LSB (``--corner ff_hot``),
+and the sign-off at e166e5f (clean clone, 2026-12-26) printed the same at tt
+and ff_hot and 0.425, 0.319, 0.288 and 0.292 LSB, with a 90th percentile of
+0.499, 0.454, 0.454 and 0.454 LSB, at ss_cold.
 Beyond four pairs the spread is set by the coarse bits, each decided on one
 pair, which the fine search cannot undo when a coarse decision near its
 threshold goes the wrong way. The controller first took four pairs. With
@@ -795,3 +798,11 @@ supply). signoff starts a bench's runs when a row first asks for them, so
 the sampler's rows now come first among the project's rows, the converter's
 mismatch and power-up rows next and the short block benches last, and the
 adc run stops 12 us after its last frame instead of 30 us.
+
+**Sign-off with two pairs.** With two pairs a fine decision, the rows first
+asked for in the new order and the shorter run end, the sign-off took
+25 min 20 s (``.ci/run`` on a clean clone at e166e5f with an empty HOME,
+2026-12-26): 1088 s for the rows and 354 s for the faults. Every row is met,
+among them code_error_fine_mismatch at 0.5 LSB in all thirty samples and the
+rail rows, and all five faults are caught.
+
