@@ -691,7 +691,7 @@ a stack of N carries 1.21/N (N=2) to 1.47/N (N=8) of a unit. The stacks
 also broke the start-up: ramp_startup read 20.68 us (tt), 23.40 us (ss_cold)
 and 24.15 us (ff_hot) against 20 us, with the bias sink rising with VDDA
 (``signoff sim signoff/pyramp_adc.toml ramp_startup``, extracted, commit
-a0cca45 on a work branch, 2026-12-26). The kick pulls IBIAS down, which
+a0cca45, 2026-12-26). The kick pulls IBIAS down, which
 pulls the floating nodes inside the stacks down by about 0.25 V, and they
 climb back over 20 to 60 us on sub-nA currents, coupling into IBIAS. With the
 fine devices removed the start-up at tt settled in 14.3 us. Each fine leg is
@@ -722,8 +722,9 @@ schematic ramp source, or with Sparse in place of KLU it passed, and the
 failure at a ramp release moved or went away with any change of the
 stepping. ngspice named no node. A shunt of 1e15 Ohm on every node (1 fA at
 1 V, ``.option rshunt``) let every case pass with KLU at tt, ss_cold and
-ff_hot, in 158 s for a tt run against 182 s with Sparse (four cases side by
-side). The cause in the solver was not found.
+ff_hot, in 158 s for a tt run of 735 us against 182 s for one of 767 us with
+Sparse (four cases side by side each time). The cause in the solver was not
+found.
 
 **Noisy conversions expected from a second draw.** The logic bench's noisy
 calibration cases took the expected code of each conversion from a second
