@@ -179,10 +179,12 @@ def release_of(ramp_falls, start, stop, lag, timing, check):
 def check_frames(waves, lag):
     """The stored-count frame and every whole conversion frame after calibration.
 
-    Each conversion frame must last 1200 periods, or 1420 for the rail, end
-    in exactly one valid of one period that rises with the next frame, and
-    give the code that the controller's transfer makes of COMP's trip against
-    the stored-count frame's, both read in the analog domain. A frame samples
+    Each frame must last its kind's length in the model's frame timing (300
+    periods for the stored-count V015 frame, 1200 for VIN, 1420 for the
+    rail). Each conversion frame must end in exactly one valid of one period
+    that rises with the next frame, and give the code that the controller's
+    transfer makes of COMP's trip against the stored-count frame's, both read
+    in the analog domain. A frame samples
     the rail exactly when hv was high before it began, releases X and the
     ramp 220 periods later than a VIN frame, and flags its code with code_hv.
     """

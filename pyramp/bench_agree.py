@@ -16,12 +16,6 @@ RAILS = (1.0, 2.0, 3.0)
 RAIL_READINGS = ("code_hv_1v0", "code_hv_2v0", "code_hv_3v0")
 
 
-def trim_units(params, trim, ftrim):
-    """Trim code with the fine legs as the fractions of a unit that they add at trim 72."""
-    unit = (params.ramp_amps[-1] - params.ramp_amps[0]) / (params.ramp_trims[-1] - params.ramp_trims[0])
-    return trim + sum(float(np.mean(params.fine_amps[leg] / unit)) for leg in range(3) if ftrim >> leg & 1)
-
-
 def fractions(params, top):
     """Fractional codes of the check levels on the transistors and in the model, trim 72.
 
@@ -77,7 +71,8 @@ def main():
     print(f"model_trim = {calibration.trim}")
     print(f"model_ftrim = {calibration.ftrim}")
     print(f"model_cal_fail = {int(calibration.fail)}")
-    difference = trim_units(params, calibration.trim, calibration.ftrim) - trim_units(params, trim, ftrim)
+    # Both trims in unit legs, the fine legs at the shares that they add at trim 72
+    difference = (calibration.trim + params.fine_fraction(calibration.ftrim)) - (trim + params.fine_fraction(ftrim))
     print(f"trim_difference = {abs(difference):.3f}")
     print(f"fraction_diff_lsb = {np.max(np.abs(in_model - on_transistors)):.4f}")
     print(f"diff_lsb = {np.max(differences):.0f}")

@@ -105,9 +105,8 @@ def main():
     print(f"ftrim = {calibration.ftrim}")
     print(f"stored = {calibration.stored}")
     print(f"span_error_lsb = {fine_pairs.span_error(converter, calibration):.4f}")
-    unit = (params.ramp_amps[-1] - params.ramp_amps[0]) / (params.ramp_trims[-1] - params.ramp_trims[0])
-    for leg, added in enumerate(params.fine_amps):
-        print(f"fine_leg{leg}_units = {np.mean(added / unit):.4f}")
+    for leg, units in enumerate(params.fine_leg_units()):
+        print(f"fine_leg{leg}_units = {units:.4f}")
     print(f"rail_ratio = {params.rail_ratio:.6f}")
     print(f"sweep_trim_low = {min(trim for _, trim in errors.values())}")
     print(f"sweep_trim_high = {max(trim for _, trim in errors.values())}")

@@ -35,8 +35,20 @@ EMPTY_STORE   = 2 * 1116 - 1
 # Fine search: FINE_BIAS is in half counts a pair
 FINE_PAIRS    = 2
 FINE_BIAS     = 3 / 4
-FINE_FLOOR    = -math.ceil(FINE_BIAS * FINE_PAIRS)
-FINE_BAND     = TOLERANCE * FINE_PAIRS
+
+
+def fine_floor(pairs):
+    """Sum of excesses, in half counts, at or below which a fine bit is dropped."""
+    return -math.ceil(FINE_BIAS * pairs)
+
+
+def fine_band(pairs):
+    """Largest last fine sum, in half counts, that does not fail wide."""
+    return TOLERANCE * pairs
+
+
+FINE_FLOOR    = fine_floor(FINE_PAIRS)
+FINE_BAND     = fine_band(FINE_PAIRS)
 
 # Longest calibration: four attempts, each with its whole settle step,
 # search, bracket pairs or fine pairs, and store frame
@@ -141,11 +153,23 @@ class Parameters:
     def lsb(self):
         return (self.vref - self.v015) / 1023
 
+    def fine_leg_units(self):
+        """Each fine leg as a fraction of a trim unit.
+
+        With fine_amps, the leg's added current over the sweep's mean unit
+        between the first and last swept codes; without, fine_units.
+        """
+        if not self.fine_amps:
+            return tuple(self.fine_units)
+        amps = np.asarray(self.ramp_amps, dtype=float)
+        unit = (amps[-1] - amps[0]) / (self.ramp_trims[-1] - self.ramp_trims[0])
+        return tuple(float(np.mean(np.asarray(added, dtype=float) / unit)) for added in self.fine_amps)
+
     def fine_fraction(self, ftrim):
         """Trim units added by the fine legs at ftrim."""
         if not 0 <= ftrim <= 7:
             raise ValueError(f"ftrim {ftrim} is outside 0 to 7")
-        return sum(units for bit, units in enumerate(self.fine_units) if ftrim >> bit & 1)
+        return sum(units for bit, units in enumerate(self.fine_leg_units()) if ftrim >> bit & 1)
 
     @classmethod
     def design(cls, vref=1.05, c_ramp=11.3e-12):
@@ -527,9 +551,9 @@ def _fine_search(convert, trim, stored, pairs=FINE_PAIRS):
                 return ("abandon", trim, ftrim)
             total += result.excess
             opened = opened or result.notrip
-        if opened or total > -math.ceil(FINE_BIAS * pairs):
+        if opened or total > fine_floor(pairs):
             base = ftrim
-    return ("bracketed", trim, base, abs(total) > TOLERANCE * pairs, low_half)
+    return ("bracketed", trim, base, abs(total) > fine_band(pairs), low_half)
 
 
 # ------------------------------------------------------------------------------
