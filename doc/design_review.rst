@@ -476,3 +476,26 @@ top's estimated wire loads, stands for the drawn top.
        ``dnl`` and ``inl`` with the fine trim, ``fine_step_largest`` and
        ``fine_step_monotonic`` (trim_steps), ``trim_sweep`` recomputed with
        the fine trim; the logic bench at both settings of fine.
+
+7 Operating conditions outside the specification
+================================================
+
+Runs at conditions that no row of the specification holds gave the case
+below. The circuit meets every row, so only the documents change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - A calibration held across a temperature change, or a calibration or
+       VIN33 frame with VIN near VDDA, misses the 4 LSB limit with no
+       cal_fail.
+     - failure silent
+     - The datasheet and README state both conditions.
+     - None, no row holds either.
